@@ -1,0 +1,30 @@
+# MODISC build and checks
+
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all step bench netlists measure-test test crossings clean
+
+all: netlists
+
+netlists: circuits/modisc_caparray.spice
+
+circuits/modisc_caparray.spice: scripts/caparray.tcl
+	tclsh scripts/caparray.tcl
+
+# whole filter's step response at one corner
+step: netlists
+	signoff sim signoff/modisc.toml step --corner $(CORNER)
+
+# any bench at one corner, for example make bench BENCH=stb_phi2 CORNER=ss_cold
+bench: netlists
+	signoff sim signoff/modisc.toml $(BENCH) --corner $(CORNER)
+
+measure-test:
+	tclsh tests/all.tcl
+
+test: netlists measure-test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,138 @@
+# Noise estimate: OTA .noise in each frozen phase, pumped to the input, plus the kT/C of every sampling event.
+# ngspice has no periodic noise analysis, so this is an estimate and is printed as one.
+lappend auto_path [file join [file dirname [info script]] .. measure]
+package require modisc_measure
+package require modisc_netlist
+
+set root [pwd]
+set folder $::env(SIGNOFF_DIR)
+set netlist $::env(SIGNOFF_NETLIST)
+set period 1e-6
+set band_low 1.0
+set band_high 2000.0
+set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+set kt [expr {1.380649e-23 * $kelvin}]
+
+proc dict_get_or_empty {dictionary key} {
+    if {[dict exists $dictionary $key]} { return [dict get $dictionary $key] }
+    return {}
+}
+
+# devices that load X of the P half: the OTA input on VIM, and the switch terminals on XP
+set probes {}
+foreach device [netlist::instances $netlist modisc_ota] {
+    if {[string match -nocase *nfet* [lindex $device end]] && [string equal -nocase [lindex $device 2] VIM]} {
+        lappend probes "@m.xota.[lindex $device 0].m[lindex $device end]\[cgg\]"
+    }
+}
+if {![llength $probes]} {
+    error "modisc_ota has no NMOS with its gate on VIM"
+}
+set switch_pins {}
+foreach device [netlist::instances $netlist modisc_tgate] {
+    lassign $device name drain - source
+    dict set switch_pins [string toupper $drain] [list {*}[dict_get_or_empty $switch_pins [string toupper $drain]] [list $name [lindex $device end] capbd]]
+    dict set switch_pins [string toupper $source] [list {*}[dict_get_or_empty $switch_pins [string toupper $source]] [list $name [lindex $device end] capbs]]
+}
+set wire_ff 0.0
+foreach device [netlist::instances [file join $root circuits modisc_core.spice] modisc_core] {
+    set pins [lrange $device 1 end-1]
+    if {[string match -nocase c* [lindex $device 0]]} {
+        if {"XP" in [string toupper [lrange $device 1 2]]} {
+            set wire_ff [expr {$wire_ff + [netlist::spice_number [lindex $device 3]] * 1e15}]
+        }
+    } elseif {[string equal -nocase [lindex $device end] modisc_tgate]} {
+        foreach pin {A B} node [lrange $pins 0 1] {
+            if {[string equal -nocase $node XP]} {
+                foreach entry [dict get $switch_pins $pin] {
+                    lassign $entry name model kind
+                    lappend probes "@m.xcore.[lindex $device 0].$name.m$model\[$kind\]"
+                }
+            }
+        }
+    }
+}
+
+# frozen phase networks
+set spectra {}
+set x_capacitance {}
+foreach phase {1 2} {
+    set deck [file join $folder noise_phi$phase.sp]
+    set handle [open $deck w]
+    puts $handle "* MODISC OTA noise with the phase-$phase network frozen"
+    puts $handle ".include \"$::env(SIGNOFF_HEADER)\""
+    puts $handle ".include \"$netlist\""
+    puts $handle ".include \"[file join $root circuits modisc_core.spice]\""
+    puts $handle ".include \"[file join $root benches frozen.spice]\""
+    puts $handle ".param phase1=[expr {$phase == 1}]"
+    puts $handle ".control"
+    puts $handle "set wr_singlescale"
+    puts $handle "set wr_vecnames"
+    puts $handle "op"
+    puts $handle "let op_cm_mv = (v(outp) + v(outn)) / 2 * 1000 - v(vcm) * 1000"
+    puts $handle "let op_dm_mv = (v(outp) - v(outn)) * 1000"
+    puts $handle "print op_cm_mv op_dm_mv"
+    set index 0
+    foreach probe $probes {
+        puts $handle "let probe$index = $probe"
+        puts $handle "print probe$index"
+        incr index
+    }
+    puts $handle "noise v(outp, outn) vnoise dec 20 $band_low $band_high"
+    puts $handle "setplot noise1"
+    puts $handle "wrdata noise_phi$phase.data inoise_spectrum"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    set log [file join $folder noise_phi$phase.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on the phase-$phase noise deck: $message; see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|ERROR|.*Timestep too small|.*simulation\(s\) aborted).*$} $text line]} {
+        error "ngspice: $line; see $log"
+    }
+    foreach name {op_cm_mv op_dm_mv} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text - value] || abs($value) > 20.0} {
+            error "phase $phase: $name is [expr {[info exists value] ? $value : {missing}}], not within 20 mV, so the frozen operating point is not the settled one"
+        }
+    }
+    set capacitance 0.0
+    for {set index 0} {$index < [llength $probes]} {incr index} {
+        if {![regexp -line "^probe$index\\s*=\\s*(\\S+)" $text - value] || ![string is double -strict $value]} {
+            error "phase $phase: [lindex $probes $index] was not printed; see $log"
+        }
+        set capacitance [expr {$capacitance + abs($value)}]
+    }
+    lappend x_capacitance $capacitance
+    set table [measure::read_table [file join $folder noise_phi$phase.data]]
+    lappend spectra [list [dict get $table frequency] [dict get $table inoise_spectrum]]
+}
+
+# OTA noise at X is pumped to the input like its offset, by (Cin + Cd + Cdump) / Cd
+set ratio [netlist::filter_ratio $netlist P [netlist::mim_edge_um $::env(SIGNOFF_CAP)]]
+dict with ratio {}
+set pump [expr {($cin + $cd + $cdump) / $cd}]
+set ota_power 0.0
+foreach spectrum $spectra {
+    lassign $spectrum frequencies densities
+    set power [measure::integrate $frequencies [lmap density $densities {expr {$density * $density}}] $band_low $band_high]
+    set ota_power [expr {max($ota_power, $pump * $pump * $power)}]
+}
+
+# kT/C of each sampling event per half, in fF, with its weight on the state:
+# S leaving VCM (all of S, divided by the split), S leaving X and Y leaving X (the X side, undivided)
+set c_x [expr {$ckeep + $wire_ff + 1e15 * [tcl::mathfunc::max {*}$x_capacitance]}]
+set c_s [expr {$cin + $cd + $cdump}]
+set share [expr {$ckeep / ($ckeep + $cdump)}]
+set charge [expr {$kt * 1e-15 * ($c_s * $share * $share + $c_s * $c_x / ($c_s + $c_x) + $c_x * $cint / ($c_x + $cint))}]
+set state_variance [expr {2.0 * $charge / ($cint * 1e-15) ** 2}]
+# A white state sequence passes the same pole as the input, so referred to the input it is flat.
+set ktc_power [expr {2.0 * $state_variance * $period * ($band_high - $band_low) / ($a * $gain) ** 2}]
+
+measure::figure ota_noise_uvrms [expr {sqrt($ota_power) * 1e6}]
+measure::figure ktc_noise_uvrms [expr {sqrt($ktc_power) * 1e6}]
+measure::figure x_capacitance_ff $c_x
+measure::figure noise_uvrms [expr {sqrt($ota_power + $ktc_power) * 1e6}]

@@ -1,0 +1,24 @@
+MODISC supply rejection at 100 kHz
+.include fixture.spice
+.include pinned.spice
+
+* 100 mVpp on the IP's supply only
+vdd vdd 0 dc {vdd} sin({vdd} 0.05 100k 0 0 0)
+vbench vddb 0 {vdd}
+vcmsrc vcmsrc 0 0.9
+vsigp sigp 0 0.9
+vsign sign 0 0.9
+
+.param code=16 cmc_start=0.6 cml_start=1.0
+.param ripple=0.05 tone=100k window_from=40u window_to=240u
+.save v(repp) v(repn)
+.tran 10n 241u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vdiff = v(repp) - v(repn)
+wrdata psrr.data vdiff
+.endc
+.end

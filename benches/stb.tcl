@@ -1,0 +1,40 @@
+# Loop-gain figures of a frozen bench: differential margin and the lower of the two common-mode margins
+lappend auto_path [file join [file dirname [info script]] .. measure]
+package require modisc_measure
+
+set folder $::env(SIGNOFF_DIR)
+
+# operating point must be the settled one, or the margins mean nothing
+set handle [open [file join $folder run.log]]
+set log [read $handle]
+close $handle
+foreach name {op_cm_mv op_dm_mv} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log - value] || ![string is double -strict $value]} {
+        error "run.log prints no $name"
+    }
+    if {abs($value) > 20.0} {
+        error "$name = $value lies outside 20 mV, so the frozen operating point is not the settled one"
+    }
+}
+
+proc loop_margin {path} {
+    set table [measure::read_table $path]
+    set reals {}
+    set imaginaries {}
+    foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
+        lassign [measure::tian $b_re $b_im $d_re $d_im] re im
+        lappend reals $re
+        lappend imaginaries $im
+    }
+    return [measure::phase_margin [dict get $table f] $reals $imaginaries]
+}
+
+set dm [loop_margin [file join $folder dm.data]]
+set cm [loop_margin [file join $folder cm.data]]
+set cm1 [loop_margin [file join $folder cm1.data]]
+measure::figure pm_deg [dict get $dm margin]
+measure::figure crossover_mhz [expr {[dict get $dm crossover] / 1e6}]
+measure::figure loop_gain_db [expr {20.0 * log10([dict get $dm dc])}]
+measure::figure cm_out_pm_deg [dict get $cm margin]
+measure::figure cm_first_pm_deg [dict get $cm1 margin]
+measure::figure cm_pm_deg [expr {min([dict get $cm margin], [dict get $cm1 margin])}]

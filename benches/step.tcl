@@ -1,0 +1,37 @@
+# Step bench figures: corner from an exponential fit, time constant against the capacitor ratio, gain
+lappend auto_path [file join [file dirname [info script]] .. measure]
+package require modisc_measure
+package require modisc_netlist
+
+set folder $::env(SIGNOFF_DIR)
+set deck [file join $folder run.sp]
+set period 1e-6
+set step_at [netlist::deck_param $deck step_at]
+set step_size [netlist::deck_param $deck step_size]
+set stop [netlist::deck_param $deck stop]
+
+# replica held value, read in the middle of each phase 1
+set table [measure::read_table [file join $folder step.data]]
+set times [dict get $table time]
+set values [dict get $table vdiff]
+set step_cycle [expr {int(ceil($step_at / $period))}]
+set last [expr {int(floor($stop / $period)) - 1}]
+set baseline [measure::mean [measure::held_samples $times $values [expr {$step_cycle - 10}] [expr {$step_cycle - 1}]]]
+set fit [measure::exp_fit [measure::held_samples $times $values [expr {$step_cycle + 2}] $last]]
+set tau [expr {[dict get $fit tau] * $period}]
+
+# capacitor-ratio formula from the simulated caparray
+set edge [netlist::mim_edge_um $::env(SIGNOFF_CAP)]
+set ratio [netlist::filter_ratio $::env(SIGNOFF_NETLIST) P $edge]
+set other [netlist::filter_ratio $::env(SIGNOFF_NETLIST) N $edge]
+if {abs([dict get $ratio a] - [dict get $other a]) > 1e-9 * [dict get $ratio a]} {
+    error "the two halves of modisc_caparray have different ratios"
+}
+set tau_formula [expr {[measure::tau_from_a [dict get $ratio a]] * $period}]
+
+measure::figure corner_hz [expr {1.0 / (2.0 * acos(-1) * $tau)}]
+measure::figure tau_us [expr {$tau * 1e6}]
+measure::figure tau_formula_us [expr {$tau_formula * 1e6}]
+measure::figure tau_error_pct [expr {100.0 * ($tau - $tau_formula) / $tau_formula}]
+measure::figure gain [expr {([dict get $fit final] - $baseline) / $step_size}]
+measure::figure fit_rms_uv [expr {[dict get $fit rms] * 1e6}]

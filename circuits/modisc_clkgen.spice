@@ -1,0 +1,74 @@
+* MODISC two-phase non-overlapping clock generator
+
+* logic inverter
+* PMOS at L = 0.2 because L = 0.15 leaks about 100 nA/um at ff 100 C with full VDS
+.subckt modisc_clkgen_inv in out vdd vss wn=0.42 wp=1 nlen=0.15 plen=0.2
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={nlen} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={plen} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends modisc_clkgen_inv
+
+* two-input NAND
+.subckt modisc_clkgen_nand a b out vdd vss
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series stack
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends modisc_clkgen_nand
+
+* inverting RC delay
+* The delay is set by the poly resistor and MIM cap, so it moves little over corners.
+.subckt modisc_clkgen_delay in out vdd vss rlen=100 cside=5
+xdrive in drive vdd vss modisc_clkgen_inv
+xr drive slow vss sky130_fd_pr__res_high_po_0p35 l={rlen} $ about 1 kohm per um
+xc slow vss sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
+* long channel receiver to limit crowbar current on the slow ramp
+xrecv slow mid vdd vss modisc_clkgen_inv wn=0.42 wp=1.2 nlen=1 plen=1
+xsharp mid out vdd vss modisc_clkgen_inv
+.ends modisc_clkgen_delay
+
+* pass gate held on
+.subckt modisc_clkgen_pass in out vdd vss
+xn in vdd out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp in vss out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends modisc_clkgen_pass
+
+* complementary output pair (same follows in, opposite is its complement)
+* The pass gate stands in for the pre-inverter so that both outputs switch together.
+.subckt modisc_clkgen_pair in same opposite vdd vss wns=1 wps=2.5 wno=1 wpo=2.5 wnpre=0.42 wppre=1
+xpre in pre vdd vss modisc_clkgen_inv wn={wnpre} wp={wppre}
+xsame pre same vdd vss modisc_clkgen_inv wn={wns} wp={wps}
+xpass in passed vdd vss modisc_clkgen_pass
+xopposite passed opposite vdd vss modisc_clkgen_inv wn={wno} wp={wpo}
+.ends modisc_clkgen_pair
+
+.subckt modisc_clkgen CLK P1E P1EB P1D P1DB P2E P2EB P2D P2DB SMP SMPB VDD VSS
+
+* clock input
+xclkn CLK clkn VDD VSS modisc_clkgen_inv
+xclkp clkn clkp VDD VSS modisc_clkgen_inv
+
+* non-overlap latch
+* Feedback is taken from the delayed complement outputs, so the other phase
+* cannot start before the D switches have actually opened at their load.
+xnand1 clkp P2DB n1 VDD VSS modisc_clkgen_nand
+xnand2 clkn P1DB n2 VDD VSS modisc_clkgen_nand
+
+* phase 1 delays
+xdelay1e n1 e1 VDD VSS modisc_clkgen_delay rlen=200 cside=5 $ about 9.5 ns gap at tt
+xdelay1d e1 d1n VDD VSS modisc_clkgen_delay rlen=100 cside=4 $ about 4 ns early to delayed lag at tt
+
+* phase 2 delays
+xdelay2e n2 e2 VDD VSS modisc_clkgen_delay rlen=200 cside=5
+xdelay2d e2 d2n VDD VSS modisc_clkgen_delay rlen=100 cside=4
+
+* output drivers, sized to their tgate loads plus 20 fF
+xout1e e1 P1E P1EB VDD VSS modisc_clkgen_pair wns=0.64 wps=1.6 wno=0.55 wpo=1.4
+xout1d d1n P1DB P1D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
+xout2e e2 P2E P2EB VDD VSS modisc_clkgen_pair wns=0.84 wps=2.1 wno=0.64 wpo=1.6
+xout2d d2n P2DB P2D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
+
+* ADC sampling copy of phase 2 early, 50 fF load
+* The wider pre-inverter makes SMP fall about 60 ps ahead of P2E.
+xoutsmp e2 SMP SMPB VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=1.26 wpo=3.2 wnpre=0.84 wppre=2
+
+.ends modisc_clkgen

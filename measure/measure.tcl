@@ -1,0 +1,379 @@
+# Measurements on ngspice output for the MODISC benches
+package require Tcl 8.6
+package provide modisc_measure 1.0
+
+namespace eval measure {}
+
+# Data files
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames. Returns a dict of name -> list.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set names [lindex $lines 0]
+    if {[llength $names] < 2 || [string is double -strict [lindex $names 0]]} {
+        error "$path has no header of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set count 0
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "$path: line [expr {$count + 2}] has [llength $line] fields, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path: '$value' on line [expr {$count + 2}] is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $columns
+}
+
+# Linear interpolation of y(x) at each of the given points; x must rise.
+proc measure::sample {xs ys points} {
+    set result {}
+    set index 0
+    set last [expr {[llength $xs] - 1}]
+    foreach point $points {
+        if {$point < [lindex $xs 0] || $point > [lindex $xs end]} {
+            error "sample point $point lies outside the data ([lindex $xs 0] to [lindex $xs end])"
+        }
+        while {$index < $last - 1 && [lindex $xs [expr {$index + 1}]] < $point} {
+            incr index
+        }
+        set x0 [lindex $xs $index]
+        set x1 [lindex $xs [expr {$index + 1}]]
+        set y0 [lindex $ys $index]
+        set y1 [lindex $ys [expr {$index + 1}]]
+        if {$x1 == $x0} {
+            lappend result $y1
+        } else {
+            lappend result [expr {$y0 + ($y1 - $y0) * ($point - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return $result
+}
+
+# Exponential step fit
+
+# Least-squares y[n] = final + (start - final) * exp(-n / tau) with tau in samples.
+# The linear pair is solved exactly for each tau, and tau is found by golden-section search on the residual.
+proc measure::exp_fit {values} {
+    set count [llength $values]
+    if {$count < 8} {
+        error "an exponential fit needs at least 8 samples, not $count"
+    }
+    set low 0.5
+    set high [expr {50.0 * $count}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [lindex [exp_residual $values $a] 0]
+    set fb [lindex [exp_residual $values $b] 0]
+    for {set step 0} {$step < 200} {incr step} {
+        if {$fa < $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [lindex [exp_residual $values $a] 0]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [lindex [exp_residual $values $b] 0]
+        }
+        if {$high - $low < 1e-9 * $high} {
+            break
+        }
+    }
+    set tau [expr {($low + $high) / 2.0}]
+    lassign [exp_residual $values $tau] residual final span
+    set largest [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+    if {abs($span) <= 1e-9 * $largest + 1e-15} {
+        error "the record holds no step to fit"
+    }
+    if {$tau > 40.0 * $count || $tau < 0.6} {
+        error "the fitted time constant of $tau samples lies at the end of the search range"
+    }
+    return [dict create tau $tau final $final start [expr {$final + $span}] rms $residual]
+}
+
+# For a fixed tau: rms residual, final value and span of the best fit.
+proc measure::exp_residual {values tau} {
+    set n 0
+    set s_e 0.0; set s_ee 0.0; set s_y 0.0; set s_ey 0.0
+    foreach y $values {
+        set e [expr {exp(-$n / $tau)}]
+        set s_e [expr {$s_e + $e}]
+        set s_ee [expr {$s_ee + $e * $e}]
+        set s_y [expr {$s_y + $y}]
+        set s_ey [expr {$s_ey + $e * $y}]
+        incr n
+    }
+    set det [expr {$n * $s_ee - $s_e * $s_e}]
+    set span [expr {($n * $s_ey - $s_e * $s_y) / $det}]
+    set final [expr {($s_y - $span * $s_e) / $n}]
+    set sum 0.0
+    set n 0
+    foreach y $values {
+        set error [expr {$y - $final - $span * exp(-$n / $tau)}]
+        set sum [expr {$sum + $error * $error}]
+        incr n
+    }
+    return [list [expr {sqrt($sum / $n)}] $final $span]
+}
+
+# Time constant of V[n+1] = (1 - a) V[n] + a G Vin in samples
+proc measure::tau_from_a {a} {
+    if {$a <= 0.0 || $a >= 1.0} {
+        error "the charge ratio a = $a lies outside 0 to 1"
+    }
+    return [expr {-1.0 / log(1.0 - $a)}]
+}
+
+# Loop gain read-out
+
+# Phase margin from loop-gain samples (frequency, real, imaginary), for a loop with negative feedback whose
+# gain T = -(returned / injected) starts above one. Returns crossover frequency and margin in degrees.
+proc measure::phase_margin {frequencies reals imaginaries} {
+    set count [llength $frequencies]
+    if {$count < 3 || [llength $reals] != $count || [llength $imaginaries] != $count} {
+        error "loop gain needs at least 3 points of frequency, real and imaginary part"
+    }
+    set magnitudes {}
+    set phases {}
+    set previous {}
+    set unwrap 0.0
+    foreach re $reals im $imaginaries {
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne {}} {
+            while {$phase + $unwrap - $previous > 180.0} { set unwrap [expr {$unwrap - 360.0}] }
+            while {$phase + $unwrap - $previous < -180.0} { set unwrap [expr {$unwrap + 360.0}] }
+        }
+        set previous [expr {$phase + $unwrap}]
+        lappend phases $previous
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "the loop gain starts at [lindex $magnitudes 0], not above one"
+    }
+    # Unwrapped phase starts near 0 for negative feedback at low frequency.
+    set offset [expr {360.0 * round([lindex $phases 0] / 360.0)}]
+    for {set index 1} {$index < $count} {incr index} {
+        set m0 [lindex $magnitudes [expr {$index - 1}]]
+        set m1 [lindex $magnitudes $index]
+        if {$m0 > 1.0 && $m1 <= 1.0} {
+            set f0 [lindex $frequencies [expr {$index - 1}]]
+            set f1 [lindex $frequencies $index]
+            set share [expr {log($m0) / (log($m0) - log($m1))}]
+            set crossover [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set p0 [lindex $phases [expr {$index - 1}]]
+            set p1 [lindex $phases $index]
+            set phase [expr {$p0 + $share * ($p1 - $p0) - $offset}]
+            return [dict create crossover $crossover margin [expr {180.0 + $phase}] dc [lindex $magnitudes 0]]
+        }
+    }
+    error "the loop gain never falls through one"
+}
+
+# Tian's loop gain from a series voltage injection and a shunt current injection at the same break.
+# B = v(return side) / v(forward side) under voltage injection, D = i(return side into the node) /
+# i(node into the forward side) under current injection. T = (BD - 1) / (2 - B - D), as complex pairs.
+proc measure::tian {b_re b_im d_re d_im} {
+    set n_re [expr {$b_re * $d_re - $b_im * $d_im - 1.0}]
+    set n_im [expr {$b_re * $d_im + $b_im * $d_re}]
+    set q_re [expr {2.0 - $b_re - $d_re}]
+    set q_im [expr {-$b_im - $d_im}]
+    set den [expr {$q_re * $q_re + $q_im * $q_im}]
+    if {$den == 0.0} {
+        error "Tian's denominator is zero"
+    }
+    return [list [expr {($n_re * $q_re + $n_im * $q_im) / $den}] [expr {($n_im * $q_re - $n_re * $q_im) / $den}]]
+}
+
+# Tone amplitude
+
+# Amplitude of the tone at the given frequency in uniformly spaced samples. The tone is fitted by least squares
+# together with an offset and a straight-line drift, so that the drift neither leaks into nor takes from it.
+# The record must span a whole number of tone periods.
+proc measure::tone_amplitude {values interval frequency} {
+    set count [llength $values]
+    set periods [expr {$count * $interval * $frequency}]
+    if {$count < 8 || abs($periods - round($periods)) > 1e-6 * $periods || round($periods) < 1} {
+        error "the record of $count samples spans $periods periods, not a whole number"
+    }
+    set pi [expr {acos(-1)}]
+    set rows {}
+    set n 0
+    foreach y $values {
+        set phase [expr {2.0 * $pi * $frequency * $interval * $n}]
+        lappend rows [list 1.0 [expr {double($n) / $count}] [expr {cos($phase)}] [expr {sin($phase)}] $y]
+        incr n
+    }
+    lassign [least_squares $rows] - - c s
+    return [expr {hypot($c, $s)}]
+}
+
+# Least-squares solution of rows {x1 .. xk y} by the normal equations and Gaussian elimination
+proc measure::least_squares {rows} {
+    set size [expr {[llength [lindex $rows 0]] - 1}]
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "the least-squares system is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $i $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $column $j]}]
+            }
+        }
+    }
+    return [lmap i [lseq_upto $size] {expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}}]
+}
+
+proc measure::lseq_upto {count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result $i
+    }
+    return $result
+}
+
+# Offset fit
+
+# Fits y[n] = (1 - a)^n y0 + (1 - (1 - a)^n) final with a fixed, which is the first-order recursion from y0 towards
+# final. Returns final, y0 and the rms residual.
+proc measure::recursion_fit {values a} {
+    set count [llength $values]
+    if {$count < 4} {
+        error "the recursion fit needs at least 4 samples, not $count"
+    }
+    if {$a <= 0.0 || $a >= 1.0} {
+        error "the charge ratio a = $a lies outside 0 to 1"
+    }
+    set s_pp 0.0; set s_pq 0.0; set s_qq 0.0; set s_py 0.0; set s_qy 0.0
+    set n 0
+    foreach y $values {
+        set p [expr {pow(1.0 - $a, $n)}]
+        set q [expr {1.0 - $p}]
+        set s_pp [expr {$s_pp + $p * $p}]
+        set s_pq [expr {$s_pq + $p * $q}]
+        set s_qq [expr {$s_qq + $q * $q}]
+        set s_py [expr {$s_py + $p * $y}]
+        set s_qy [expr {$s_qy + $q * $y}]
+        incr n
+    }
+    set det [expr {$s_pp * $s_qq - $s_pq * $s_pq}]
+    set start [expr {($s_py * $s_qq - $s_qy * $s_pq) / $det}]
+    set final [expr {($s_qy * $s_pp - $s_py * $s_pq) / $det}]
+    set sum 0.0
+    set n 0
+    foreach y $values {
+        set p [expr {pow(1.0 - $a, $n)}]
+        set error [expr {$y - $start * $p - $final * (1.0 - $p)}]
+        set sum [expr {$sum + $error * $error}]
+        incr n
+    }
+    return [dict create final $final start $start rms [expr {sqrt($sum / $count)}]]
+}
+
+# Integration
+
+# Trapezoidal integral of y(x) from low to high, with x rising
+proc measure::integrate {xs ys low high} {
+    if {$low < [lindex $xs 0] || $high > [lindex $xs end] || $low >= $high} {
+        error "integration range $low to $high lies outside the data"
+    }
+    set sum 0.0
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        set a [expr {max($x0, $low)}]
+        set b [expr {min($x1, $high)}]
+        if {$b <= $a} {
+            continue
+        }
+        set ya [expr {$y0 + ($y1 - $y0) * ($a - $x0) / ($x1 - $x0)}]
+        set yb [expr {$y0 + ($y1 - $y0) * ($b - $x0) / ($x1 - $x0)}]
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+    }
+    return $sum
+}
+
+# Prints a figure as signoff reads it
+proc measure::figure {name value} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "figure $name has no value ($value)"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Replica value held through phase 1, one a cycle: read at (cycle + phase) periods for each cycle from first to last
+proc measure::held_samples {times values first last {period 1e-6} {phase 0.25}} {
+    if {$last < $first} {
+        error "no cycles between $first and $last"
+    }
+    set points {}
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        lappend points [expr {($cycle + $phase) * $period}]
+    }
+    return [sample $times $values $points]
+}
+
+# Mean of a list
+proc measure::mean {values} {
+    if {![llength $values]} {
+        error "the mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# First time after which every value stays within band of the final one; values are (time, value) pairs
+proc measure::settled_after {times values final band} {
+    set settled [lindex $times 0]
+    foreach time $times value $values {
+        if {abs($value - $final) > $band} {
+            set settled $time
+        }
+    }
+    if {$settled == [lindex $times end]} {
+        error "never settled within $band of $final"
+    }
+    return $settled
+}

@@ -1,0 +1,38 @@
+#!/usr/bin/env tclsh
+# Types out circuits/modisc_caparray.spice: every filter capacitor as identical cap_mim_m3_1 units.
+
+set unit_um 7
+set halves {P N}
+
+# role, top-plate node, bottom-plate node, units
+set roles {
+    cin   S A 2
+    cd    S B 2
+    ckeep X K 1
+    cdump S D 7
+    cint  Y OUT 20
+}
+
+set out [open [file join [file dirname [info script]] .. circuits modisc_caparray.spice] w]
+puts $out "* Filter capacitors of both halves, typed out by scripts/caparray.tcl"
+puts $out ""
+set ports {}
+foreach half $halves {
+    foreach node {S X Y A B K D OUT} {
+        lappend ports $node$half
+    }
+}
+puts $out ".subckt modisc_caparray [join $ports]"
+puts $out "* Units of about 102 fF (7 um square) so that every ratio is a count and the cap corner's edge shift cancels."
+puts $out "* The bottom plate goes to the driven side of each capacitor, so its substrate capacitance loads a low-impedance node."
+foreach half $halves {
+    foreach {role top bottom count} $roles {
+        puts $out ""
+        puts $out "* $role $half, $count units"
+        for {set index 1} {$index <= $count} {incr index} {
+            puts $out "x${role}_[string tolower $half]$index $top$half $bottom$half sky130_fd_pr__cap_mim_m3_1 w=$unit_um l=$unit_um"
+        }
+    }
+}
+puts $out ".ends modisc_caparray"
+close $out

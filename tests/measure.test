@@ -1,0 +1,244 @@
+# Tests of the measurement code behind the benches
+package require tcltest
+namespace import tcltest::test
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root measure]
+package require modisc_measure
+package require modisc_netlist
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# exponential fit
+
+proc step_samples {count tau final start} {
+    lmap n [lseq $count] {expr {$final + ($start - $final) * exp(-$n / $tau)}}
+}
+if {[info commands lseq] eq ""} {
+    proc lseq {count} {
+        set result {}
+        for {set n 0} {$n < $count} {incr n} { lappend result $n }
+        return $result
+    }
+}
+
+test expfit-rising "fit of a rising step gives its time constant and end" -body {
+    set fit [measure::exp_fit [step_samples 300 79.5 0.4 0.0]]
+    list [near [dict get $fit tau] 79.5 1e-3] [near [dict get $fit final] 0.4 1e-6]
+} -result {1 1}
+
+test expfit-falling "a falling step keeps its sign" -body {
+    set fit [measure::exp_fit [step_samples 300 40.0 -0.2 0.1]]
+    list [near [dict get $fit tau] 40.0 1e-3] [near [dict get $fit final] -0.2 1e-6] [near [dict get $fit start] 0.1 1e-6]
+} -result {1 1 1}
+
+test expfit-short "too few samples fail" -body {
+    measure::exp_fit {1 2 3}
+} -returnCodes error -match glob -result {*at least 8*}
+
+test expfit-flat "a record with no step fails rather than giving a time constant" -body {
+    measure::exp_fit [lrepeat 50 0.3]
+} -returnCodes error -match glob -result *
+
+test tau-from-a "a = 1/80 gives 79.5 periods" -body {
+    near [measure::tau_from_a [expr {1.0 / 80}]] 79.499 0.001
+} -result 1
+
+test tau-from-a-range "a outside 0 to 1 fails" -body {
+    measure::tau_from_a 1.5
+} -returnCodes error -match glob -result {*outside*}
+
+# phase margin of T = A0 / ((1 + jf/p1)(1 + jf/p2))
+
+proc two_pole {a0 p1 p2} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set f [expr {1e3 * pow(10.0, $k / 20.0)}]
+        set x1 [expr {$f / $p1}]
+        set x2 [expr {$f / $p2}]
+        # 1 / ((1 + j x1)(1 + j x2)) = (1 - x1 x2 - j(x1 + x2)) / |.|^2
+        set re [expr {1.0 - $x1 * $x2}]
+        set im [expr {-($x1 + $x2)}]
+        set magnitude [expr {$re * $re + $im * $im}]
+        lappend frequencies $f
+        lappend reals [expr {$a0 * $re / $magnitude}]
+        lappend imaginaries [expr {$a0 * $im / $magnitude}]
+    }
+    return [list $frequencies $reals $imaginaries]
+}
+
+# With A0 = 1000, p1 = 10 kHz, p2 = 10 MHz the unity crossing lies at 7.86 MHz and the margin is 51.8 deg.
+test pm-two-pole "margin and crossover of a two-pole loop" -body {
+    set fc [expr {1e7 * sqrt((sqrt(1.0 + 4.0e6 * 1e-6 * 1e6 * 0 + 4.0 * (1000.0 * 1e4 / 1e7) ** 2) - 1.0) / 2.0)}]
+    set margin [dict create {*}[measure::phase_margin {*}[two_pole 1000.0 1e4 1e7]]]
+    set exact [expr {180.0 - atan($fc / 1e4) * 180.0 / acos(-1) - atan($fc / 1e7) * 180.0 / acos(-1)}]
+    list [near [dict get $margin margin] $exact 0.3] [near [dict get $margin crossover] $fc [expr {0.01 * $fc}]]
+} -result {1 1}
+
+test pm-second-pole "a second pole twice as low lowers the margin" -body {
+    set high [dict get [measure::phase_margin {*}[two_pole 1000.0 1e4 2e7]] margin]
+    set low [dict get [measure::phase_margin {*}[two_pole 1000.0 1e4 1e7]] margin]
+    expr {$high - $low > 10.0}
+} -result 1
+
+test pm-positive-feedback "a loop whose sign is swapped does not read as stable" -body {
+    lassign [two_pole 1000.0 1e4 1e7] f re im
+    set margin [dict get [measure::phase_margin $f [lmap x $re {expr {-$x}}] [lmap x $im {expr {-$x}}]] margin]
+    expr {$margin < 0.0 || $margin > 180.0}
+} -result 1
+
+test pm-below-one "a loop gain that starts below one fails" -body {
+    measure::phase_margin {*}[two_pole 0.5 1e4 1e7]
+} -returnCodes error -match glob -result {*not above one*}
+
+test pm-garbled "columns of unequal length fail" -body {
+    measure::phase_margin {1 2 3 4} {1 2 3} {0 0 0 0}
+} -returnCodes error -match glob -result *
+
+# Tian's formula against a loop with a known answer: a source -A v_x behind Zy driving a load Zx,
+# for which T = A Zx / (Zx + Zy), B = -(A + Zy/Zx) and D = -(1 + A) Zx/Zy.
+test tian-known "Tian's T for a loaded Thevenin loop" -body {
+    set results {}
+    foreach {a r} {100.0 1.0 100.0 0.25 -3.0 4.0} {
+        set b [expr {-($a + 1.0 / $r)}]
+        set d [expr {-(1.0 + $a) * $r}]
+        lassign [measure::tian $b 0.0 $d 0.0] re im
+        lappend results [near $re [expr {$a * $r / (1.0 + $r)}] 1e-9] [near $im 0.0 1e-12]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test tian-complex "Tian's T with a complex gain" -body {
+    # A = 10 - 20j, r = 0.5: T = A/3
+    set a_re 10.0; set a_im -20.0; set r 0.5
+    set b_re [expr {-($a_re + 1.0 / $r)}]; set b_im [expr {-$a_im}]
+    set d_re [expr {-(1.0 + $a_re) * $r}]; set d_im [expr {-$a_im * $r}]
+    lassign [measure::tian $b_re $b_im $d_re $d_im] re im
+    list [near $re [expr {$a_re / 3.0}] 1e-9] [near $im [expr {$a_im / 3.0}] 1e-9]
+} -result {1 1}
+
+# tone amplitude
+
+proc tone {count amplitude frequency drift offset} {
+    lmap n [lseq $count] {expr {$offset + $drift * $n + $amplitude * sin(2.0 * acos(-1) * $frequency * 1e-6 * $n + 0.3)}}
+}
+
+test tone-known "a 1 mV tone on a drifting offset" -body {
+    near [measure::tone_amplitude [tone 200 1e-3 100e3 2e-5 0.01] 1e-6 100e3] 1e-3 1e-6
+} -result 1
+
+test tone-other-frequency "a tone at 50 kHz is not read at 100 kHz" -body {
+    expr {[measure::tone_amplitude [tone 200 1e-3 50e3 0.0 0.0] 1e-6 100e3] < 1e-5}
+} -result 1
+
+test tone-partial-period "a record that is not a whole number of periods fails" -body {
+    measure::tone_amplitude [tone 205 1e-3 100e3 0.0 0.0] 1e-6 100e3
+} -returnCodes error -match glob -result {*whole number*}
+
+# offset recursion fit, with a fixed
+
+proc recursion {count a start final} {
+    lmap n [lseq $count] {expr {$start * pow(1.0 - $a, $n) + $final * (1.0 - pow(1.0 - $a, $n))}}
+}
+
+test recursion-positive "a 2 mV end point from a zero start" -body {
+    set fit [measure::recursion_fit [recursion 57 [expr {1.0 / 80}] 0.0 2e-3] [expr {1.0 / 80}]]
+    list [near [dict get $fit final] 2e-3 1e-9] [near [dict get $fit rms] 0.0 1e-9]
+} -result {1 1}
+
+test recursion-negative "a negative end point from a non-zero start" -body {
+    set fit [measure::recursion_fit [recursion 57 [expr {1.0 / 80}] 0.5e-3 -1.3e-3] [expr {1.0 / 80}]]
+    list [near [dict get $fit final] -1.3e-3 1e-9] [near [dict get $fit start] 0.5e-3 1e-9]
+} -result {1 1}
+
+# A 2.0 mV offset seen through a = 1/80 must not come out near 1.4 mV when a is held at its true value.
+test recursion-fixed-a "holding a keeps a 2 mV offset at 2 mV" -body {
+    set fit [measure::recursion_fit [recursion 40 [expr {1.0 / 80}] 0.0 2.0e-3] [expr {1.0 / 80}]]
+    near [dict get $fit final] 2.0e-3 1e-6
+} -result 1
+
+test recursion-bad-a "a of zero fails" -body {
+    measure::recursion_fit {0 1 2 3 4} 0.0
+} -returnCodes error -match glob -result {*outside*}
+
+# samples, integrals and settling
+
+test sample-interpolates "linear interpolation between points" -body {
+    measure::sample {0 1 2} {0 10 30} {0.5 1.5 2}
+} -result {5.0 20.0 30}
+
+test sample-outside "a point outside the data fails" -body {
+    measure::sample {0 1 2} {0 10 30} {3}
+} -returnCodes error -match glob -result {*outside*}
+
+test integrate-known "trapezoidal integral of a ramp over part of its span" -body {
+    near [measure::integrate {0 1 2 3} {0 1 2 3} 0.5 2.5] 3.0 1e-12
+} -result 1
+
+test settled-known "settling time is the last time outside the band" -body {
+    measure::settled_after {0 1 2 3 4 5} {0 0.5 0.95 1.02 0.999 1.0} 1.0 0.01
+} -result 3
+
+test settled-never "a record still moving at its end fails" -body {
+    measure::settled_after {0 1 2} {0 1 0} 1.0 0.01
+} -returnCodes error -match glob -result {*never*}
+
+# data files
+
+test table-garbled "a non-number in a data file fails" -body {
+    measure::read_table [file join $cases garbled.data]
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-short-row "a short row fails" -body {
+    measure::read_table [file join $cases short_row.data]
+} -returnCodes error -match glob -result {*fields*}
+
+test table-no-header "a file without vector names fails" -body {
+    measure::read_table [file join $cases no_header.data]
+} -returnCodes error -match glob -result {*header*}
+
+test table-missing "a missing file fails" -body {
+    measure::read_table [file join $cases nothing.data]
+} -returnCodes error -match glob -result {*no data file*}
+
+# netlist capacitors
+
+test ratio-counts "a = 1/80 and gain 1 from unit counts" -body {
+    set ratio [netlist::filter_ratio [file join $cases caparray_80.spice] P 0.15]
+    list [near [dict get $ratio a] [expr {1.0 / 80}] 1e-12] [near [dict get $ratio gain] 1.0 1e-12]
+} -result {1 1}
+
+test ratio-edge "the edge shift cancels between identical units" -body {
+    set low [netlist::filter_ratio [file join $cases caparray_80.spice] P 0.055]
+    set high [netlist::filter_ratio [file join $cases caparray_80.spice] P 0.245]
+    near [dict get $low a] [dict get $high a] 1e-12
+} -result 1
+
+test ratio-missing-role "an array without Cint fails" -body {
+    netlist::filter_ratio [file join $cases caparray_nocint.spice] P 0.15
+} -returnCodes error -match glob -result {*cint*}
+
+test ratio-missing-half "the N half of a one-half array fails" -body {
+    netlist::filter_ratio [file join $cases caparray_nocint.spice] N 0.15
+} -returnCodes error -match glob -result *
+
+test edge-typ "the PDK's typical MIM edge shift is 0.15 um" -constraints pdk -body {
+    near [netlist::mim_edge_um typ] 0.15 1e-9
+} -result 1
+
+test edge-corners "high caps have a wider edge than low caps" -constraints pdk -body {
+    expr {[netlist::mim_edge_um high] > [netlist::mim_edge_um low]}
+} -result 1
+
+test number-suffix "SPICE suffixes" -body {
+    list [near [netlist::spice_number 2.5u] 2.5e-6 1e-20] [netlist::spice_number 1meg] [netlist::spice_number 40]
+} -result {1 1000000.0 40.0}
+
+test number-garbled "a word that is no number fails" -body {
+    netlist::spice_number 4x.2
+} -returnCodes error -match glob -result {*not a SPICE number*}
