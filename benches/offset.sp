@@ -8,7 +8,7 @@ vcmsrc vcmsrc 0 0.9
 vsigp sigp 0 0.9
 vsign sign 0 0.9
 
-.param code=16 cmc_start=0.6 cml_start=1.0
+.param code=16
 .param stop=63u
 .save v(repp) v(repn)
 .tran 10n {stop}
@@ -19,5 +19,7 @@ set wr_vecnames
 run
 let vdiff = v(repp) - v(repn)
 wrdata offset.data vdiff
+* quit here: in batch mode ngspice would otherwise run the analyses a second time after the control block
+quit
 .endc
 .end

@@ -9,7 +9,7 @@ vcmsrc vcmsrc 0 0.9
 vsigp sigp 0 0.9
 vsign sign 0 0.9
 
-.param code=16 cmc_start=0.6 cml_start=1.0
+.param code=16
 .param ripple=0.05 tone=100k window_from=40u window_to=240u
 .save v(repp) v(repn)
 .tran 10n 241u
@@ -20,5 +20,7 @@ set wr_vecnames
 run
 let vdiff = v(repp) - v(repn)
 wrdata psrr.data vdiff
+* quit here: in batch mode ngspice would otherwise run the analyses a second time after the control block
+quit
 .endc
 .end

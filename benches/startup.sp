@@ -21,5 +21,7 @@ let outcm = (v(repp) + v(repn)) / 2
 let xcm = (v(xdut.xp) + v(xdut.xn)) / 2
 let supply = -i(vdd)
 wrdata startup.data outcm xcm supply
+* quit here: in batch mode ngspice would otherwise run the analyses a second time after the control block
+quit
 .endc
 .end

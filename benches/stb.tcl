@@ -32,9 +32,25 @@ proc loop_margin {path} {
 set dm [loop_margin [file join $folder dm.data]]
 set cm [loop_margin [file join $folder cm.data]]
 set cm1 [loop_margin [file join $folder cm1.data]]
+
+# The first-stage margin is read with X's common mode held. It describes the circuit only while the loop through
+# X's common mode, with both CMFB loops closed, stays below one at every frequency.
+set table [measure::read_table [file join $folder xcm.data]]
+set reals {}
+set imaginaries {}
+foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
+    lassign [measure::tian $b_re $b_im $d_re $d_im] re im
+    lappend reals $re
+    lappend imaginaries $im
+}
+set x_peak [measure::peak_magnitude $reals $imaginaries]
+if {$x_peak >= 1.0} {
+    error "the loop through X's common mode reaches a gain of $x_peak, so the first-stage margin read with X held does not describe the circuit"
+}
 measure::figure pm_deg [dict get $dm margin]
 measure::figure crossover_mhz [expr {[dict get $dm crossover] / 1e6}]
 measure::figure loop_gain_db [expr {20.0 * log10([dict get $dm dc])}]
 measure::figure cm_out_pm_deg [dict get $cm margin]
 measure::figure cm_first_pm_deg [dict get $cm1 margin]
+measure::figure x_cm_loop_peak $x_peak
 measure::figure cm_pm_deg [expr {min([dict get $cm margin], [dict get $cm1 margin])}]

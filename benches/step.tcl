@@ -10,14 +10,19 @@ set step_at [netlist::deck_param $deck step_at]
 set step_size [netlist::deck_param $deck step_size]
 set stop [netlist::deck_param $deck stop]
 
-# replica held value, read in the middle of each phase 1
+# replica held value, read in the middle of each phase 1; the start from the pinned state has not settled when the
+# step comes, so the step height is read between the asymptotes before and after it
 set table [measure::read_table [file join $folder step.data]]
 set times [dict get $table time]
 set values [dict get $table vdiff]
 set step_cycle [expr {int(ceil($step_at / $period))}]
 set last [expr {int(floor($stop / $period)) - 1}]
-set baseline [measure::mean [measure::held_samples $times $values [expr {$step_cycle - 10}] [expr {$step_cycle - 1}]]]
-set fit [measure::exp_fit [measure::held_samples $times $values [expr {$step_cycle + 2}] $last]]
+set first_before 12
+set first_after [expr {$step_cycle + 2}]
+set before_cycles [measure::lseq_from $first_before [expr {$step_cycle - 1}]]
+set after_cycles [measure::lseq_from $first_after $last]
+set fit [measure::step_fit $before_cycles [measure::held_samples $times $values $first_before [expr {$step_cycle - 1}]] \
+    $after_cycles [measure::held_samples $times $values $first_after $last]]
 set tau [expr {[dict get $fit tau] * $period}]
 
 # capacitor-ratio formula from the simulated caparray
@@ -33,5 +38,6 @@ measure::figure corner_hz [expr {1.0 / (2.0 * acos(-1) * $tau)}]
 measure::figure tau_us [expr {$tau * 1e6}]
 measure::figure tau_formula_us [expr {$tau_formula * 1e6}]
 measure::figure tau_error_pct [expr {100.0 * ($tau - $tau_formula) / $tau_formula}]
-measure::figure gain [expr {([dict get $fit final] - $baseline) / $step_size}]
+measure::figure gain [expr {[dict get $fit height] / $step_size}]
+measure::figure rest_mv [expr {[dict get $fit rest] * 1e3}]
 measure::figure fit_rms_uv [expr {[dict get $fit rms] * 1e6}]

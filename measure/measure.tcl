@@ -112,6 +112,90 @@ proc measure::exp_fit {values} {
     return [dict create tau $tau final $final start [expr {$final + $span}] rms $residual]
 }
 
+# Step on a record whose start has not settled. A first-order system from an unknown state gives
+#   before the step: y[n] = rest + D exp(-n / tau)
+#   after the step:  y[n] = rest + height + E exp(-n / tau)
+# with one tau, so the step height is read between the two asymptotes and the unsettled start does not enter it.
+# Arguments are lists of cycle indices and values before and after the step. Returns tau (in cycles), rest,
+# height, final (rest + height) and the rms residual.
+proc measure::step_fit {before_cycles before_values after_cycles after_values} {
+    if {[llength $before_cycles] != [llength $before_values] || [llength $after_cycles] != [llength $after_values]} {
+        error "the step fit needs as many cycles as values"
+    }
+    if {[llength $before_values] < 4 || [llength $after_values] < 8} {
+        error "the step fit needs at least 4 samples before the step and 8 after it"
+    }
+    foreach value [concat $before_cycles $before_values $after_cycles $after_values] {
+        if {![string is double -strict $value]} {
+            error "the step fit was given a sample that is not a number: $value"
+        }
+    }
+    set origin [lindex $before_cycles 0]
+    set samples {}
+    foreach n $before_cycles y $before_values {
+        lappend samples [list [expr {$n - $origin}] 0 $y]
+    }
+    foreach n $after_cycles y $after_values {
+        lappend samples [list [expr {$n - $origin}] 1 $y]
+    }
+    set span [expr {[lindex $after_cycles end] - $origin}]
+    set low 0.5
+    set high [expr {50.0 * $span}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [dict get [step_residual $samples $a] rms]
+    set fb [dict get [step_residual $samples $b] rms]
+    for {set step 0} {$step < 200} {incr step} {
+        if {$fa < $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [dict get [step_residual $samples $a] rms]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [dict get [step_residual $samples $b] rms]
+        }
+        if {$high - $low < 1e-9 * $high} {
+            break
+        }
+    }
+    set tau [expr {($low + $high) / 2.0}]
+    if {$tau > 40.0 * $span || $tau < 0.6} {
+        error "the fitted time constant of $tau cycles lies at the end of the search range"
+    }
+    set fit [step_residual $samples $tau]
+    set largest [tcl::mathfunc::max {*}[lmap value [concat $before_values $after_values] {expr {abs($value)}}]]
+    if {abs([dict get $fit height]) <= 1e-9 * $largest + 1e-15} {
+        error "the record holds no step to fit"
+    }
+    dict set fit tau $tau
+    dict set fit final [expr {[dict get $fit rest] + [dict get $fit height]}]
+    return $fit
+}
+
+# For a fixed tau, the linear unknowns rest, height, D and E of step_fit and the rms residual
+proc measure::step_residual {samples tau} {
+    set rows {}
+    foreach sample $samples {
+        lassign $sample n after y
+        set e [expr {exp(-$n / $tau)}]
+        lappend rows [list 1.0 [expr {double($after)}] [expr {$after ? 0.0 : $e}] [expr {$after ? $e : 0.0}] $y]
+    }
+    lassign [least_squares $rows] rest height before after
+    set sum 0.0
+    foreach row $rows {
+        lassign $row one step d e y
+        set error [expr {$y - $rest - $height * $step - $before * $d - $after * $e}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [dict create rest $rest height $height rms [expr {sqrt($sum / [llength $rows])}]]
+}
+
 # For a fixed tau: rms residual, final value and span of the best fit.
 proc measure::exp_residual {values tau} {
     set n 0
@@ -188,6 +272,21 @@ proc measure::phase_margin {frequencies reals imaginaries} {
         }
     }
     error "the loop gain never falls through one"
+}
+
+# Largest magnitude of a loop gain given as real and imaginary parts
+proc measure::peak_magnitude {reals imaginaries} {
+    if {![llength $reals] || [llength $reals] != [llength $imaginaries]} {
+        error "the peak needs as many real as imaginary parts, and at least one"
+    }
+    set peak 0.0
+    foreach re $reals im $imaginaries {
+        if {![string is double -strict $re] || ![string is double -strict $im]} {
+            error "the peak was given a value that is not a number: $re $im"
+        }
+        set peak [expr {max($peak, hypot($re, $im))}]
+    }
+    return $peak
 }
 
 # Tian's loop gain from a series voltage injection and a shunt current injection at the same break.
@@ -267,6 +366,15 @@ proc measure::least_squares {rows} {
         }
     }
     return [lmap i [lseq_upto $size] {expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}}]
+}
+
+# Integers from first to last
+proc measure::lseq_from {first last} {
+    set result {}
+    for {set i $first} {$i <= $last} {incr i} {
+        lappend result $i
+    }
+    return $result
 }
 
 proc measure::lseq_upto {count} {

@@ -43,6 +43,52 @@ test expfit-flat "a record with no step fails rather than giving a time constant
     measure::exp_fit [lrepeat 50 0.3]
 } -returnCodes error -match glob -result *
 
+# step on an unsettled start: rest 2 mV, a start error of 75 mV still decaying, then a step of height
+proc unsettled_step {tau rest start height first step last} {
+    set before_cycles {}; set before_values {}; set after_cycles {}; set after_values {}
+    for {set n $first} {$n < $step} {incr n} {
+        lappend before_cycles $n
+        lappend before_values [expr {$rest + $start * exp(-$n / $tau)}]
+    }
+    for {set n [expr {$step + 2}]} {$n <= $last} {incr n} {
+        lappend after_cycles $n
+        lappend after_values [expr {$rest + $start * exp(-$n / $tau) + $height * (1.0 - exp(-($n - $step) / $tau))}]
+    }
+    list $before_cycles $before_values $after_cycles $after_values
+}
+
+test stepfit-unsettled "the height comes from the asymptotes, not from the unsettled value before the step" -body {
+    set fit [measure::step_fit {*}[unsettled_step 79.5 0.002 0.075 0.392 15 41 379]]
+    list [near [dict get $fit height] 0.392 1e-6] [near [dict get $fit tau] 79.5 1e-3] [near [dict get $fit rest] 0.002 1e-6]
+} -result {1 1 1}
+
+test stepfit-falling "a falling step from a start error of the other sign keeps both signs" -body {
+    set fit [measure::step_fit {*}[unsettled_step 40.0 -0.001 -0.03 -0.2 10 30 300]]
+    list [near [dict get $fit height] -0.2 1e-6] [near [dict get $fit final] -0.201 1e-6]
+} -result {1 1}
+
+test stepfit-short "too few samples after the step fail" -body {
+    measure::step_fit {1 2 3 4} {0 0 0 0} {6 7} {1 1}
+} -returnCodes error -match glob -result {*at least*}
+
+test stepfit-garbled "a sample that is not a number fails" -body {
+    lassign [unsettled_step 79.5 0.0 0.0 0.4 0 20 100] bc bv ac av
+    lset av 5 nan-ish
+    measure::step_fit $bc $bv $ac $av
+} -returnCodes error -match glob -result {*not a number*}
+
+test stepfit-uneven "cycle and value lists of different lengths fail" -body {
+    measure::step_fit {1 2 3 4 5} {0 0 0 0} {6 7 8 9 10 11 12 13} {1 1 1 1 1 1 1 1}
+} -returnCodes error -match glob -result {*as many*}
+
+test peak-both-orders "the peak is the largest magnitude wherever it stands" -body {
+    list [measure::peak_magnitude {0.3 -0.6 0.1} {0.4 0.8 0.0}] [measure::peak_magnitude {0.1 -0.6 0.3} {0.0 0.8 0.4}]
+} -result {1.0 1.0}
+
+test peak-garbled "a value that is not a number fails" -body {
+    measure::peak_magnitude {0.3 x} {0.4 0.1}
+} -returnCodes error -match glob -result {*not a number*}
+
 test tau-from-a "a = 1/80 gives 79.5 periods" -body {
     near [measure::tau_from_a [expr {1.0 / 80}]] 79.499 0.001
 } -result 1
