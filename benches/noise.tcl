@@ -78,9 +78,10 @@ foreach phase {1 2} {
         puts $handle "print probe$index"
         incr index
     }
-    puts $handle "noise v(outp, outn) vnoise dec 20 $band_low $band_high"
+    puts $handle "noise v(outp, outn) vnoise dec 20 $band_low [expr {1.2 * $band_high}]"
     puts $handle "setplot noise1"
-    puts $handle "wrdata noise_phi$phase.data inoise_spectrum"
+    puts $handle "wrdata [file join $folder noise_phi$phase.data] inoise_spectrum"
+    puts $handle "quit"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle

@@ -51,15 +51,15 @@ cest_sp SP VSS 10f
 cest_sn SN VSS 10f
 cest_yp YP VSS 5f
 cest_yn YN VSS 5f
-* bottom plates over the substrate, about 1 fF a unit
-cest_ap AP VSS 2f
-cest_an AN VSS 2f
-cest_bp BP VSS 2f
-cest_bn BN VSS 2f
-cest_kp KP VSS 1f
-cest_kn KN VSS 1f
-cest_dp DP VSS 7f
-cest_dn DN VSS 7f
+* bottom plates over the substrate, about 3.5 fF a 10 um unit (metal 3 to substrate near 0.035 fF/um2)
+cest_ap AP VSS 7f
+cest_an AN VSS 7f
+cest_bp BP VSS 7f
+cest_bn BN VSS 7f
+cest_kp KP VSS 3.5f
+cest_kn KN VSS 3.5f
+cest_dp DP VSS 25f
+cest_dn DN VSS 25f
 cest_outp OUTP VSS 25f
 cest_outn OUTN VSS 25f
 cest_o1a O1A VSS 5f

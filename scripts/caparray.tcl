@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 # Types out circuits/modisc_caparray.spice: every filter capacitor as identical cap_mim_m3_1 units.
 
-set unit_um 7
+# 10 um square, about 206 fF: the kT/C estimate with 7 um units (102 fF) came to 212 uVrms against the 200 uVrms
+# limit, so every unit was raised together; the OTA's input gates alone put about 350 fF on X.
+set unit_um 10
+# kit's typical MIM: 2 fF/um2 over the drawn size plus 0.15 um of edge
+set unit_ff [format %.0f [expr {2.0 * ($unit_um + 0.15) ** 2}]]
 set halves {P N}
 
 # role, top-plate node, bottom-plate node, units
@@ -23,7 +27,7 @@ foreach half $halves {
     }
 }
 puts $out ".subckt modisc_caparray [join $ports]"
-puts $out "* Units of about 102 fF (7 um square) so that every ratio is a count and the cap corner's edge shift cancels."
+puts $out "* Units of about $unit_ff fF ($unit_um um square) so that every ratio is a count and the cap corner's edge shift cancels."
 puts $out "* The bottom plate goes to the driven side of each capacitor, so its substrate capacitance loads a low-impedance node."
 foreach half $halves {
     foreach {role top bottom count} $roles {
