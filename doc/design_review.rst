@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation, with nothing simulated. Each finding below
+gives the case that failed, how much it mattered, what we changed and which test or run now covers it.
+Where that run does not exist yet, the table says so, and the item is on the pending list
+(``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cint switched at the output. Signal-dependent channel charge lands on the state and moves gain by
+       2% to 7% and the time constant by 2% to 6% at tt.
+     - high
+     - Cint's bottom plate is wired to the output, and its top plate Y joins X through a switch on
+       phi2e, which opens at virtual ground.
+     - step bench, gain at every corner and tau_match at tt
+   * - R2
+     - Frozen stability and noise decks have no DC path at X, S, Y and the CMFB nodes, so the
+       operating point rails.
+     - high
+     - Bench-only 1 GOhm paths (X to its own output differentially and to VCM in common mode, CMC and
+       CML to their rest values). Each deck prints its operating point and refuses margins unless the
+       output common mode and differential are within 20 mV.
+     - stb_phi1, stb_phi2 and noise at every corner
+   * - R3
+     - Transient benches start railed, so a mismatch sample's start drift swamps the offset fit and the
+       100 kHz bin.
+     - high
+     - Every transient bench except start-up pins X, S, Y, the outputs, the replica, CMC, CML and the
+       first-stage outputs with .ic near their settled values. The step height is read between the
+       asymptotes before and after the step, so a remaining start drift does not enter the gain.
+     - step, offset and psrr benches; the trim search is not built yet
+   * - R4
+     - The noise budget missed the X-side charge, which reaches the state undivided, and the flicker
+       noise of the input pair.
+     - high
+     - The noise command weights every sampling event by its path to the state. With 7 um units the
+       estimate came to 212 uVrms, because the input pair's gates put about 350 fF on X, so every unit
+       was raised to 10 um.
+     - noise bench at every corner (an estimate)
+   * - R5
+     - A 10 MHz GBW leaves 46 to 52 degrees in phase 2.
+     - medium
+     - GBW 6 to 7 MHz, second stage near 2 x 10 uA, Miller capacitor about 1 pF with a nulling
+       resistor.
+     - ota_pm_phi2 at every corner; the Miller capacitor at a tenth is a planted fault on this row
+   * - R6
+     - A sign-only binary search can leave a whole LSB, and the carry step adds about 2 LSB.
+     - high
+     - The search finishes on the nearer of the two codes that bracket zero. The DAC uses long
+       10 nA cells whose carry step is within 0.35 LSB at 3 sigma.
+     - not built yet: the trim search and offset_trimmed are on the pending list
+   * - R7
+     - The offset budget ignored the kit's voff mismatch term, so the trim range covered 1.9 sigma.
+     - high
+     - Input devices of 80 um2 (40 um by 2 um), LSB near 2 mV, range of at least 29 mV.
+     - offset_trimmed and offset_untrimmed on 8 samples, not built yet
+   * - R8
+     - Capacitance from X to an output bypasses the split, about -3.4% of gain per fF with 100 fF
+       units.
+     - high
+     - The schematic carries estimated couplings from X to both outputs (0.3 fF and 0.2 fF). The
+       extracted net coupling is to be held to 0.2 fF.
+     - step bench on the schematic; the extracted rerun is not built yet
+
+Second review
+-------------
+
+All four cases held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ADC samples the output but sees only CLK. An ADC switch that opens 60 ns after phi2e
+       reads an output that has already slewed back towards VCM, and every bench clocked its replica
+       from the internal phi2e.
+     - high
+     - The clock generator drives the ADC sampling phase out on SMP and SMPB. SMP falls just before
+       phi2e and well before phase 1 starts. Every transient bench clocks its replica only from these
+       ports.
+     - own row adc_sample_lead (step bench, every corner, replica switches as the load)
+   * - 2
+     - Nothing set the first stage's common mode, so a 2% load mismatch moves the second stage's
+       current by a large factor while the output CMFB hides it.
+     - high
+     - The first stage has its own switched-capacitor CMFB, which senses O1A and O1B and drives the
+       PMOS load gates (CML) against a replica reference. The loop inverts through the load device.
+     - cm_first_pm_deg inside cmfb_pm_phi1 and cmfb_pm_phi2; own rows for the phase-2 margin, both
+       CMFB margins and the OTA's current on 8 mismatch samples
+   * - 3
+     - Fitting both a and the offset to 40 cycles lets a 2.0 mV offset pass as 1.4 mV within the
+       50 uV residual.
+     - high
+     - The offset fit holds a at the capacitor-ratio value computed from the simulated netlist and
+       fits only the start and the end point. The step bench shows that the fitted time constant
+       lies within 1% of that value at tt.
+     - offset bench; measurement tests of the recursion fit
+   * - 4
+     - Coupling from X to Y bypasses the split like X-to-OUT coupling, because Y follows the output
+       in phase 1. The Y-to-X switch's own wiring is in no model.
+     - high
+     - The schematic carries an X-to-Y estimate that includes the switch's source and drain wiring.
+       The 0.2 fF limit on extracted coupling applies to the sum of X's couplings to OUT and Y, and
+       the switch terminals are to be shielded with VCM.
+     - step bench on the schematic; the extracted check is not built yet and is on the pending list

@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each failure met while building MODISC, with its cause and the fix. Figures are from single-bench runs
+at tt (``signoff sim signoff/modisc.toml BENCH --corner tt``) unless a note says otherwise.
+
+Every bench ran twice
+  ngspice in batch mode runs a deck's analyses once for the ``run`` in the control block and again
+  after the block ends. The second pass doubled the run time and printed ``idd_ua = failed``, because
+  a parameter measure can't be evaluated twice. Every control block now ends with ``quit``.
+
+First stage railed in the pinned start
+  The first step run pinned CML at 1.0 V, which left the PMOS loads nearly off, so O1A and O1B started
+  at 5 mV. With CML pinned at 0.57 V the loads were right, but O1A and O1B, left free, came out of the
+  starting operating point at 1.6 V, and the outputs took 5 us to recover. That recovery left
+  85 mV of differential state decaying with the filter's own time constant. The pinned state now holds
+  O1A and O1B at 0.80 V, CMC at 0.64 V and CML at 0.58 V, values read from the clocked circuit, and
+  the held output starts within 0.1 mV of its settled value.
+
+Gain read against an unsettled baseline
+  The step fit took the held value just before the step as the baseline. The start drift of the
+  previous item was still decaying there, so the gain read 0.79 for a filter whose step height was
+  0.99. The step fit now models both sides of the step with one time constant and reads the height
+  between the two asymptotes. Its tests include a start error of 75 mV still decaying at the step.
+
+Frozen bench found a second operating point
+  With X tied to its own output through 1 GOhm, the frozen phase-1 deck settled with the outputs at
+  0.37 V and the first stage railed high, because a low X common mode turns the input pair off. X now
+  follows its output only differentially and sits at VCM in common mode, as charge sharing with S holds
+  it in the clocked circuit.
+
+First-stage CMFB margin read as 454 degrees
+  X's common mode follows the outputs through Ckeep, Cdump and Cint, and the first stage turns X's
+  common mode into its own with a gain near 20 (the tail's 1.1 MOhm against the loads' 45 MOhm). At
+  the CML break this adds a positive loop X, O1, OUT, X, so the open loop starts near 180 degrees and
+  the margin read-out was meaningless. The first-stage loop is now read with X's common mode held at
+  VCM, and the loop through X's common mode is read separately with both CMFB loops closed. Its peak
+  gain is 0.03 at tt, so it can't destabilise the circuit, and the bench refuses the margin if it
+  reaches 1. A cascoded tail would remove the positive loop at its cause. It needs about 0.1 V more
+  below the input pair's source than the regular-threshold pair leaves at ss_cold.
+
+Noise estimate over the limit
+  With 7 um units (102 fF) the noise estimate came to 212 uVrms against the specification's 200 uVrms.
+  X carries about 465 fF, of which the input pair's gates are 347 fF, and charge left on the X side
+  reaches the state undivided. Every unit was raised to 10 um (206 fF), which brought the estimate to
+  141 uVrms (86 uVrms of pumped OTA noise and 111 uVrms of kT/C). The phase-2 margin fell from 74 to 69
+  degrees, and the fitted time constant moved from -1.7% to -0.8% of the formula.
+
+X common mode slower after the units grew
+  The start-up bench requires X's common mode within 10 mV of its final value. It got there at 50 us
+  with 7 um units and at 61 us with 10 um units, against the specification's 50 us. X's common mode is
+  refreshed only by charge sharing with S, and Cint's larger share now slows each cycle's correction.
+  Bias currents settle at 25 us and the output common mode at 20 us. This is open and listed.
+
+Noise deck wrote its spectrum into the project root
+  The noise command runs ngspice from the project root, so ``wrdata`` with a bare file name wrote
+  there and the command then found no data in its run folder. The decks now name the run folder in
+  full. The sweep also stopped one point short of 2 kHz, which the integration refused, so it now runs
+  to 2.4 kHz.
