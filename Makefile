@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all step bench netlists measure-test test crossings clean
+.PHONY: all step bench netlists measure-test test results clean
 
 all: netlists
 
@@ -28,3 +28,7 @@ test: netlists measure-test
 
 clean:
 	rm -rf build spec
+
+# README results table from the last whole run
+results:
+	tclsh scripts/results.tcl

@@ -13,12 +13,17 @@ vcmsrc vcmsrc 0 0.9
 vsigp sigp 0 pwl(0 0.9 {step_at} 0.9 {step_at + 10n} {0.9 + step_size / 2})
 vsign sign 0 pwl(0 0.9 {step_at} 0.9 {step_at + 10n} {0.9 - step_size / 2})
 
-.save v(repp) v(repn) i(vdd)
+.save v(repp) v(repn) i(vdd) v(smp) v(xdut.p1e)
 .tran 10n {stop}
 
 * supply current over whole cycles after the pre-settle
 .meas tran supply_charge integ i(vdd) from=20u to=400u
 .meas tran idd_ua param='-supply_charge / 380e-6 * 1e6'
+
+* ADC sampling edge ahead of phase 1, with the replica's switches on SMP and SMPB
+.meas tran smp_low when v(smp)={0.2 * vdd} fall=1 td=300.2u
+.meas tran p1_start when v(xdut.p1e)={0.2 * vdd} rise=1 td=300.2u
+.meas tran smp_lead_ns param='(p1_start - smp_low) * 1e9'
 
 .control
 set wr_singlescale

@@ -43,8 +43,10 @@ cest_xp_outn XP OUTN 0.2f
 cest_xn_outn XN OUTN 0.3f
 cest_xn_outp XN OUTP 0.2f
 * Y follows the output in phase 1 while X sits at virtual ground, so X-to-Y coupling bypasses the split too.
-cest_xp_yp XP YP 0.1f
-cest_xn_yn XN YN 0.1f
+* 0.1 fF of routing and 0.2 fF between the Y-to-X switch's source and drain strips, which its device models
+* leave out. At tt 1 fF here costs about 1.6% of gain and 2.1% of time constant.
+cest_xp_yp XP YP 0.3f
+cest_xn_yn XN YN 0.3f
 cest_xp XP VSS 5f
 cest_xn XN VSS 5f
 cest_sp SP VSS 10f

@@ -10,9 +10,11 @@ xinm O1B VIM TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 
 xtail1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* first-stage loads, 2 uA each
-xloada O1A CML VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadb O1B CML VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first-stage loads, 1.84 uA each
+* 8% narrower than the VBPL replica, because the trim DAC feeds 160 nA into each side; at the replica's width the
+* first-stage CM sat 8 mV high and the output CM 14 mV low
+xloada O1A CML VDD VDD sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xloadb O1B CML VDD VDD sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 
 * second stage, 12 uA each
 * six copies of the VREF1 replica, near weak inversion for gm

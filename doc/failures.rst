@@ -52,6 +52,21 @@ X common mode slower after the units grew
   refreshed only by charge sharing with S, and Cint's larger share now slows each cycle's correction.
   Bias currents settle at 25 us and the output common mode at 20 us. This is open and listed.
 
+Output common mode 14 mV low, 24 mV on a mismatch sample
+  The trim DAC feeds 160 nA into each first-stage output, so the PMOS loads, sized like the VBPL
+  replica, had too much current and the first-stage CMFB raised CML by 10 mV. The first stage's common
+  mode then sat 8 mV above VREF1, the drivers ran 13% weak in weak inversion, and the output CMFB
+  pulled CMC down to match, which left the output common mode 14 mV below VCM at tt. On two of 8
+  mismatch samples it reached 21 and 24 mV, and the frozen decks refused their margins. The loads are
+  now 8% narrower than the replica (1.84 um), which brought the nominal OTA current to its design
+  value of 33 uA and the samples' output common mode within 18 mV.
+
+X-to-Y coupling costs gain
+  A step run with 1 fF from X to Y in each half gave a gain of 0.983 and a time constant 2.7% short
+  of the formula, against 0.998 and 0.9% with 0.1 fF. So 1 fF costs about 1.6% of gain and 2.1% of
+  time constant with 10 um units. The estimate now holds 0.3 fF, which includes the Y-to-X switch's
+  source and drain strips, and the step run with it gave 0.995 and -1.3%.
+
 Noise deck wrote its spectrum into the project root
   The noise command runs ngspice from the project root, so ``wrdata`` with a bare file name wrote
   there and the command then found no data in its run folder. The decks now name the run folder in

@@ -1,0 +1,90 @@
+# MODISC
+
+MODISC is a fully differential, first-order switched-capacitor low-pass filter on SKY130. It averages a
+rail's current-sense voltage ahead of a telemetry ADC, with a 2.0 kHz corner from a 1 MHz clock and unity
+DC gain. The integrator uses the split-integrating-capacitor technique (Nagaraj, "A parasitic-insensitive
+area-efficient approach for realizing very large time constants in switched-capacitor circuits", 1989).
+The feedback capacitor is split into Cint, a small Ckeep and a large Cdump. In phase 1 the sampled charge
+divides between Ckeep and Cdump, and in phase 2 Cdump is emptied to VCM while Ckeep hands its share to
+Cint. With a = Cd·Ckeep / (Cint·(Ckeep + Cdump)) = 1/80 the output follows
+
+    V[n+1] = (1 - a)·V[n] + a·(Cin/Cd)·Vin[n]
+
+which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 10 µm
+cap_mim_m3_1 units (about 206 fF), so the ratio holds at the kit's cap corners.
+
+```
+                 phi2d       phi1d
+ INP/INN ---o/o--+--o/o-- VCM                 Cin   2 units
+ OUTN/OUTP --o/o-+--o/o-- VCM                 Cd    2 units (opposite output)
+          +------+-------+ S
+          |     Cdump    free plate: phi1d OUT, phi2d VCM        7 units
+  S --o/o-- X  (phi1e)        S --o/o-- VCM (phi2e)
+  X --- Ckeep --- free plate: phi1d OUT, phi2d VCM               1 unit
+  X --o/o-- Y (phi2e)    Y --- Cint --- OUT (wired)              20 units
+  X --> modisc_ota --> OUTP/OUTN --> ADC sampling switch (SMP)
+        ^ modisc_cmfb (output and first-stage CM)   ^ modisc_trimdac <- TRIM[4:0]
+ IBIAS --> modisc_bias --> every bias      CLK --> modisc_clkgen --> every switch, SMP/SMPB
+```
+
+## Results
+
+<!-- results: typed out by scripts/results.tcl from the last signoff run -->
+<!-- end of results -->
+
+Every figure above comes from the schematic, with estimated wire loads. The noise figure is an estimate
+from .noise in each frozen phase plus the kT/C of every sampling event, because ngspice has no periodic
+noise analysis. Rows that are not met or not built yet are listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, 0 C to 100 C |
+| INP, INN | input | differential input, common mode 0.9 V |
+| OUTP, OUTN | output | differential output, common mode 0.9 V, valid in phase 2 |
+| VCM | input | 0.9 V common-mode reference |
+| IBIAS | input | 2 µA into the pin |
+| CLK | input | 1 MHz, 50% duty; high is phase 1 |
+| TRIM0 to TRIM4 | input | static offset-binary trim code, CMOS levels |
+| SMP, SMPB | output | ADC sampling phase and its complement. SMP falls before phase 1 starts, at least 2 ns ahead with two transmission gates (7 µm LVT NMOS and 5 µm PMOS each) as its load |
+
+The ADC must open its sampling switch on SMP. After SMP falls the output returns towards VCM for phase 1.
+
+## Use
+
+    make step     # the whole filter's step response at tt, with its figures
+    make test     # measurement tests, then signoff run on every configuration in signoff/
+
+`make bench BENCH=stb_phi2 CORNER=ss_cold` runs any bench at one corner, and `make results` rewrites the
+table above from the last whole run.
+
+## Benches
+
+Every bench feeds the input through 1 kΩ per side and CLK through a bench inverter, loads the outputs
+with an ADC replica (a modisc_tgate and 1 pF per side, clocked from SMP and SMPB), and feeds the bias
+current, the clock driver and the replica from a supply of their own. Transient benches other than
+start-up begin from a pinned state near the settled one.
+
+| Bench | Figures | How | Run time at tt |
+|---|---|---|---|
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 2 min 10 s |
+| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs and at CML | 2 s |
+| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 38 s |
+| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica, 8 mismatch samples | 1 min 45 s for 8 samples on 8 cores |
+| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C (an estimate) | 2 s |
+| offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 24 s |
+
+Run times are from single `signoff sim` runs on this machine. A whole `signoff run` took about 6 minutes
+on 8 cores and 40 CPU-minutes.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs every bench at tt, ss_cold and ff_hot and on the
+mismatch samples, and holds each figure to the specification's limits in `signoff/modisc.limits.toml`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+The measurement code lives in `measure/` (Tcl) and has its own tests in `tests/`. The design review's
+findings and how each is covered are in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
