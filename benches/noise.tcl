@@ -125,7 +125,7 @@ foreach spectrum $spectra {
 
 # kT/C of each sampling event per half, in fF, with its weight on the state:
 # S leaving VCM (all of S, divided by the split), S leaving X and Y leaving X (the X side, undivided)
-set c_x [expr {$ckeep + $wire_ff + 1e15 * [tcl::mathfunc::max {*}$x_capacitance]}]
+set c_x [expr {$ckeep + $cx + $wire_ff + 1e15 * [tcl::mathfunc::max {*}$x_capacitance]}]
 set c_s [expr {$cin + $cd + $cdump}]
 set share [expr {$ckeep / ($ckeep + $cdump)}]
 set charge [expr {$kt * 1e-15 * ($c_s * $share * $share + $c_s * $c_x / ($c_s + $c_x) + $c_x * $cint / ($c_x + $cint))}]

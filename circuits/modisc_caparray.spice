@@ -1,6 +1,6 @@
 * Filter capacitors of both halves, typed out by scripts/caparray.tcl
 
-.subckt modisc_caparray SP XP YP AP BP KP DP OUTP SN XN YN AN BN KN DN OUTN
+.subckt modisc_caparray SP XP YP AP BP KP DP OUTP SN XN YN AN BN KN DN OUTN VCM
 * Units of about 206 fF (10 um square) so that every ratio is a count and the cap corner's edge shift cancels.
 * The bottom plate goes to the driven side of each capacitor, so its substrate capacitance loads a low-impedance node.
 
@@ -46,6 +46,10 @@ xcint_p18 YP OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcint_p19 YP OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcint_p20 YP OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* cx P, 2 units
+xcx_p1 XP VCM sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcx_p2 XP VCM sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * cin N, 2 units
 xcin_n1 SN AN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcin_n2 SN AN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -87,4 +91,8 @@ xcint_n17 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcint_n18 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcint_n19 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcint_n20 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* cx N, 2 units
+xcx_n1 XN VCM sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcx_n2 XN VCM sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends modisc_caparray

@@ -6,7 +6,7 @@
 xcmfb OUTP OUTN CMC VCM VBN O1A O1B CML VREF1 VBPL P1D P1DB P2D P2DB VDD VSS modisc_cmfb
 xtrim T0 T1 T2 T3 T4 O1A O1B VBPD VDD VSS modisc_trimdac
 
-xcap SP XP YP AP BP KP DP OUTP SN XN YN AN BN KN DN OUTN modisc_caparray
+xcap SP XP YP AP BP KP DP OUTP SN XN YN AN BN KN DN OUTN VCM modisc_caparray
 
 * early switches, opened at virtual ground or VCM
 xsx_p SP XP P1E P1EB VDD VSS modisc_tgate

@@ -115,8 +115,11 @@ proc netlist::filter_ratio {path half edge_um} {
         }
         set $role [dict get $pairs $key]
     }
+    # X's common-mode capacitor to VCM, where there is one, loads X but leaves the ratio alone
+    set key [lsort [list X$half VCM]]
+    set cx [expr {[dict exists $pairs $key] ? [dict get $pairs $key] : 0.0}]
     set a [expr {$cd * $ckeep / ($cint * ($ckeep + $cdump))}]
-    return [dict create a $a gain [expr {$cin / $cd}] cin $cin cd $cd ckeep $ckeep cdump $cdump cint $cint]
+    return [dict create a $a gain [expr {$cin / $cd}] cin $cin cd $cd ckeep $ckeep cdump $cdump cint $cint cx $cx]
 }
 
 # Instance lines of a subcircuit as lists: name, nodes..., model (the last word before parameters)

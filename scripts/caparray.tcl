@@ -8,13 +8,20 @@ set unit_um 10
 set unit_ff [format %.0f [expr {2.0 * ($unit_um + 0.15) ** 2}]]
 set halves {P N}
 
-# role, top-plate node, bottom-plate node, units
+# role, top-plate node, bottom-plate node, units; VCM is shared by the halves
+# cx holds X's common mode: X is refreshed only by charge sharing with S, and without cx its common mode took
+# 54 to 63 us to settle after a supply ramp
 set roles {
     cin   S A 2
     cd    S B 2
     ckeep X K 1
     cdump S D 7
     cint  Y OUT 20
+    cx    X VCM 2
+}
+
+proc node_name {node half} {
+    expr {$node eq "VCM" ? $node : "$node$half"}
 }
 
 set out [open [file join [file dirname [info script]] .. circuits modisc_caparray.spice] w]
@@ -26,6 +33,7 @@ foreach half $halves {
         lappend ports $node$half
     }
 }
+lappend ports VCM
 puts $out ".subckt modisc_caparray [join $ports]"
 puts $out "* Units of about $unit_ff fF ($unit_um um square) so that every ratio is a count and the cap corner's edge shift cancels."
 puts $out "* The bottom plate goes to the driven side of each capacitor, so its substrate capacitance loads a low-impedance node."
@@ -34,7 +42,7 @@ foreach half $halves {
         puts $out ""
         puts $out "* $role $half, $count units"
         for {set index 1} {$index <= $count} {incr index} {
-            puts $out "x${role}_[string tolower $half]$index $top$half $bottom$half sky130_fd_pr__cap_mim_m3_1 w=$unit_um l=$unit_um"
+            puts $out "x${role}_[string tolower $half]$index [node_name $top $half] [node_name $bottom $half] sky130_fd_pr__cap_mim_m3_1 w=$unit_um l=$unit_um"
         }
     }
 }

@@ -265,6 +265,13 @@ test ratio-edge "the edge shift cancels between identical units" -body {
     near [dict get $low a] [dict get $high a] 1e-12
 } -result 1
 
+test ratio-cx "X's capacitor to VCM is read in either plate order and leaves the ratio alone" -body {
+    set ratio [netlist::filter_ratio [file join $cases caparray_cx.spice] P 0.15]
+    set unit [expr {2.0 * 7.15 * 7.15}]
+    list [near [dict get $ratio cx] [expr {3 * $unit}] 1e-9] [near [dict get $ratio a] [expr {1.0 / 80}] 1e-12] \
+        [dict get [netlist::filter_ratio [file join $cases caparray_80.spice] P 0.15] cx]
+} -result {1 1 0.0}
+
 test ratio-missing-role "an array without Cint fails" -body {
     netlist::filter_ratio [file join $cases caparray_nocint.spice] P 0.15
 } -returnCodes error -match glob -result {*cint*}
