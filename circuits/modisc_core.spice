@@ -44,7 +44,7 @@ cest_xn_outn XN OUTN 0.3f
 cest_xn_outp XN OUTP 0.2f
 * Y follows the output in phase 1 while X sits at virtual ground, so X-to-Y coupling bypasses the split too.
 * 0.1 fF of routing and 0.2 fF between the Y-to-X switch's source and drain strips, which its device models
-* leave out. At tt 1 fF here costs about 1.6% of gain and 2.1% of time constant.
+* leave out. With 10 um units 1 fF here cost 1.6% of gain and 2.1% of time constant at tt.
 cest_xp_yp XP YP 0.3f
 cest_xn_yn XN YN 0.3f
 cest_xp XP VSS 5f
@@ -53,15 +53,15 @@ cest_sp SP VSS 10f
 cest_sn SN VSS 10f
 cest_yp YP VSS 5f
 cest_yn YN VSS 5f
-* bottom plates over the substrate, about 3.5 fF a 10 um unit (metal 3 to substrate near 0.035 fF/um2)
-cest_ap AP VSS 7f
-cest_an AN VSS 7f
-cest_bp BP VSS 7f
-cest_bn BN VSS 7f
-cest_kp KP VSS 3.5f
-cest_kn KN VSS 3.5f
-cest_dp DP VSS 25f
-cest_dn DN VSS 25f
+* bottom plates over the substrate, about 5 fF a 12 um unit (metal 3 to substrate near 0.035 fF/um2)
+cest_ap AP VSS 10f
+cest_an AN VSS 10f
+cest_bp BP VSS 10f
+cest_bn BN VSS 10f
+cest_kp KP VSS 5f
+cest_kn KN VSS 5f
+cest_dp DP VSS 35f
+cest_dn DN VSS 35f
 cest_outp OUTP VSS 25f
 cest_outn OUTN VSS 25f
 cest_o1a O1A VSS 5f

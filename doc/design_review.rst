@@ -47,7 +47,7 @@ First review
      - high
      - The noise command weights every sampling event by its path to the state. With 7 um units the
        estimate came to 212 uVrms, because the input pair's gates put about 350 fF on X, so every unit
-       was raised to 10 um.
+       was raised, to 12 um in the end (295 fF).
      - noise bench at every corner (an estimate)
    * - R5
      - A 10 MHz GBW leaves 46 to 52 degrees in phase 2.

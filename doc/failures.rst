@@ -43,14 +43,19 @@ Noise estimate over the limit
   With 7 um units (102 fF) the noise estimate came to 212 uVrms against the specification's 200 uVrms.
   X carries about 465 fF, of which the input pair's gates are 347 fF, and charge left on the X side
   reaches the state undivided. Every unit was raised to 10 um (206 fF), which brought the estimate to
-  141 uVrms (86 uVrms of pumped OTA noise and 111 uVrms of kT/C). The phase-2 margin fell from 74 to 69
-  degrees, and the fitted time constant moved from -1.7% to -0.8% of the formula.
+  141 uVrms at tt (86 uVrms of pumped OTA noise and 111 uVrms of kT/C). The phase-2 margin fell from 74
+  to 69 degrees, and the fitted time constant moved from -1.7% to -0.8% of the formula. The units grew
+  again to 12 um for the next item.
 
 X common mode slower after the units grew
   The start-up bench requires X's common mode within 10 mV of its final value. It got there at 50 us
-  with 7 um units and at 61 us with 10 um units, against the specification's 50 us. X's common mode is
-  refreshed only by charge sharing with S, and Cint's larger share now slows each cycle's correction.
-  Bias currents settle at 25 us and the output common mode at 20 us. This is open and listed.
+  with 7 um units and at 54 to 63 us over the corners with 10 um units, against the specification's
+  50 us. X's common mode overshoots to 1.14 V when the outputs come up late in the supply ramp, and it
+  is refreshed only by charge sharing with S. The input pair's gate capacitance does not help, because
+  the tail follows X in common mode, so each cycle removed only about 6% of the error. Two units from
+  each X to VCM (cx) raise that to about 11%, and X settled at 40 to 42 us. They also raised the noise
+  estimate to 183 uVrms at ff_hot, past the 180 uVrms at which every unit is to grow, so the units went
+  to 12 um (295 fF). The whole run with both changes is the one in the README.
 
 Output common mode 14 mV low, 24 mV on a mismatch sample
   The trim DAC feeds 160 nA into each first-stage output, so the PMOS loads, sized like the VBPL

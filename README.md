@@ -10,8 +10,10 @@ Cint. With a = Cd·Ckeep / (Cint·(Ckeep + Cdump)) = 1/80 the output follows
 
     V[n+1] = (1 - a)·V[n] + a·(Cin/Cd)·Vin[n]
 
-which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 10 µm
-cap_mim_m3_1 units (about 206 fF), so the ratio holds at the kit's cap corners.
+which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 12 µm
+cap_mim_m3_1 units (about 295 fF), so the ratio holds at the kit's cap corners. Two more units from
+each X to VCM (cx) hold X's common mode, which has no DC path and is refreshed only by charge sharing
+with S.
 
 ```
                  phi2d       phi1d
@@ -22,6 +24,7 @@ cap_mim_m3_1 units (about 206 fF), so the ratio holds at the kit's cap corners.
   S --o/o-- X  (phi1e)        S --o/o-- VCM (phi2e)
   X --- Ckeep --- free plate: phi1d OUT, phi2d VCM               1 unit
   X --o/o-- Y (phi2e)    Y --- Cint --- OUT (wired)              20 units
+  X --- cx --- VCM                                               2 units
   X --> modisc_ota --> OUTP/OUTN --> ADC sampling switch (SMP)
         ^ modisc_cmfb (output and first-stage CM)   ^ modisc_trimdac <- TRIM[4:0]
  IBIAS --> modisc_bias --> every bias      CLK --> modisc_clkgen --> every switch, SMP/SMPB
