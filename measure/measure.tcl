@@ -75,32 +75,8 @@ proc measure::exp_fit {values} {
     if {$count < 8} {
         error "an exponential fit needs at least 8 samples, not $count"
     }
-    set low 0.5
-    set high [expr {50.0 * $count}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set a [expr {$high - $ratio * ($high - $low)}]
-    set b [expr {$low + $ratio * ($high - $low)}]
-    set fa [lindex [exp_residual $values $a] 0]
-    set fb [lindex [exp_residual $values $b] 0]
-    for {set step 0} {$step < 200} {incr step} {
-        if {$fa < $fb} {
-            set high $b
-            set b $a
-            set fb $fa
-            set a [expr {$high - $ratio * ($high - $low)}]
-            set fa [lindex [exp_residual $values $a] 0]
-        } else {
-            set low $a
-            set a $b
-            set fa $fb
-            set b [expr {$low + $ratio * ($high - $low)}]
-            set fb [lindex [exp_residual $values $b] 0]
-        }
-        if {$high - $low < 1e-9 * $high} {
-            break
-        }
-    }
-    set tau [expr {($low + $high) / 2.0}]
+    set tau [golden_minimum [list apply {{values tau} {lindex [measure::exp_residual $values $tau] 0}} $values] \
+        0.5 [expr {50.0 * $count}]]
     lassign [exp_residual $values $tau] residual final span
     set largest [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
     if {abs($span) <= 1e-9 * $largest + 1e-15} {
@@ -139,32 +115,8 @@ proc measure::step_fit {before_cycles before_values after_cycles after_values} {
         lappend samples [list [expr {$n - $origin}] 1 $y]
     }
     set span [expr {[lindex $after_cycles end] - $origin}]
-    set low 0.5
-    set high [expr {50.0 * $span}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set a [expr {$high - $ratio * ($high - $low)}]
-    set b [expr {$low + $ratio * ($high - $low)}]
-    set fa [dict get [step_residual $samples $a] rms]
-    set fb [dict get [step_residual $samples $b] rms]
-    for {set step 0} {$step < 200} {incr step} {
-        if {$fa < $fb} {
-            set high $b
-            set b $a
-            set fb $fa
-            set a [expr {$high - $ratio * ($high - $low)}]
-            set fa [dict get [step_residual $samples $a] rms]
-        } else {
-            set low $a
-            set a $b
-            set fa $fb
-            set b [expr {$low + $ratio * ($high - $low)}]
-            set fb [dict get [step_residual $samples $b] rms]
-        }
-        if {$high - $low < 1e-9 * $high} {
-            break
-        }
-    }
-    set tau [expr {($low + $high) / 2.0}]
+    set tau [golden_minimum [list apply {{samples tau} {dict get [measure::step_residual $samples $tau] rms}} $samples] \
+        0.5 [expr {50.0 * $span}]]
     if {$tau > 40.0 * $span || $tau < 0.6} {
         error "the fitted time constant of $tau cycles lies at the end of the search range"
     }
@@ -194,6 +146,34 @@ proc measure::step_residual {samples tau} {
         set sum [expr {$sum + $error * $error}]
     }
     return [dict create rest $rest height $height rms [expr {sqrt($sum / [llength $rows])}]]
+}
+
+# Golden-section search for the minimum of a one-argument command prefix between low and high
+proc measure::golden_minimum {score low high} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [{*}$score $a]
+    set fb [{*}$score $b]
+    for {set step 0} {$step < 200} {incr step} {
+        if {$fa < $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [{*}$score $a]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [{*}$score $b]
+        }
+        if {$high - $low < 1e-9 * $high} {
+            break
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 # For a fixed tau: rms residual, final value and span of the best fit.

@@ -89,6 +89,10 @@ test peak-garbled "a value that is not a number fails" -body {
     measure::peak_magnitude {0.3 x} {0.4 0.1}
 } -returnCodes error -match glob -result {*not a number*}
 
+test golden-minimum "the search finds an interior minimum, not an end of the range" -body {
+    near [measure::golden_minimum {apply {{x} {expr {($x - 3.0) ** 2}}}} 0.0 10.0] 3.0 1e-6
+} -result 1
+
 test tau-from-a "a = 1/80 gives 79.5 periods" -body {
     near [measure::tau_from_a [expr {1.0 / 80}]] 79.499 0.001
 } -result 1
