@@ -110,8 +110,8 @@ All four cases held for the plan as written.
        50 uV residual.
      - high
      - The offset fit holds a at the capacitor-ratio value computed from the simulated netlist and
-       fits only the start and the end point. The step bench shows that the fitted time constant
-       lies within 1% of that value at tt.
+       fits only the start and the end point. In the run of the README the step bench's fitted time
+       constant is 1.0% shorter than that value at tt, which moves a fitted offset by under 1%.
      - offset bench; measurement tests of the recursion fit
    * - 4
      - Coupling from X to Y bypasses the split like X-to-OUT coupling, because Y follows the output

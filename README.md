@@ -71,15 +71,17 @@ start-up begin from a pinned state near the settled one.
 
 | Bench | Figures | How | Run time at tt |
 |---|---|---|---|
-| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 2 min 10 s |
-| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs and at CML | 2 s |
-| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 38 s |
-| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica, 8 mismatch samples | 1 min 45 s for 8 samples on 8 cores |
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 2 min 2 s |
+| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 3 s each |
+| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 30 s |
+| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica, 8 mismatch samples | 1 min 18 s for the 8 samples side by side on 8 cores |
 | noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C (an estimate) | 2 s |
-| offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 24 s |
+| offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 21 s |
 
-Run times are from single `signoff sim` runs on this machine. A whole `signoff run` took about 6 minutes
-on 8 cores and 40 CPU-minutes.
+Run times are from single `signoff sim ... --corner tt` runs, one after another on an otherwise idle
+8-core machine. The whole `signoff run` behind the results table took 6 minutes 13 seconds on 8 cores
+and 44 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
+it. At tt and code 16 it gave 0.014 mV.
 
 ## Sign-off
 
