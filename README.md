@@ -33,6 +33,32 @@ with S.
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
+From `signoff run signoff/modisc.toml` on 2026-12-25 06:31 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2026.5 | Hz | ff_hot | 2022.1 | 2026.5 | met on the schematic |
+| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -1.0011 | % | tt | -1.0011 | -1.0011 | met on the schematic |
+| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 0.9954 | V/V | ss_cold | 0.9954 | 0.99721 | met on the schematic |
+| supply current without the bench bias current | at most 60 | 32.775 | uA | tt | 32.775 | 32.775 | met on the schematic |
+| OTA differential phase margin, phase 1 network | at least 55 | 76.562 | deg | ss_cold | 76.562 | 84.327 | met on the schematic |
+| OTA differential phase margin, phase 2 network | at least 55 | 61.452 | deg | ss_cold | 61.452 | 66.255 | met on the schematic |
+| common-mode loop phase margin, phase 1 network | at least 45 | 97.302 | deg | ff_hot | 97.302 | 98.658 | met on the schematic |
+| common-mode loop phase margin, phase 2 network | at least 45 | 102.79 | deg | ff_hot | 102.79 | 103.61 | met on the schematic |
+| bias currents and output common mode settled after the supply ramp | at most 50 | 43 | us | ss_cold | 38 | 43 | met on the schematic |
+| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 60.19 | dB | ss_cold sample 8 | 60.19 | 81.821 | met on the schematic |
+| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 |  | mV |  |  |  | not measured |
+| spread of the input-referred offset before trim (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
+| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
+| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 156.52 | uVrms | ff_hot | 131.74 | 156.52 | met on the schematic |
+| real-number model against the transistors on corner frequency | at least -3, at most 3 |  | % |  |  |  | not measured |
+| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2026.5 | Hz | ff_hot | 2022.1 | 2026.5 | met on the schematic (stretch) |
+| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 |  | dB |  |  |  | not measured (stretch) |
+| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 8.9037 | ns | tt | 8.9037 | 13.217 | met on the schematic |
+| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 63.087 | deg | tt sample 7 | 63.087 | 72.022 | met on the schematic |
+| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 97.463 | deg | tt sample 2 | 97.463 | 98.612 | met on the schematic |
+| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 102.38 | deg | tt sample 2 | 102.38 | 104.69 | met on the schematic |
+| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 30.11 | uA | tt sample 6 | 30.11 | 39.903 | met on the schematic |
 <!-- end of results -->
 
 Every figure above comes from the schematic, with estimated wire loads. The noise figure is an estimate
@@ -79,8 +105,8 @@ start-up begin from a pinned state near the settled one.
 | offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 21 s |
 
 Run times are from single `signoff sim ... --corner tt` runs, one after another on an otherwise idle
-8-core machine. The whole `signoff run` behind the results table took 6 minutes 13 seconds on 8 cores
-and 44 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
+8-core machine. The whole `signoff run` behind the results table took 5 minutes 7 seconds on 8 cores
+and 36 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
 it. At tt and code 16 it gave 0.014 mV.
 
 ## Sign-off
