@@ -116,22 +116,13 @@ foreach phase {1 2} {
 set ratio [netlist::filter_ratio $netlist P [netlist::mim_edge_um $::env(SIGNOFF_CAP)]]
 dict with ratio {}
 set pump [expr {($cin + $cd + $cdump) / $cd}]
-set ota_power 0.0
-foreach spectrum $spectra {
-    lassign $spectrum frequencies densities
-    set power [measure::integrate $frequencies [lmap density $densities {expr {$density * $density}}] $band_low $band_high]
-    set ota_power [expr {max($ota_power, $pump * $pump * $power)}]
-}
+set ota_power [measure::pumped_noise $spectra $pump $band_low $band_high]
 
-# kT/C of each sampling event per half, in fF, with its weight on the state:
-# S leaving VCM (all of S, divided by the split), S leaving X and Y leaving X (the X side, undivided)
+# kT/C of every sampling event, weighted by its path to the state
 set c_x [expr {$ckeep + $cx + $wire_ff + 1e15 * [tcl::mathfunc::max {*}$x_capacitance]}]
 set c_s [expr {$cin + $cd + $cdump}]
-set share [expr {$ckeep / ($ckeep + $cdump)}]
-set charge [expr {$kt * 1e-15 * ($c_s * $share * $share + $c_s * $c_x / ($c_s + $c_x) + $c_x * $cint / ($c_x + $cint))}]
-set state_variance [expr {2.0 * $charge / ($cint * 1e-15) ** 2}]
-# A white state sequence passes the same pole as the input, so referred to the input it is flat.
-set ktc_power [expr {2.0 * $state_variance * $period * ($band_high - $band_low) / ($a * $gain) ** 2}]
+set ktc_power [measure::ktc_noise $kt $period $band_low $band_high $a $gain [expr {$c_s * 1e-15}] [expr {$c_x * 1e-15}] \
+    [expr {$cint * 1e-15}] [expr {$ckeep / ($ckeep + $cdump)}]]
 
 measure::figure ota_noise_uvrms [expr {sqrt($ota_power) * 1e6}]
 measure::figure ktc_noise_uvrms [expr {sqrt($ktc_power) * 1e6}]

@@ -403,6 +403,44 @@ proc measure::recursion_fit {values a} {
     return [dict create final $final start $start rms [expr {sqrt($sum / $count)}]]
 }
 
+# Noise sums
+
+# Largest input-referred power of the OTA's noise over the phase networks. Each spectrum is a pair of lists,
+# frequencies and densities in V/sqrt(Hz) at X, and the pump ratio refers X to the input.
+proc measure::pumped_noise {spectra pump low high} {
+    if {![llength $spectra]} {
+        error "no noise spectrum to sum"
+    }
+    if {![string is double -strict $pump] || $pump <= 0.0} {
+        error "the pump ratio $pump is not a positive number"
+    }
+    set worst 0.0
+    foreach spectrum $spectra {
+        lassign $spectrum frequencies densities
+        set power [integrate $frequencies [lmap density $densities {expr {$density * $density}}] $low $high]
+        set worst [expr {max($worst, $pump * $pump * $power)}]
+    }
+    return $worst
+}
+
+# Input-referred power of the sampled kT/C from low to high, for both halves. Charge sampled at S reaches the
+# state divided by the split (share = Ckeep / (Ckeep + Cdump)); charge left on the X side when S leaves X and
+# when Y leaves X reaches it undivided. The state sequence is white and passes the same pole as the input,
+# so referred to the input it is flat. Capacitances in farads, period in seconds.
+proc measure::ktc_noise {kt period low high a gain c_s c_x cint share} {
+    foreach {name value} [list kT $kt period $period "C at S" $c_s "C at X" $c_x Cint $cint] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "$name = $value is not a positive number"
+        }
+    }
+    if {$share <= 0.0 || $share > 1.0 || $a <= 0.0 || $a >= 1.0 || $high <= $low} {
+        error "share $share, a $a or band $low to $high is out of range"
+    }
+    set charge [expr {$kt * ($c_s * $share * $share + $c_s * $c_x / ($c_s + $c_x) + $c_x * $cint / ($c_x + $cint))}]
+    set state_variance [expr {2.0 * $charge / ($cint * $cint)}]
+    return [expr {2.0 * $state_variance * $period * ($high - $low) / ($a * $gain) ** 2}]
+}
+
 # Integration
 
 # Trapezoidal integral of y(x) from low to high, with x rising

@@ -218,6 +218,42 @@ test recursion-bad-a "a of zero fails" -body {
 
 # samples, integrals and settling
 
+# noise sums
+
+test ktc-known "kT/C with equal capacitors worked by hand" -body {
+    # 250 + 500 + 500 fF of kT gives 5e-33 C2, 1e-8 V2 of state, 8e-11 V2 in 1 kHz at a = 0.5
+    near [expr {sqrt([measure::ktc_noise 4e-21 1e-6 0.0 1000.0 0.5 1.0 1e-12 1e-12 1e-12 0.5])}] 8.944e-6 1e-9
+} -result 1
+
+test ktc-share "charge at S counts only through the split" -body {
+    set whole [measure::ktc_noise 4e-21 1e-6 0.0 1000.0 0.5 1.0 1e-12 1e-12 1e-12 1.0]
+    set half [measure::ktc_noise 4e-21 1e-6 0.0 1000.0 0.5 1.0 1e-12 1e-12 1e-12 0.5]
+    near [expr {$whole / $half}] [expr {2000.0 / 1250.0}] 1e-12
+} -result 1
+
+test ktc-garbled "a negative capacitance fails" -body {
+    measure::ktc_noise 4e-21 1e-6 0.0 1000.0 0.5 1.0 -1e-12 1e-12 1e-12 0.5
+} -returnCodes error -match glob -result {*not a positive number*}
+
+proc flat_spectrum {density} {
+    list {1.0 10.0 100.0 1000.0 2400.0} [lrepeat 5 $density]
+}
+
+test pumped-known "a flat 100 nV/rtHz pumped 5.5 times over 1 Hz to 2 kHz" -body {
+    near [expr {sqrt([measure::pumped_noise [list [flat_spectrum 1e-7]] 5.5 1.0 2000.0])}] [expr {5.5e-7 * sqrt(1999.0)}] 1e-12
+} -result 1
+
+test pumped-worst-both-orders "the noisier phase is kept in either order" -body {
+    set quiet [flat_spectrum 1e-7]
+    set loud [flat_spectrum 2e-7]
+    list [near [measure::pumped_noise [list $quiet $loud] 1.0 1.0 2000.0] [expr {4e-14 * 1999.0}] 1e-20] \
+        [near [measure::pumped_noise [list $loud $quiet] 1.0 1.0 2000.0] [expr {4e-14 * 1999.0}] 1e-20]
+} -result {1 1}
+
+test pumped-short "a spectrum that stops short of the band fails" -body {
+    measure::pumped_noise [list {{1.0 10.0 1995.0} {1e-7 1e-7 1e-7}}] 1.0 1.0 2000.0
+} -returnCodes error -match glob -result {*outside the data*}
+
 test sample-interpolates "linear interpolation between points" -body {
     measure::sample {0 1 2} {0 10 30} {0.5 1.5 2}
 } -result {5.0 20.0 30}

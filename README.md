@@ -30,6 +30,12 @@ with S.
  IBIAS --> modisc_bias --> every bias      CLK --> modisc_clkgen --> every switch, SMP/SMPB
 ```
 
+The OTA is a two-stage Miller amplifier with a 40 µm by 2 µm NMOS input pair. Its first stage has a
+common-mode loop of its own: the switched-capacitor CMFB senses O1A and O1B and drives the PMOS load gates
+(CML) so that the first stage sits at VREF1, the gate voltage of a replica of the second-stage drivers.
+A second loop senses the outputs and drives the second stage's NMOS sinks (CMC) so that the outputs sit at
+VCM. The stability benches read both loops, and cm_pm_deg is the lower of the two margins.
+
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
