@@ -39,7 +39,7 @@ VCM. The stability benches read both loops, and cm_pm_deg is the lower of the tw
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` on 2026-12-25 06:31 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/modisc.toml` on 2026-12-25 06:44 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -111,8 +111,8 @@ start-up begin from a pinned state near the settled one.
 | offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 21 s |
 
 Run times are from single `signoff sim ... --corner tt` runs, one after another on an otherwise idle
-8-core machine. The whole `signoff run` behind the results table took 5 minutes 7 seconds on 8 cores
-and 36 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
+8-core machine. The whole `signoff run` behind the results table took 5 minutes 37 seconds on 8 cores
+and 40 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
 it. At tt and code 16 it gave 0.014 mV.
 
 ## Sign-off
