@@ -68,26 +68,6 @@ proc measure::sample {xs ys points} {
 
 # Exponential step fit
 
-# Least-squares y[n] = final + (start - final) * exp(-n / tau) with tau in samples.
-# The linear pair is solved exactly for each tau, and tau is found by golden-section search on the residual.
-proc measure::exp_fit {values} {
-    set count [llength $values]
-    if {$count < 8} {
-        error "an exponential fit needs at least 8 samples, not $count"
-    }
-    set tau [golden_minimum [list apply {{values tau} {lindex [measure::exp_residual $values $tau] 0}} $values] \
-        0.5 [expr {50.0 * $count}]]
-    lassign [exp_residual $values $tau] residual final span
-    set largest [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
-    if {abs($span) <= 1e-9 * $largest + 1e-15} {
-        error "the record holds no step to fit"
-    }
-    if {$tau > 40.0 * $count || $tau < 0.6} {
-        error "the fitted time constant of $tau samples lies at the end of the search range"
-    }
-    return [dict create tau $tau final $final start [expr {$final + $span}] rms $residual]
-}
-
 # Step on a record whose start has not settled. A first-order system from an unknown state gives
 #   before the step: y[n] = rest + D exp(-n / tau)
 #   after the step:  y[n] = rest + height + E exp(-n / tau)
@@ -174,31 +154,6 @@ proc measure::golden_minimum {score low high} {
         }
     }
     return [expr {($low + $high) / 2.0}]
-}
-
-# For a fixed tau: rms residual, final value and span of the best fit.
-proc measure::exp_residual {values tau} {
-    set n 0
-    set s_e 0.0; set s_ee 0.0; set s_y 0.0; set s_ey 0.0
-    foreach y $values {
-        set e [expr {exp(-$n / $tau)}]
-        set s_e [expr {$s_e + $e}]
-        set s_ee [expr {$s_ee + $e * $e}]
-        set s_y [expr {$s_y + $y}]
-        set s_ey [expr {$s_ey + $e * $y}]
-        incr n
-    }
-    set det [expr {$n * $s_ee - $s_e * $s_e}]
-    set span [expr {($n * $s_ey - $s_e * $s_y) / $det}]
-    set final [expr {($s_y - $span * $s_e) / $n}]
-    set sum 0.0
-    set n 0
-    foreach y $values {
-        set error [expr {$y - $final - $span * exp(-$n / $tau)}]
-        set sum [expr {$sum + $error * $error}]
-        incr n
-    }
-    return [list [expr {sqrt($sum / $n)}] $final $span]
 }
 
 # Time constant of V[n+1] = (1 - a) V[n] + a G Vin in samples
@@ -358,11 +313,7 @@ proc measure::lseq_from {first last} {
 }
 
 proc measure::lseq_upto {count} {
-    set result {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend result $i
-    }
-    return $result
+    lseq_from 0 [expr {$count - 1}]
 }
 
 # Offset fit

@@ -14,9 +14,6 @@ proc near {value expected tolerance} {
 
 # exponential fit
 
-proc step_samples {count tau final start} {
-    lmap n [lseq $count] {expr {$final + ($start - $final) * exp(-$n / $tau)}}
-}
 if {[info commands lseq] eq ""} {
     proc lseq {count} {
         set result {}
@@ -24,24 +21,6 @@ if {[info commands lseq] eq ""} {
         return $result
     }
 }
-
-test expfit-rising "fit of a rising step gives its time constant and end" -body {
-    set fit [measure::exp_fit [step_samples 300 79.5 0.4 0.0]]
-    list [near [dict get $fit tau] 79.5 1e-3] [near [dict get $fit final] 0.4 1e-6]
-} -result {1 1}
-
-test expfit-falling "a falling step keeps its sign" -body {
-    set fit [measure::exp_fit [step_samples 300 40.0 -0.2 0.1]]
-    list [near [dict get $fit tau] 40.0 1e-3] [near [dict get $fit final] -0.2 1e-6] [near [dict get $fit start] 0.1 1e-6]
-} -result {1 1 1}
-
-test expfit-short "too few samples fail" -body {
-    measure::exp_fit {1 2 3}
-} -returnCodes error -match glob -result {*at least 8*}
-
-test expfit-flat "a record with no step fails rather than giving a time constant" -body {
-    measure::exp_fit [lrepeat 50 0.3]
-} -returnCodes error -match glob -result *
 
 # step on an unsettled start: rest 2 mV, a start error of 75 mV still decaying, then a step of height
 proc unsettled_step {tau rest start height first step last} {
@@ -70,6 +49,10 @@ test stepfit-falling "a falling step from a start error of the other sign keeps 
 test stepfit-short "too few samples after the step fail" -body {
     measure::step_fit {1 2 3 4} {0 0 0 0} {6 7} {1 1}
 } -returnCodes error -match glob -result {*at least*}
+
+test stepfit-flat "a record with no step fails rather than giving a time constant" -body {
+    measure::step_fit {0 1 2 3} [lrepeat 4 0.3] {5 6 7 8 9 10 11 12} [lrepeat 8 0.3]
+} -returnCodes error -match glob -result *
 
 test stepfit-garbled "a sample that is not a number fails" -body {
     lassign [unsettled_step 79.5 0.0 0.0 0.4 0 20 100] bc bv ac av
