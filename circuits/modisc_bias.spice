@@ -1,6 +1,6 @@
 * modisc_bias: cascoded NMOS mirrors from the 2 uA bench reference
 
-.subckt modisc_bias IBIAS VBN ISNK1 ISNK2 ISNK3 VDD VSS
+.subckt modisc_bias IBIAS VBN ISNK1 ISNK2 ISNK3 RDY VDD VSS
 
 * reference
 * cascoded so the unit sits at Vds near 0.3 V like the OTA tail and the sinks
@@ -33,5 +33,21 @@ xsnk3_unit1 snk3_mid VBN snk3_s1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632
 xsnk3_unit2 snk3_s1 VBN snk3_s2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
 xsnk3_unit3 snk3_s2 VBN snk3_s3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
 xsnk3_unit4 snk3_s3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+
+* bias-up detector, rdy_sense stays high until a unit at VBN outsinks the weak pull-up
+xrdy_unit rdy_sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_pull rdy_sense VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA, a quarter of the unit
+
+* start-up hold timer
+* The hold must outlast the supply ramp as well as the bias, because the outputs come up only with the supply.
+* Three trim DAC units (six fingers) from VBPD charge 0.3 pF, about 9 us to the inverter threshold once VBPD is up.
+xtim_src tim ISNK3 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=20 nf=6 ad=0.609 as=0.812 pd=5.94 ps=7.92
+xtim_rst tim rdy_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtim_cap tim VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* long channel, because tim ramps slowly
+xtim_invn tim_n tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtim_invp tim_n tim VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
+xrdy_invn RDY tim_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdy_invp RDY tim_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends modisc_bias

@@ -3,6 +3,7 @@
 .subckt modisc_caparray SP XP YP AP BP KP DP OUTP SN XN YN AN BN KN DN OUTN VCM
 * Units of about 295 fF (12 um square) so that every ratio is a count and the cap corner's edge shift cancels.
 * The bottom plate goes to the driven side of each capacitor, so its substrate capacitance loads a low-impedance node.
+* VCM carries only the layout's dummy units.
 
 * cin P, 2 units
 xcin_p1 SP AP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -46,10 +47,6 @@ xcint_p18 YP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcint_p19 YP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcint_p20 YP OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* cx P, 2 units
-xcx_p1 XP VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcx_p2 XP VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
 * cin N, 2 units
 xcin_n1 SN AN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcin_n2 SN AN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -91,8 +88,4 @@ xcint_n17 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcint_n18 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcint_n19 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcint_n20 YN OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* cx N, 2 units
-xcx_n1 XN VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcx_n2 XN VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends modisc_caparray

@@ -15,15 +15,14 @@ xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends modisc_clkgen_nand
 
-* inverting RC delay
+* RC delay, output in phase with the input
 * The delay is set by the poly resistor and MIM cap, so it moves little over corners.
 .subckt modisc_clkgen_delay in out vdd vss rlen=100 cside=5
 xdrive in drive vdd vss modisc_clkgen_inv
 xr drive slow vss sky130_fd_pr__res_high_po_0p35 l={rlen} $ about 1 kohm per um
 xc slow vss sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 * long channel receiver to limit crowbar current on the slow ramp
-xrecv slow mid vdd vss modisc_clkgen_inv wn=0.42 wp=1.2 nlen=1 plen=1
-xsharp mid out vdd vss modisc_clkgen_inv
+xrecv slow out vdd vss modisc_clkgen_inv wn=0.42 wp=1.2 nlen=1 plen=1
 .ends modisc_clkgen_delay
 
 * pass gate held on
@@ -41,11 +40,18 @@ xpass in passed vdd vss modisc_clkgen_pass
 xopposite passed opposite vdd vss modisc_clkgen_inv wn={wno} wp={wpo}
 .ends modisc_clkgen_pair
 
-.subckt modisc_clkgen CLK P1E P1EB P1D P1DB P2E P2EB P2D P2DB SMP SMPB VDD VSS
+.subckt modisc_clkgen CLK RDY P1E P1EB P1D P1DB P2E P2EB P2D P2DB SMP SMPB VDD VSS
 
 * clock input
 xclkn CLK clkn VDD VSS modisc_clkgen_inv
 xclkp clkn clkp VDD VSS modisc_clkgen_inv
+
+* start-up hold
+* Until the bias is up, both early phases are held on, so X, S and Y sit on VCM while the outputs come up. The
+* delayed phases run on, because the CMFB refreshes from them. The latch and delays run free, so the release lands
+* in a legal phase.
+xhold RDY hold VDD VSS modisc_clkgen_inv
+xready hold ready VDD VSS modisc_clkgen_inv
 
 * non-overlap latch
 * Feedback is taken from the delayed complement outputs, so the other phase
@@ -54,17 +60,23 @@ xnand1 clkp P2DB n1 VDD VSS modisc_clkgen_nand
 xnand2 clkn P1DB n2 VDD VSS modisc_clkgen_nand
 
 * phase 1 delays
-xdelay1e n1 e1 VDD VSS modisc_clkgen_delay rlen=200 cside=5 $ about 9.5 ns gap at tt
-xdelay1d e1 d1n VDD VSS modisc_clkgen_delay rlen=100 cside=4 $ about 4 ns early to delayed lag at tt
+xdelay1e n1 m1e VDD VSS modisc_clkgen_delay rlen=200 cside=5 $ about 9.5 ns gap at tt
+xe1 m1e e1 VDD VSS modisc_clkgen_inv
+xe1held m1e ready e1held VDD VSS modisc_clkgen_nand
+xdelay1d e1 m1d VDD VSS modisc_clkgen_delay rlen=100 cside=4 $ about 4 ns early to delayed lag at tt
+xd1 m1d d1n VDD VSS modisc_clkgen_inv
 
 * phase 2 delays
-xdelay2e n2 e2 VDD VSS modisc_clkgen_delay rlen=200 cside=5
-xdelay2d e2 d2n VDD VSS modisc_clkgen_delay rlen=100 cside=4
+xdelay2e n2 m2e VDD VSS modisc_clkgen_delay rlen=200 cside=5
+xe2 m2e e2 VDD VSS modisc_clkgen_inv
+xe2held m2e ready e2held VDD VSS modisc_clkgen_nand
+xdelay2d e2 m2d VDD VSS modisc_clkgen_delay rlen=100 cside=4
+xd2 m2d d2n VDD VSS modisc_clkgen_inv
 
 * output drivers, sized to their tgate loads plus 20 fF
-xout1e e1 P1E P1EB VDD VSS modisc_clkgen_pair wns=0.64 wps=1.6 wno=0.55 wpo=1.4
+xout1e e1held P1E P1EB VDD VSS modisc_clkgen_pair wns=0.64 wps=1.6 wno=0.55 wpo=1.4
 xout1d d1n P1DB P1D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
-xout2e e2 P2E P2EB VDD VSS modisc_clkgen_pair wns=0.84 wps=2.1 wno=0.64 wpo=1.6
+xout2e e2held P2E P2EB VDD VSS modisc_clkgen_pair wns=0.84 wps=2.1 wno=0.64 wpo=1.6
 xout2d d2n P2DB P2D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
 
 * ADC sampling copy of phase 2 early, 50 fF load

@@ -8,16 +8,15 @@ set unit_um 12
 set unit_ff [format %.0f [expr {2.0 * ($unit_um + 0.15) ** 2}]]
 set halves {P N}
 
-# role, top-plate node, bottom-plate node, units; VCM is shared by the halves
-# cx holds X's common mode: X is refreshed only by charge sharing with S, and without cx its common mode took
-# 54 to 63 us to settle after a supply ramp
+# role, top-plate node, bottom-plate node, units
+# Nothing ties X to VCM, because every femtofarad on X adds sampled OTA noise. The clock generator holds X, S and
+# Y on VCM until the bias is up instead.
 set roles {
     cin   S A 2
     cd    S B 2
     ckeep X K 1
     cdump S D 7
     cint  Y OUT 20
-    cx    X VCM 2
 }
 
 proc node_name {node half} {
@@ -37,6 +36,7 @@ lappend ports VCM
 puts $out ".subckt modisc_caparray [join $ports]"
 puts $out "* Units of about $unit_ff fF ($unit_um um square) so that every ratio is a count and the cap corner's edge shift cancels."
 puts $out "* The bottom plate goes to the driven side of each capacitor, so its substrate capacitance loads a low-impedance node."
+puts $out "* VCM carries only the layout's dummy units."
 foreach half $halves {
     foreach {role top bottom count} $roles {
         puts $out ""
