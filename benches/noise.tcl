@@ -1,4 +1,5 @@
-# Noise estimate: OTA .noise in each frozen phase, pumped to the input, plus the kT/C of every sampling event.
+# Noise estimate: OTA .noise in each frozen phase, pumped to the input, the OTA's wideband noise sampled on X at
+# the end of each phase, and the kT/C of every sampling event.
 # ngspice has no periodic noise analysis, so this is an estimate and is printed as one.
 lappend auto_path [file join [file dirname [info script]] .. measure]
 package require modisc_measure
@@ -12,10 +13,28 @@ set band_low 1.0
 set band_high 2000.0
 set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
 set kt [expr {1.380649e-23 * $kelvin}]
+# sampled OTA noise on X, from half the clock to past the closed-loop bandwidth
+set wide_low 5e5
+set wide_high 1e9
 
 proc dict_get_or_empty {dictionary key} {
     if {[dict exists $dictionary $key]} { return [dict get $dictionary $key] }
     return {}
+}
+
+# the OTA's own noise generators, as ngspice names their contributions
+set ota_sources {}
+foreach device [netlist::instances $netlist modisc_ota] {
+    set name [lindex $device 0]
+    set model [lindex $device end]
+    if {[string match -nocase *fet* $model]} {
+        lappend ota_sources "onoise.m.xota.$name.m$model"
+    } elseif {[string match -nocase *res* $model]} {
+        lappend ota_sources "onoise_r.xota.$name.x0.rbody" "onoise_r.xota.$name.x0.rhead"
+    }
+}
+if {![llength $ota_sources]} {
+    error "modisc_ota has no device that makes noise"
 }
 
 # devices that load X of the P half: the OTA input on VIM, and the switch terminals on XP
@@ -56,6 +75,7 @@ foreach device [netlist::instances [file join $root circuits modisc_core.spice] 
 # frozen phase networks
 set spectra {}
 set x_capacitance {}
+set x_variance {}
 foreach phase {1 2} {
     set deck [file join $folder noise_phi$phase.sp]
     set handle [open $deck w]
@@ -81,6 +101,11 @@ foreach phase {1 2} {
     puts $handle "noise v(outp, outn) vnoise dec 20 $band_low [expr {1.2 * $band_high}]"
     puts $handle "setplot noise1"
     puts $handle "wrdata [file join $folder noise_phi$phase.data] inoise_spectrum"
+    # the second analysis lists every device's part, from which the OTA's own is summed
+    puts $handle "noise v(xp, xn) vnoise dec 20 $wide_low [expr {1.2 * $wide_high}] 1"
+    puts $handle "setplot noise3"
+    puts $handle "let ota_x = [join [lmap source $ota_sources {string cat $source ^2}] { + }]"
+    puts $handle "wrdata [file join $folder x_phi$phase.data] ota_x"
     puts $handle "quit"
     puts $handle ".endc"
     puts $handle ".end"
@@ -110,6 +135,8 @@ foreach phase {1 2} {
     lappend x_capacitance $capacitance
     set table [measure::read_table [file join $folder noise_phi$phase.data]]
     lappend spectra [list [dict get $table frequency] [dict get $table inoise_spectrum]]
+    set table [measure::read_table [file join $folder x_phi$phase.data]]
+    lappend x_variance [measure::integrate [dict get $table frequency] [dict get $table ota_x] $wide_low $wide_high]
 }
 
 # OTA noise at X is pumped to the input like its offset, by (Cin + Cd + Cdump) / Cd
@@ -124,7 +151,17 @@ set c_s [expr {$cin + $cd + $cdump}]
 set ktc_power [measure::ktc_noise $kt $period $band_low $band_high $a $gain [expr {$c_s * 1e-15}] [expr {$c_x * 1e-15}] \
     [expr {$cint * 1e-15}] [expr {$ckeep / ($ckeep + $cdump)}]]
 
+# OTA noise frozen on X when S leaves it and when Y leaves it
+lassign [measure::x_sample_weights $cin $cd $cdump $ckeep $cint $c_s $c_x] weights1 weights2
+set sampled_power [measure::sampled_noise [list [list [lindex $x_variance 0] {*}$weights1] [list [lindex $x_variance 1] {*}$weights2]] \
+    $period $band_low $band_high]
+
 measure::figure ota_noise_uvrms [expr {sqrt($ota_power) * 1e6}]
+measure::figure sampled_noise_uvrms [expr {sqrt($sampled_power) * 1e6}]
+measure::figure x_noise_phi1_uvrms [expr {sqrt([lindex $x_variance 0]) * 1e6}]
+measure::figure x_noise_phi2_uvrms [expr {sqrt([lindex $x_variance 1]) * 1e6}]
+measure::figure x_weight_phi1 [lindex $weights1 0]
+measure::figure x_weight_phi2 [expr {[lindex $weights2 0] + [lindex $weights2 1]}]
 measure::figure ktc_noise_uvrms [expr {sqrt($ktc_power) * 1e6}]
 measure::figure x_capacitance_ff $c_x
-measure::figure noise_uvrms [expr {sqrt($ota_power + $ktc_power) * 1e6}]
+measure::figure noise_uvrms [expr {sqrt($ota_power + $sampled_power + $ktc_power) * 1e6}]

@@ -28,26 +28,49 @@ xsnk2_unit snk2_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 
 * sink 3, trim DAC reference
 xsnk3_casc ISNK3 vcn snk3_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* four in series for a quarter of the unit current, widened 9 % to offset the stack's lower current
+* sixteen in series for a sixteenth of the unit current, near 125 nA; the DAC's finger count trims the step
 xsnk3_unit1 snk3_mid VBN snk3_s1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
 xsnk3_unit2 snk3_s1 VBN snk3_s2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
 xsnk3_unit3 snk3_s2 VBN snk3_s3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
-xsnk3_unit4 snk3_s3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
-
-* bias-up detector, rdy_sense stays high until a unit at VBN outsinks the weak pull-up
-xrdy_unit rdy_sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdy_pull rdy_sense VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA, a quarter of the unit
+xsnk3_unit4 snk3_s3 VBN snk3_s4 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit5 snk3_s4 VBN snk3_s5 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit6 snk3_s5 VBN snk3_s6 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit7 snk3_s6 VBN snk3_s7 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit8 snk3_s7 VBN snk3_s8 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit9 snk3_s8 VBN snk3_s9 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit10 snk3_s9 VBN snk3_s10 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit11 snk3_s10 VBN snk3_s11 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit12 snk3_s11 VBN snk3_s12 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit13 snk3_s12 VBN snk3_s13 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit14 snk3_s13 VBN snk3_s14 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit15 snk3_s14 VBN snk3_s15 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
+xsnk3_unit16 snk3_s15 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94
 
 * start-up hold timer
 * The hold must outlast the supply ramp as well as the bias, because the outputs come up only with the supply.
-* Three trim DAC units (six fingers) from VBPD charge 0.3 pF, about 9 us to the inverter threshold once VBPD is up.
-xtim_src tim ISNK3 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=20 nf=6 ad=0.609 as=0.812 pd=5.94 ps=7.92
-xtim_rst tim rdy_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtim_cap tim VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* long channel, because tim ramps slowly
-xtim_invn tim_n tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtim_invp tim_n tim VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
-xrdy_invn RDY tim_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdy_invp RDY tim_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two long PMOS at the VBPL replica's gate (about 40 nA) conduct only once the sinks work, and take 1 pF from 0 to
+* the inverter threshold in about 20 us. The SC CMFB takes the outputs up in about 20 us from the end of the ramp.
+xtim_src1 tim_mid ISNK1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtim_src2 tim ISNK1 tim_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtim_cap tim VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xheld_n held tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, tim ramps slowly
+xheld_p held tim VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
+xrdy_n RDY held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdy_p RDY held VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim reference kick
+* The DAC's gates load ISNK3 with about 12 pF, which 125 nA slews in 80 us, and the first stage's common mode
+* moves with the DAC current. While held, a unit pulls ISNK3 down until a sense device at ISNK3 outdrives about
+* 60 nA, some 25 mV short of the reference's own level.
+xks_sense ksense ISNK3 VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=5 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ about 120 reference fingers
+* two in series, because a single 0.42 by 20 um NMOS at VBN stopped the supply-ramp operating point at ss
+xks_load1 ksense VBN ks_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xks_load2 ks_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkg_na kgate ksense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkg_nb kgate RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkg_pa kg_mid ksense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkg_pb kgate RDY kg_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_unit kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_switch ISNK3 kgate kick VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends modisc_bias

@@ -3,8 +3,9 @@
 .subckt modisc_trimdac T0 T1 T2 T3 T4 IA IB IREF VDD VSS
 
 * reference diode
-* 100 fingers of 0.7 um, 50 units, set I_unit = 10 nA from 0.5 uA, retune with the finger count
-.param ref_fingers=100
+* fingers of 0.7 um by 20 um like the cells; 125 nA into 117 fingers sets I_unit near 8.6 nA (8 fingers), for a
+* 2.0 mV step at tt. Retune the step with the finger count.
+.param ref_fingers=117
 xref IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w={0.7*ref_fingers} l=20 nf={ref_fingers}
 + ad={0.203*floor((ref_fingers+1)/2)} as={0.203*floor((ref_fingers+2)/2)}
 + pd={1.98*floor((ref_fingers+1)/2)} ps={1.98*floor((ref_fingers+2)/2)}
@@ -32,13 +33,14 @@ xbuf4_n2 bit4 bit4_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xbuf4_p2 bit4 bit4_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * current cells
-* one device per bit, two fingers per unit, so every finger sees the same narrow-width Vth
-xcell0 cell0 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=20 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ 1 unit
-xcell1 cell1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=20 nf=4 ad=0.406 as=0.609 pd=3.96 ps=5.94 $ 2 units
-xcell2 cell2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=20 nf=8 ad=0.812 as=1.015 pd=7.92 ps=9.9 $ 4 units
-xcell3 cell3 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=20 nf=16 ad=1.624 as=1.827 pd=15.84 ps=17.82 $ 8 units
-xcell4 cell4 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=20 nf=32 ad=3.248 as=3.451 pd=31.68 ps=33.66 $ 16 units
-xcell_fixed cell_fixed IREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=20 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ 1 unit, centres code 16
+* one device per bit, eight fingers per unit, so every finger sees the same narrow-width Vth
+* 112 um2 a unit holds the 15-to-16 carry within 0.35 LSB at 3 sigma
+xcell0 cell0 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=20 nf=8 ad=0.812 as=1.015 pd=7.92 ps=9.9 $ 1 unit
+xcell1 cell1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=20 nf=16 ad=1.624 as=1.827 pd=15.84 ps=17.82 $ 2 units
+xcell2 cell2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=20 nf=32 ad=3.248 as=3.451 pd=31.68 ps=33.66 $ 4 units
+xcell3 cell3 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=44.8 l=20 nf=64 ad=6.496 as=6.699 pd=63.36 ps=65.34 $ 8 units
+xcell4 cell4 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=89.6 l=20 nf=128 ad=12.992 as=13.195 pd=126.72 ps=128.7 $ 16 units
+xcell_fixed cell_fixed IREF VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=20 nf=8 ad=0.812 as=1.015 pd=7.92 ps=9.9 $ 1 unit, centres code 16
 
 * steering switches
 xsw0_a IA bit0_n cell0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -392,6 +392,44 @@ proc measure::ktc_noise {kt period low high a gain c_s c_x cint share} {
     return [expr {2.0 * $state_variance * $period * ($high - $low) / ($a * $gain) ** 2}]
 }
 
+# Input-referred power from low to high of noise sampled once a cycle on X. Each phase is a list of the variance
+# frozen at the phase's end (V^2) and the weights of this cycle's and the last cycle's sample at the input.
+proc measure::sampled_noise {phases period low high} {
+    if {![llength $phases]} {
+        error "no sampled phase to sum"
+    }
+    if {$period <= 0.0 || $low < 0.0 || $high <= $low || $high > 0.5 / $period} {
+        error "band $low to $high does not fit below half the clock of period $period"
+    }
+    set power 0.0
+    set omega [expr {2.0 * acos(-1.0) * $period}]
+    foreach phase $phases {
+        lassign $phase variance this last
+        if {![string is double -strict $variance] || $variance < 0.0 || ![string is double -strict $this] || ![string is double -strict $last]} {
+            error "sampled phase \"$phase\" is not a variance and two weights"
+        }
+        # |this + last z^-1|^2 integrated over the band
+        set shaped [expr {($this ** 2 + $last ** 2) * ($high - $low) + 2.0 * $this * $last * (sin($omega * $high) - sin($omega * $low)) / $omega}]
+        set power [expr {$power + 2.0 * $period * $variance * $shaped}]
+    }
+    return $power
+}
+
+# Input weights of the voltage on X when S leaves it (phase 1) and when Y leaves it (phase 2), from charge
+# conservation over one cycle. c_s is the capacitance at S, c_x at X; at DC the weights add up to c_s / cin.
+proc measure::x_sample_weights {cin cd cdump ckeep cint c_s c_x} {
+    foreach {name value} [list cin $cin cd $cd cdump $cdump ckeep $ckeep cint $cint "C at S" $c_s "C at X" $c_x] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "$name = $value is not a positive number"
+        }
+    }
+    set share [expr {$ckeep / ($ckeep + $cdump)}]
+    set scale [expr {$share * $cin}]
+    set phase1 [list [expr {($share * ($c_s + $c_x) - $c_x) / $scale}] 0.0]
+    set phase2 [list [expr {($c_x + $cint) / $scale}] [expr {-($cint + $share * $c_x) / $scale}]]
+    return [list $phase1 $phase2]
+}
+
 # Integration
 
 # Trapezoidal integral of y(x) from low to high, with x rising

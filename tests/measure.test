@@ -237,6 +237,46 @@ test pumped-short "a spectrum that stops short of the band fails" -body {
     measure::pumped_noise [list {{1.0 10.0 1995.0} {1e-7 1e-7 1e-7}}] 1.0 1.0 2000.0
 } -returnCodes error -match glob -result {*outside the data*}
 
+test sampled-known "one white sample a cycle, weight 2, over 2 kHz of a 1 MHz clock" -body {
+    # 1e-8 V2 times 4 times 2 us times 2 kHz
+    near [measure::sampled_noise {{1e-8 2.0 0.0}} 1e-6 0.0 2000.0] 1.6e-10 1e-22
+} -result 1
+
+test sampled-difference "a first difference passes only its small in-band part" -body {
+    # 1 - z^-1 at 2 kHz of 1 MHz: 2 T sigma^2 (2 B - 2 sin(2 pi B T) / (2 pi T)), near (2 pi T)^2 B^3 / 3 times 2 T sigma^2
+    set power [measure::sampled_noise {{1e-8 1.0 -1.0}} 1e-6 0.0 2000.0]
+    set small_angle [expr {2e-6 * 1e-8 * (2.0 * acos(-1.0) * 1e-6) ** 2 * 2000.0 ** 3 / 3.0}]
+    list [near $power $small_angle 1e-3] [expr {$power < 1e-3 * [measure::sampled_noise {{1e-8 1.0 0.0}} 1e-6 0.0 2000.0]}]
+} -result {1 1}
+
+test sampled-adds-phases "phases add in power, in either order" -body {
+    set loud {4e-8 1.0 0.0}
+    set quiet {1e-8 3.0 0.0}
+    set sum [expr {2e-6 * 2000.0 * (4e-8 + 9e-8)}]
+    list [near [measure::sampled_noise [list $loud $quiet] 1e-6 0.0 2000.0] $sum 1e-12] \
+        [near [measure::sampled_noise [list $quiet $loud] 1e-6 0.0 2000.0] $sum 1e-12]
+} -result {1 1}
+
+test sampled-garbled "a negative variance fails" -body {
+    measure::sampled_noise {{-1e-8 1.0 0.0}} 1e-6 0.0 2000.0
+} -returnCodes error -match glob -result {*not a variance*}
+
+test sampled-band "a band above half the clock fails" -body {
+    measure::sampled_noise {{1e-8 1.0 0.0}} 1e-6 0.0 6e5
+} -returnCodes error -match glob -result {*half the clock*}
+
+test weights-dc-sum "the two phases' DC weights add up to C at S over Cin" -body {
+    # 2, 2, 7, 1 and 20 units with 0.65 units of extra capacitance on X
+    lassign [measure::x_sample_weights 2.0 2.0 7.0 1.0 20.0 11.0 1.65] phase1 phase2
+    set dc [expr {[lindex $phase1 0] + [lindex $phase2 0] + [lindex $phase2 1]}]
+    list [near $dc 5.5 1e-12] [near [lindex $phase1 0] [expr {(11.0 - 7.0 * 1.65) / 2.0}] 1e-12] \
+        [near [expr {[lindex $phase2 0] + [lindex $phase2 1]}] [expr {7.0 * 1.65 / 2.0}] 1e-12]
+} -result {1 1 1}
+
+test weights-garbled "a missing capacitance fails" -body {
+    measure::x_sample_weights 2.0 2.0 7.0 1.0 20.0 11.0 {}
+} -returnCodes error -match glob -result {*not a positive number*}
+
 test sample-interpolates "linear interpolation between points" -body {
     measure::sample {0 1 2} {0 10 30} {0.5 1.5 2}
 } -result {5.0 20.0 30}
