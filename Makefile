@@ -2,15 +2,26 @@
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/modisc_cmfb.mag
 
-.PHONY: all step bench netlists measure-test test results clean
+.PHONY: all step bench netlists layout measure-test test results clean
 
-all: netlists
+all: netlists layout
 
 netlists: circuits/modisc_caparray.spice
 
 circuits/modisc_caparray.spice: scripts/caparray.tcl
 	tclsh scripts/caparray.tcl
+
+layout: $(LAYOUTS)
+
+# Magic stops sourcing at the first error and still exits 0, so the rule checks that the cell was written.
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1)
 
 # whole filter's step response at one corner
 step: netlists
@@ -23,7 +34,7 @@ bench: netlists
 measure-test:
 	tclsh tests/all.tcl
 
-test: netlists measure-test
+test: netlists layout measure-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -454,3 +454,35 @@ proc measure::settled_after {times values final band} {
     }
     return $settled
 }
+
+# Mean of a waveform over the time window from low to high
+proc measure::window_mean {times values low high} {
+    expr {[integrate $times $values $low $high] / ($high - $low)}
+}
+
+# How far a switched-capacitor CMFB's sense node sits from output CM - reference + bias
+proc measure::level_shift_error {sense plus minus reference bias} {
+    foreach value [list $sense $plus $minus $reference $bias] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+    }
+    expr {$sense - (($plus + $minus) / 2.0 - $reference + $bias)}
+}
+
+# The value of largest magnitude, with its sign
+proc measure::largest_magnitude {values} {
+    if {![llength $values]} {
+        error "no values"
+    }
+    set largest {}
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+        if {$largest eq {} || abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
+}

@@ -318,3 +318,44 @@ test number-suffix "SPICE suffixes" -body {
 test number-garbled "a word that is no number fails" -body {
     netlist::spice_number 4x.2
 } -returnCodes error -match glob -result {*not a SPICE number*}
+
+# CMFB level shift
+
+test shift-known "outputs 1.12 V and 0.72 V on a 0.9 V reference and a 0.64 V bias want 0.66 V" -body {
+    list [near [measure::level_shift_error 0.66 1.12 0.72 0.9 0.64] 0.0 1e-12] \
+        [near [measure::level_shift_error 0.67 1.12 0.72 0.9 0.64] 0.01 1e-12] \
+        [near [measure::level_shift_error 0.65 0.72 1.12 0.9 0.64] -0.01 1e-12]
+} -result {1 1 1}
+
+test shift-one-side "a sense node that follows one output alone is off by half the differential" -body {
+    near [measure::level_shift_error [expr {0.72 - 0.9 + 0.64}] 1.12 0.72 0.9 0.64] -0.2 1e-12
+} -result 1
+
+test shift-garbled "a value that is not a number fails" -body {
+    measure::level_shift_error 0.66 1.1.2 0.72 0.9 0.64
+} -returnCodes error -match glob -result {*not a number*}
+
+test shift-nan "a value that is NaN fails" -body {
+    measure::level_shift_error 0.66 1.12 NaN 0.9 0.64
+} -returnCodes error -match glob -result {*not a number*}
+
+test largest-both-orders "the largest magnitude wins in either order and keeps its sign" -body {
+    list [measure::largest_magnitude {0.002 -0.003}] [measure::largest_magnitude {-0.003 0.002}] \
+        [measure::largest_magnitude {0.004 -0.003 0.001}]
+} -result {-0.003 -0.003 0.004}
+
+test largest-empty "no values fail" -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-garbled "a value that is not a number fails" -body {
+    measure::largest_magnitude {0.001 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test window-mean "a ramp from 0 to 2 over 2 s has a mean of 1.5 between 1 s and 2 s" -body {
+    near [measure::window_mean {0 1 2} {0 1 2} 1 2] 1.5 1e-12
+} -result 1
+
+test window-mean-outside "a window beyond the record fails" -body {
+    measure::window_mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside*}

@@ -96,7 +96,7 @@ table above from the last whole run.
 
 ## Benches
 
-Every bench feeds the input through 1 kΩ per side and CLK through a bench inverter, loads the outputs
+Every bench of the whole filter feeds the input through 1 kΩ per side and CLK through a bench inverter, loads the outputs
 with an ADC replica (a modisc_tgate and 1 pF per side, clocked from SMP and SMPB), and feeds the bias
 current, the clock driver and the replica from a supply of their own. Transient benches other than
 start-up begin from a pinned state near the settled one.
@@ -109,11 +109,56 @@ start-up begin from a pinned state near the settled one.
 | psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica, 8 mismatch samples | 1 min 18 s for the 8 samples side by side on 8 cores |
 | noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C (an estimate) | 2 s |
 | offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 21 s |
+| cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 Run times are from single `signoff sim ... --corner tt` runs, one after another on an otherwise idle
 8-core machine. The whole `signoff run` behind the results table took 5 minutes 37 seconds on 8 cores
 and 40 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
 it. At tt and code 16 it gave 0.014 mV.
+
+## Layout
+
+The CMFB is drawn by `layout/modisc_cmfb.tcl`, a short Magic script that places the PDK's own generated
+devices (nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 from the sky130A device generators) at fixed
+coordinates and wires them with explicit rectangles. `make layout` writes `build/layout/modisc_cmfb.mag`
+and the generated device cells beside it, and `make test` builds it before sign-off.
+
+The output loop takes the left half of the cell and the first-stage loop the right half. Each half has
+eight transmission-gate columns, NMOS below PMOS, with the P side mirrored onto the N side about the
+half's centre. The phase buses run across the whole cell on metal1, the switch terminals rise on metal2,
+and the two references of each loop (VCM and VBN, or VREF1 and VBPL) are metal3 buses above the switches.
+The two refresh caps sit side by side above them and the two sense caps above those, each pair mirrored
+about the centre so that both caps of a pair see the same neighbours. Bottom plates face the switches and
+outputs, and the sense caps' top plates are joined on metal4 over the centre, where CMC (or CML) rises.
+Every NMOS and PMOS keeps its generated tap ring, and the rings are joined in local interconnect to the
+VSS and VDD pads at the left edge.
+
+`signoff/modisc_cmfb.toml` (kind analog) holds the cell to zero DRC errors and an LVS match, and runs
+the cmfb bench on the extracted netlist at every corner. The bench drives OUTP and OUTN through 1 kΩ at
+VCM + 20 mV with a 0.4 V differential, and O1A and O1B through 100 kΩ and 1 pF at VREF1 + 20 mV with
+0.1 V, and reverses both differentials at 40 µs. The phases are 1 MHz bench pulses with 2 ns edges and
+16 ns between them. CMC carries the OTA's twelve sink gates and CML its two load gates. The figure is
+the mean of each sense node over the last 10 µs of each sign against output CM - reference + bias of
+the bench's own sources, and shift_error_mv is the largest of the four. Because it is read against the
+sources, a switch that loads an output or a reference in the wrong phase shows as well.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cmfb_shift, extracted (mV) | -10 to 10 | 1.24 | 1.59 | 0.57 |
+| cmfb_shift, schematic (mV) | | -3.25 | -2.68 | -4.31 |
+| area (µm²) | | 956 | | |
+
+The extracted figures carry about 0.2 mV of numerical error, because at tt the output loop read
+1.07 mV with reltol = 1e-4 and a 1 ns step against 1.24 mV at the defaults. On the schematic at tt, the
+slips that the row is meant to catch gave these figures (runs of edited copies, not kept as faults):
+
+| Slip | shift_error_mv |
+|---|---|
+| xcrp left out | -198 |
+| xcrb left out | -53 |
+| xnrtp2 on P1 | -21 |
+| xprbn1 on P2B | -35 |
+| xnlba2 on P1 | -24 |
 
 ## Sign-off
 
