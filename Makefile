@@ -5,7 +5,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/modisc_cmfb.mag
 
-.PHONY: all step bench netlists layout measure-test test results clean
+.PHONY: all step bench netlists layout measure-test test results crossings clean
 
 all: netlists layout
 
@@ -39,6 +39,10 @@ test: netlists layout measure-test
 
 clean:
 	rm -rf build spec
+
+# crossings between the specification's corners, outside CI; doc/crossings.rst records the run
+crossings: netlists layout
+	signoff run signoff/crossings/modisc.toml
 
 # README results table from the last whole run
 results:
