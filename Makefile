@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all step bench netlists measure-test test results clean
+.PHONY: all step bench netlists measure-test trim-test test results clean
 
 all: netlists
 
@@ -23,7 +23,10 @@ bench: netlists
 measure-test:
 	tclsh tests/all.tcl
 
-test: netlists measure-test
+trim-test:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: netlists measure-test trim-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
