@@ -5,7 +5,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/modisc_cmfb.mag
 
-.PHONY: all step bench netlists layout measure-test test results crossings clean
+.PHONY: all step bench netlists layout measure-test trim-test test results crossings noise-check clean
 
 all: netlists layout
 
@@ -34,7 +34,10 @@ bench: netlists
 measure-test:
 	tclsh tests/all.tcl
 
-test: netlists layout measure-test
+trim-test:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: netlists layout measure-test trim-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
@@ -43,6 +46,10 @@ clean:
 # crossings between the specification's corners, outside CI; doc/crossings.rst records the run
 crossings: netlists layout
 	signoff run signoff/crossings/modisc.toml
+
+# sampled-noise weights against the clocked filter at tt, outside CI; doc/failures.rst records the run
+noise-check: netlists
+	signoff sim signoff/checks/noise_weights.toml weights --corner tt
 
 # README results table from the last whole run
 results:
