@@ -38,15 +38,16 @@ if {![llength $ota_sources]} {
 }
 
 # devices that load X of the P half: the OTA input on VIM, and the switch terminals on XP
-set probes {}
+set gate_probes {}
 foreach device [netlist::instances $netlist modisc_ota] {
     if {[string match -nocase *nfet* [lindex $device end]] && [string equal -nocase [lindex $device 2] VIM]} {
-        lappend probes "@m.xota.[lindex $device 0].m[lindex $device end]\[cgg\]"
+        lappend gate_probes "@m.xota.[lindex $device 0].m[lindex $device end]\[cgg\]"
     }
 }
-if {![llength $probes]} {
+if {![llength $gate_probes]} {
     error "modisc_ota has no NMOS with its gate on VIM"
 }
+set probes {}
 set switch_pins {}
 foreach device [netlist::instances $netlist modisc_tgate] {
     lassign $device name drain - source
@@ -75,6 +76,7 @@ foreach device [netlist::instances [file join $root circuits modisc_core.spice] 
 # frozen phase networks
 set spectra {}
 set x_capacitance {}
+set x_switches {}
 set x_variance {}
 foreach phase {1 2} {
     set deck [file join $folder noise_phi$phase.sp]
@@ -93,7 +95,7 @@ foreach phase {1 2} {
     puts $handle "let op_dm_mv = (v(outp) - v(outn)) * 1000"
     puts $handle "print op_cm_mv op_dm_mv"
     set index 0
-    foreach probe $probes {
+    foreach probe [concat $gate_probes $probes] {
         puts $handle "let probe$index = $probe"
         puts $handle "print probe$index"
         incr index
@@ -125,14 +127,22 @@ foreach phase {1 2} {
             error "phase $phase: $name is [expr {[info exists value] ? $value : {missing}}], not within 20 mV, so the frozen operating point is not the settled one"
         }
     }
-    set capacitance 0.0
-    for {set index 0} {$index < [llength $probes]} {incr index} {
+    set gates 0.0
+    set switches 0.0
+    set index 0
+    foreach probe [concat $gate_probes $probes] {
         if {![regexp -line "^probe$index\\s*=\\s*(\\S+)" $text - value] || ![string is double -strict $value]} {
-            error "phase $phase: [lindex $probes $index] was not printed; see $log"
+            error "phase $phase: $probe was not printed; see $log"
         }
-        set capacitance [expr {$capacitance + abs($value)}]
+        if {$index < [llength $gate_probes]} {
+            set gates [expr {$gates + abs($value)}]
+        } else {
+            set switches [expr {$switches + abs($value)}]
+        }
+        incr index
     }
-    lappend x_capacitance $capacitance
+    lappend x_capacitance [expr {$gates + $switches}]
+    lappend x_switches $switches
     set table [measure::read_table [file join $folder noise_phi$phase.data]]
     lappend spectra [list [dict get $table frequency] [dict get $table inoise_spectrum]]
     set table [measure::read_table [file join $folder x_phi$phase.data]]
@@ -152,7 +162,10 @@ set ktc_power [measure::ktc_noise $kt $period $band_low $band_high $a $gain [exp
     [expr {$cint * 1e-15}] [expr {$ckeep / ($ckeep + $cdump)}]]
 
 # OTA noise frozen on X when S leaves it and when Y leaves it
-lassign [measure::x_sample_weights $cin $cd $cdump $ckeep $cint $c_s $c_x] weights1 weights2
+# The loop holds the OTA's gates at virtual ground, so their capacitance carries none of this charge: the clocked
+# check of these weights (make noise-check) put X's share at ckeep and its wiring alone.
+set c_x_held [expr {$ckeep + $cx + $wire_ff + 1e15 * [tcl::mathfunc::max {*}$x_switches]}]
+lassign [measure::x_sample_weights $cin $cd $cdump $ckeep $cint $c_s $c_x_held] weights1 weights2
 set sampled_power [measure::sampled_noise [list [list [lindex $x_variance 0] {*}$weights1] [list [lindex $x_variance 1] {*}$weights2]] \
     $period $band_low $band_high]
 

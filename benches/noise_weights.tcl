@@ -75,9 +75,6 @@ puts $handle ".save v(repp) v(repn)"
 puts $handle ".control"
 puts $handle "set wr_singlescale"
 puts $handle "set wr_vecnames"
-puts $handle "op"
-puts $handle "let cgg_ff = abs(@m.xdut.xota.xinm.msky130_fd_pr__nfet_01v8\[cgg\]) * 1e15"
-puts $handle "print cgg_ff"
 puts $handle "tran 10n [expr {$cycles * $period}]"
 puts $handle "let vdiff = v(repp) - v(repn)"
 puts $handle "wrdata [file join $folder weights.data] vdiff"
@@ -95,59 +92,67 @@ close $handle
 if {[regexp -line {^(Error|ERROR|.*Timestep too small|.*simulation\(s\) aborted).*$} $text line]} {
     error "ngspice: $line; see $log"
 }
-if {![regexp -line {^cgg_ff\s*=\s*(\S+)} $text - cgg_ff] || ![string is double -strict $cgg_ff]} {
-    error "the OTA input's gate capacitance was not printed; see $log"
-}
 
-# predicted output, from the weights and the recursion
+# Weights that the noise estimate uses, with X's held charge on ckeep and its wiring. The OTA's gate is left
+# out, because the loop holds it at virtual ground.
 set ratio [netlist::filter_ratio $netlist P [netlist::mim_edge_um $::env(SIGNOFF_CAP)]]
 dict with ratio {}
-set c_x [expr {$ckeep + $cgg_ff + 6.0}]
+set wire_ff 0.0
+foreach device [netlist::instances [file join $root circuits modisc_core.spice] modisc_core] {
+    if {[string match -nocase c* [lindex $device 0]] && "XP" in [string toupper [lrange $device 1 2]]} {
+        set wire_ff [expr {$wire_ff + [netlist::spice_number [lindex $device 3]] * 1e15}]
+    }
+}
+set c_x [expr {$ckeep + $wire_ff}]
 set c_s [expr {$cin + $cd + $cdump}]
 lassign [measure::x_sample_weights $cin $cd $cdump $ckeep $cint $c_s $c_x] weights1 weights2
-set state 0.0
-set last2 0.0
-set predicted {}
-for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-    set drive [expr {[lindex $weights1 0] * [lindex $phase1 $cycle] + [lindex $weights2 0] * [lindex $phase2 $cycle] \
-        + [lindex $weights2 1] * $last2}]
-    set last2 [lindex $phase2 $cycle]
-    set state [expr {(1.0 - $a) * $state + $a * $gain * $drive}]
-    lappend predicted $state
+
+# responses of the recursion to each phase's levels alone, and to the last cycle's phase-2 level
+proc respond {a gain drive} {
+    set state 0.0
+    set out {}
+    foreach value $drive {
+        set state [expr {(1.0 - $a) * $state + $a * $gain * $value}]
+        lappend out $state
+    }
+    return $out
 }
+set response1 [respond $a $gain $phase1]
+set response2 [respond $a $gain $phase2]
+set response2_last [respond $a $gain [linsert [lrange $phase2 0 end-1] 0 0.0]]
 
 # measured output held in phase 1, one value a cycle
 set table [measure::read_table [file join $folder weights.data]]
 set first 5
 set measured [measure::held_samples [dict get $table time] [dict get $table vdiff] $first [expr {$cycles - 1}]]
 
-# fit measured = k * predicted + c at the best of three alignments
-set best {}
-foreach lag {-1 0 1} {
-    set rows {}
-    foreach value $measured index [measure::lseq_from $first [expr {$cycles - 1}]] {
-        set source [expr {$index - 1 + $lag}]
-        if {$source < 0 || $source >= $cycles} {
-            continue
-        }
-        lappend rows [list [lindex $predicted $source] 1.0 $value]
-    }
-    lassign [measure::least_squares $rows] k offset
-    set residual 0.0
-    set spread 0.0
-    set mean [measure::mean [lmap row $rows {lindex $row 2}]]
-    foreach row $rows {
-        set residual [expr {$residual + ([lindex $row 2] - $k * [lindex $row 0] - $offset) ** 2}]
-        set spread [expr {$spread + ([lindex $row 2] - $mean) ** 2}]
-    }
-    set explained [expr {1.0 - $residual / $spread}]
-    if {$best eq "" || $explained > [lindex $best 2]} {
-        set best [list $lag $k $explained]
-    }
+# least-squares weights; the source sits on XP's side of the OTA, so X's differential voltage is minus the level
+set rows {}
+foreach value $measured index [measure::lseq_from $first [expr {$cycles - 1}]] {
+    set source [expr {$index - 1}]
+    lappend rows [list [lindex $response1 $source] [lindex $response2 $source] [lindex $response2_last $source] 1.0 \
+        [expr {-$value}]]
 }
-lassign $best lag k explained
-measure::figure weight_scale [expr {abs($k)}]
-measure::figure explained_fraction $explained
-measure::figure alignment_cycles $lag
-measure::figure x_weight_phi1 [lindex $weights1 0]
-measure::figure x_weight_phi2 [expr {[lindex $weights2 0] + [lindex $weights2 1]}]
+lassign [measure::least_squares $rows] fitted1 fitted2 fitted2_last offset
+set residual 0.0
+set spread 0.0
+set mean [measure::mean [lmap row $rows {lindex $row 4}]]
+foreach row $rows {
+    lassign $row r1 r2 r2l - y
+    set residual [expr {$residual + ($y - $fitted1 * $r1 - $fitted2 * $r2 - $fitted2_last * $r2l - $offset) ** 2}]
+    set spread [expr {$spread + ($y - $mean) ** 2}]
+}
+
+# in-band power of equal white levels in both phases, fitted against predicted
+set band [list 1.0 $band_high]
+set fitted_power [measure::sampled_noise [list [list 1.0 $fitted1 0.0] [list 1.0 $fitted2 $fitted2_last]] $period {*}$band]
+set predicted_power [measure::sampled_noise [list [list 1.0 {*}$weights1] [list 1.0 {*}$weights2]] $period {*}$band]
+
+measure::figure fitted_weight_phi1 $fitted1
+measure::figure fitted_weight_phi2 [expr {$fitted2 + $fitted2_last}]
+measure::figure fitted_this_phi2 $fitted2
+measure::figure fitted_last_phi2 $fitted2_last
+measure::figure predicted_weight_phi1 [lindex $weights1 0]
+measure::figure predicted_weight_phi2 [expr {[lindex $weights2 0] + [lindex $weights2 1]}]
+measure::figure explained_fraction [expr {1.0 - $residual / $spread}]
+measure::figure power_ratio [expr {$fitted_power / $predicted_power}]
