@@ -77,3 +77,33 @@ Noise deck wrote its spectrum into the project root
   there and the command then found no data in its run folder. The decks now name the run folder in
   full. The sweep also stopped one point short of 2 kHz, which the integration refused, so it now runs
   to 2.4 kHz.
+
+X common mode without cx
+  With cx removed, the start-up bench gave X's common mode 66 us at tt. The first hold released at
+  5 us, because the bias-up detector saw VBN come up when the supply was only 0.9 V, and the outputs
+  then rose under a floating Y and carried X up to 1.16 V through cint. A timer charged from the trim
+  reference never started, because that node moves slowly, and one that was precharged through a
+  capacitor to VDD was discharged at once by a long NMOS at VBN, which sits above 1 V during the ramp.
+  The timer is now a pair of long PMOS at the VBPL replica's gate charging 1 pF, which conduct only once
+  the sinks work. Holding the delayed phases as well froze the CMFB refresh and left the outputs at
+  0.72 V, so only the early phases are held.
+
+Trim reference slow to settle
+  With the DAC cells at four times their area the trim reference carries about 12 pF of gate, which
+  125 nA slews in 80 us. The first stage's common mode moves with the DAC's current, so the supply
+  current settled only after 82 us. A kick pulls the reference down while the hold lasts, until a
+  sense device at the reference conducts about 60 nA. A first kick without the sense pulled the
+  reference to the 2 uA level, so the DAC pushed 2 uA into each first-stage output and starved the
+  second stage during the hold. The kick's first pull-down was a single 0.42 um by 20 um NMOS at VBN,
+  which stopped the supply-ramp operating point at ss_cold, so it is two 0.5 um by 8 um devices in
+  series. PMOS cells at 40 um length have no model, so the cells are eight 20 um fingers a unit.
+
+Sampled-noise weights counted the OTA's gates
+  The first noise estimate with the sampled OTA noise put X's whole capacitance, OTA gates included,
+  into the charge frozen when S or Y leaves X. The clocked check (make noise-check, 300 cycles at tt
+  with seeded levels in series with one OTA input) fitted weights of 1.80 and 3.81 where the estimate
+  used -2.30 and 7.80. The loop holds the gates at virtual ground, so they carry none of that charge.
+  The estimate now counts ckeep, the switch terminals and the wiring, and predicts 1.82 and 3.68,
+  which puts the in-band power within 8% of the fitted weights. The noise estimate at ff_hot went from
+  170 to 146 uVrms.
+
