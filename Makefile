@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/modisc_cmfb.mag
+LAYOUTS := build/layout/modisc_cmfb.mag build/layout/modisc_caparray.mag
 
 .PHONY: all step bench netlists layout measure-test test results clean
 
@@ -22,6 +22,9 @@ build/layout/%.mag: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
 	@test -s $@ || (tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1)
+
+# the array takes its unit size, roles and counts from the schematic
+build/layout/modisc_caparray.mag: circuits/modisc_caparray.spice
 
 # whole filter's step response at one corner
 step: netlists

@@ -146,3 +146,72 @@ proc netlist::instances {path subcircuit} {
     }
     return $found
 }
+
+# Capacitance between each unordered pair of nets in a subcircuit, summed over every capacitor that joins them, in
+# fF, and every net that an element touches
+proc netlist::couplings {path subcircuit} {
+    set pairs [dict create]
+    set nets [dict create]
+    set inside 0
+    foreach card [cards $path] {
+        set words [split [regsub -all {\s+} $card " "] " "]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $subcircuit]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] eq "."} {
+            continue
+        }
+        set nodes [lmap word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            string toupper $word
+        }]
+        set capacitor [expr {[string index $first 0] eq "c"}]
+        foreach node [expr {$capacitor ? [lrange $nodes 0 1] : [lrange $nodes 0 end-1]}] {
+            dict set nets $node 1
+        }
+        if {!$capacitor} {
+            continue
+        }
+        if {[llength $words] < 4} {
+            error "$card: a capacitor without a value"
+        }
+        set key [lsort [list [string toupper [lindex $words 1]] [string toupper [lindex $words 2]]]]
+        set value [expr {[spice_number [lindex $words 3]] * 1e15}]
+        dict set pairs $key [expr {[dict exists $pairs $key] ? [dict get $pairs $key] + $value : $value}]
+    }
+    if {![dict size $nets]} {
+        error "$path holds no subcircuit $subcircuit with elements"
+    }
+    return [dict create pairs $pairs nets [dict keys $nets]]
+}
+
+# X's net coupling to its own side, |C(X,OUT) + C(X,Y) - C(X,OUT') - C(X,Y')| with ' the other half, for each half
+# and the larger of the two, in fF
+proc netlist::x_coupling {path subcircuit} {
+    set found [couplings $path $subcircuit]
+    set pairs [dict get $found pairs]
+    foreach net {XP XN OUTP OUTN YP YN} {
+        if {$net ni [dict get $found nets]} {
+            error "no element of $subcircuit touches $net"
+        }
+    }
+    set result [dict create]
+    foreach half {P N} other {N P} {
+        set net 0.0
+        foreach {node sign} [list OUT$half 1 Y$half 1 OUT$other -1 Y$other -1] {
+            set key [lsort [list X$half $node]]
+            if {[dict exists $pairs $key]} {
+                set net [expr {$net + $sign * [dict get $pairs $key]}]
+            }
+        }
+        dict set result $half [expr {abs($net)}]
+    }
+    dict set result worst [expr {max([dict get $result P], [dict get $result N])}]
+    return $result
+}

@@ -343,6 +343,30 @@ test ratio-missing-half "the N half of a one-half array fails" -body {
     netlist::filter_ratio [file join $cases caparray_nocint.spice] N 0.15
 } -returnCodes error -match glob -result *
 
+test coupling-halves "X's net coupling per half, from split elements named in either order" -body {
+    set coupling [netlist::x_coupling [file join $cases x_coupling.spice] modisc_caparray]
+    list [near [dict get $coupling P] 0.23 1e-9] [near [dict get $coupling N] 0.38 1e-9] \
+        [near [dict get $coupling worst] 0.38 1e-9]
+} -result {1 1 1}
+
+test coupling-swapped "the larger half wins with the halves swapped" -body {
+    set coupling [netlist::x_coupling [file join $cases x_coupling_swapped.spice] modisc_caparray]
+    list [near [dict get $coupling P] 0.38 1e-9] [near [dict get $coupling N] 0.23 1e-9] \
+        [near [dict get $coupling worst] 0.38 1e-9]
+} -result {1 1 1}
+
+test coupling-missing-net "a netlist with nothing on YN fails" -body {
+    netlist::x_coupling [file join $cases x_coupling_no_yn.spice] modisc_caparray
+} -returnCodes error -match glob -result {*YN*}
+
+test coupling-garbled "a capacitor value that is no number fails" -body {
+    netlist::x_coupling [file join $cases x_coupling_garbled.spice] modisc_caparray
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test coupling-other-cell "a netlist without the subcircuit fails" -body {
+    netlist::x_coupling [file join $cases x_coupling.spice] modisc_core
+} -returnCodes error -match glob -result {*no subcircuit*}
+
 test edge-typ "the PDK's typical MIM edge shift is 0.15 um" -constraints pdk -body {
     near [netlist::mim_edge_um typ] 0.15 1e-9
 } -result 1
