@@ -161,6 +161,9 @@ proc extent {layer} {
 lassign [extent m3] plate_left plate_bottom plate_right plate_top
 lassign [extent mimcc] top_left - top_right -
 lassign [extent via3] strip_left - strip_right -
+set top_centre [expr {($top_left + $top_right) / 2}]
+set top_inside [expr {$top_left + 0.3}]
+set strip_centre [expr {($strip_left + $strip_right) / 2}]
 select clear
 load modisc_caparray
 
@@ -183,14 +186,15 @@ proc pin {name layer x y} {
 
 # Channels between columns hold metal4 tracks: bottom plates of the column on the left nearest it, a VCM shield,
 # then top plates of the column on the right. A band lower in its column takes a track nearer the units, so no
-# stub crosses another net's track.
+# stub crosses another net's track. Coupling from S to Y bypasses the split (38 fF of it moved the time constant
+# by 8%), so a VCM track separates each pair of top-plate tracks and a VCM line the rows where they meet.
 set wire 0.5
 set space 0.5
 set margin 0.6
 set slots [list 0 0]
 for {set column 0} {$column < $columns} {incr column} {
     set slots [list [expr {max([lindex $slots 0], [llength [bands $column bottom]])}] \
-        [expr {max([lindex $slots 1], [llength [bands $column top]])}]]
+        [expr {max([lindex $slots 1], 2 * [llength [bands $column top]] - 1)}]]
 }
 set channel [expr {2 * $margin + ([lindex $slots 0] + [lindex $slots 1] + 1) * ($wire + $space) - $space}]
 set edge [expr {2 * $margin + $wire}]
@@ -218,8 +222,8 @@ proc slot_x {channel side index} {
     }
 }
 
-# Collectors under the array, VCM nearest it. S and Y hold charge, so a VCM line separates their collectors from
-# those of the driven bottom plates. X needs none, because each half has one X unit.
+# Collectors under the array, VCM nearest it. S and Y hold charge, so VCM lines separate their collectors from
+# each other and from those of the driven bottom plates. X needs none, because each half has one X unit.
 foreach side {top bottom} {
     set plates($side) {}
     foreach role $order {
@@ -228,9 +232,17 @@ foreach side {top bottom} {
         }
     }
 }
-set collectors [concat VCM [lmap node $plates(top) {string cat $node P}] \
-    [lreverse [lmap node $plates(top) {string cat $node N}]] VCM [lmap node $plates(bottom) {string cat $node P}] \
-    [lreverse [lmap node $plates(bottom) {string cat $node N}]]]
+set collectors VCM
+foreach net [concat [lmap node $plates(top) {string cat $node P}] \
+        [lmap node [lreverse $plates(top)] {string cat $node N}]] {
+    set last [lindex $collectors end]
+    if {$last ne "VCM" && [string range $last 0 end-1] ne [string range $net 0 end-1]} {
+        lappend collectors VCM
+    }
+    lappend collectors $net
+}
+lappend collectors VCM {*}[lmap node $plates(bottom) {string cat $node P}] \
+    {*}[lreverse [lmap node $plates(bottom) {string cat $node N}]]
 set collector_top [expr {[unit_y -1] + $plate_bottom - 1.6}]
 proc collector_y {index} {
     global collector_top
@@ -269,10 +281,14 @@ for {set column -1} {$column <= $columns} {incr column} {
 for {set column 0} {$column < $columns} {incr column} {
     foreach side {top bottom} {
         set index 0
-        foreach band [bands $column $side] {
+        set bands [bands $column $side]
+        foreach band $bands {
             lassign $band net high
-            set track_channel [expr {$side eq "top" ? $column : $column + 1}]
-            set track [slot_x $track_channel [expr {$side eq "top" ? "right" : "left"}] $index]
+            if {$side eq "top"} {
+                set track [slot_x $column right [expr {2 * $index}]]
+            } else {
+                set track [slot_x [expr {$column + 1}] left $index]
+            }
             incr index
             for {set row 0} {$row < $rows} {incr row} {
                 lassign [dict get $cells $column,$row] half role
@@ -280,11 +296,20 @@ for {set column 0} {$column < $columns} {incr column} {
                     continue
                 }
                 set y [unit_y $row]
-                set from [expr {[unit_x $column] + ($side eq "top" ? $top_left + 0.3 : ($strip_left + $strip_right) / 2)}]
+                set from [expr {[unit_x $column] + ($side eq "top" ? $top_inside : $strip_centre)}]
                 rect m4 [expr {min($from, $track - $wire / 2)}] [expr {$y - $wire / 2}] \
                     [expr {max($from, $track + $wire / 2)}] [expr {$y + $wire / 2}]
             }
             drop $net $track [expr {[unit_y $high] + $wire / 2}]
+
+            # separator up to the row gap above this band, and the line along that gap
+            if {$side eq "top" && $index < [llength $bands]} {
+                set separator [slot_x $column right [expr {2 * $index - 1}]]
+                set gap [expr {[unit_y $high] + $pitch_y / 2}]
+                drop VCM $separator [expr {$gap + $wire / 2}]
+                rect m4 [expr {$separator - $wire / 2}] [expr {$gap - $wire / 2}] \
+                    [expr {[unit_x $column] + $top_right}] [expr {$gap + $wire / 2}]
+            }
         }
     }
     for {set row 0} {$row < $rows} {incr row} {
@@ -295,7 +320,7 @@ for {set column 0} {$column < $columns} {incr column} {
         if {$row != $rows - 1} {
             error "X's unit in $half is not in the top row"
         }
-        set x [expr {[unit_x $column] + ($top_left + $top_right) / 2}]
+        set x [expr {[unit_x $column] + $top_centre}]
         set y [unit_y $row]
         box values [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
         paint via4
@@ -313,10 +338,10 @@ for {set column -1} {$column <= $columns} {incr column} {
         }
         set x [unit_x $column]
         set y [unit_y $row]
-        set plate [expr {$x + $top_left + 0.3}]
-        set strip [expr {$x + ($strip_left + $strip_right) / 2}]
+        set plate [expr {$x + $top_inside}]
+        set strip [expr {$x + $strip_centre}]
         if {$row < 0 && $column >= 0 && $column < $columns} {
-            drop VCM [expr {$x + ($top_left + $top_right) / 2}] $y
+            drop VCM [expr {$x + $top_centre}] $y
             drop VCM $strip $y
             continue
         }
@@ -330,12 +355,15 @@ for {set channel -1} {$channel <= $columns + 1} {incr channel} {
     drop VCM [slot_x $channel shield 0] [expr {[unit_y $rows] + $wire / 2}]
 }
 
-# the outer shields also feed the VCM line between the top-plate and bottom-plate collectors
-set shield_line [lindex [lsearch -all -exact $collectors VCM] end]
+# the outer shields also feed the VCM lines between collectors
+set shield_lines [lrange [lsearch -all -exact $collectors VCM] 1 end]
 foreach channel [list -1 [expr {$columns + 1}]] {
     set x [slot_x $channel shield 0]
-    rect m4 [expr {$x - 0.25}] [expr {[collector_y $shield_line] - 0.2}] [expr {$x + 0.25}] [collector_y 0]
-    via3 $x [collector_y $shield_line]
+    rect m4 [expr {$x - 0.25}] [expr {[collector_y [lindex $shield_lines end]] - 0.2}] [expr {$x + 0.25}] \
+        [collector_y 0]
+    foreach line $shield_lines {
+        via3 $x [collector_y $line]
+    }
 }
 
 # collectors run from the left edge, where their ports are
@@ -344,7 +372,7 @@ set index -1
 foreach net $collectors {
     set y [collector_y [incr index]]
     rect m3 $left_edge [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3}] [expr {$y + 0.3}]
-    if {$index != $shield_line} {
+    if {$index ni $shield_lines} {
         pin $net m3 [expr {$left_edge + 0.3}] $y
     }
 }
