@@ -36,7 +36,8 @@ xkv_n KN VCM P2D P2DB VDD VSS modisc_tgate
 xdo_n DN OUTN P1D P1DB VDD VSS modisc_tgate
 xdv_n DN VCM P2D P2DB VDD VSS modisc_tgate
 
-* Estimated wire loads until the core is drawn. Every value below is an estimate, not an extraction.
+* Estimated wiring between the blocks, which are drawn but not yet placed together. Every value below is an
+* estimate, not an extraction; the array, the OTA and the CMFB bring their own extracted wiring.
 * X couples to both outputs nearly equally, so only the 0.1 fF difference bypasses the split.
 cest_xp_outp XP OUTP 0.3f
 cest_xp_outn XP OUTN 0.2f
@@ -53,15 +54,6 @@ cest_sp SP VSS 10f
 cest_sn SN VSS 10f
 cest_yp YP VSS 5f
 cest_yn YN VSS 5f
-* bottom plates over the substrate, about 5 fF a 12 um unit (metal 3 to substrate near 0.035 fF/um2)
-cest_ap AP VSS 10f
-cest_an AN VSS 10f
-cest_bp BP VSS 10f
-cest_bn BN VSS 10f
-cest_kp KP VSS 5f
-cest_kn KN VSS 5f
-cest_dp DP VSS 35f
-cest_dn DN VSS 35f
 cest_outp OUTP VSS 25f
 cest_outn OUTN VSS 25f
 cest_o1a O1A VSS 5f
