@@ -194,20 +194,29 @@ proc netlist::couplings {path subcircuit} {
 # X's net coupling to its own side, |C(X,OUT) + C(X,Y) - C(X,OUT') - C(X,Y')| with ' the other half, for each half
 # and the larger of the two, in fF
 proc netlist::x_coupling {path subcircuit} {
+    net_coupling $path $subcircuit X {OUT Y}
+}
+
+# Net coupling of a node of each half to the given nets of its own half, less that to the other half's
+proc netlist::net_coupling {path subcircuit node targets} {
     set found [couplings $path $subcircuit]
     set pairs [dict get $found pairs]
-    foreach net {XP XN OUTP OUTN YP YN} {
-        if {$net ni [dict get $found nets]} {
-            error "no element of $subcircuit touches $net"
+    foreach name [list $node {*}$targets] {
+        foreach half {P N} {
+            if {"$name$half" ni [dict get $found nets]} {
+                error "no element of $subcircuit touches $name$half"
+            }
         }
     }
     set result [dict create]
     foreach half {P N} other {N P} {
         set net 0.0
-        foreach {node sign} [list OUT$half 1 Y$half 1 OUT$other -1 Y$other -1] {
-            set key [lsort [list X$half $node]]
-            if {[dict exists $pairs $key]} {
-                set net [expr {$net + $sign * [dict get $pairs $key]}]
+        foreach target $targets {
+            foreach {end sign} [list $target$half 1 $target$other -1] {
+                set key [lsort [list $node$half $end]]
+                if {[dict exists $pairs $key]} {
+                    set net [expr {$net + $sign * [dict get $pairs $key]}]
+                }
             }
         }
         dict set result $half [expr {abs($net)}]

@@ -367,6 +367,16 @@ test coupling-other-cell "a netlist without the subcircuit fails" -body {
     netlist::x_coupling [file join $cases x_coupling.spice] modisc_core
 } -returnCodes error -match glob -result {*no subcircuit*}
 
+test s-y-coupling "S to Y net coupling of each half, split elements in either order" -body {
+    set coupling [netlist::net_coupling [file join $cases s_coupling.spice] modisc_caparray S Y]
+    list [near [dict get $coupling P] 0.9 1e-9] [near [dict get $coupling N] 1.4 1e-9] \
+        [near [dict get $coupling worst] 1.4 1e-9]
+} -result {1 1 1}
+
+test s-y-coupling-missing "a half without S fails" -body {
+    netlist::net_coupling [file join $cases x_coupling.spice] modisc_caparray S Y
+} -returnCodes error -match glob -result {*touches S*}
+
 test edge-typ "the PDK's typical MIM edge shift is 0.15 um" -constraints pdk -body {
     near [netlist::mim_edge_um typ] 0.15 1e-9
 } -result 1
