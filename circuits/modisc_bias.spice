@@ -5,7 +5,23 @@
 * reference
 * cascoded so the unit sits at Vds near 0.3 V like the OTA tail and the sinks
 xref_casc IBIAS vcn ref_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_unit ref_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 by 4 array for 16 times a unit's area, fingers 9% wider like sink 3's stack so VBN stays a 2 um unit's
+xref_a1 ref_mid VBN ref_a1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_a2 ref_a1 VBN ref_a2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_a3 ref_a2 VBN ref_a3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_a4 ref_a3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_b1 ref_mid VBN ref_b1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_b2 ref_b1 VBN ref_b2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_b3 ref_b2 VBN ref_b3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_b4 ref_b3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_c1 ref_mid VBN ref_c1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_c2 ref_c1 VBN ref_c2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_c3 ref_c2 VBN ref_c3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_c4 ref_c3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_d1 ref_mid VBN ref_d1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_d2 ref_d1 VBN ref_d2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_d3 ref_d2 VBN ref_d3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xref_d4 ref_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 * 2 kOhm link from the reference to the VBN pin, carries no DC current
 xref_link IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=1
 * about 0.7 pF holds VBN against kickback from the OTA tail drains at the clock edges
@@ -18,13 +34,61 @@ xcb_source vcn bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xcb_top vcn vcn vcn_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode replica at a quarter of the current
 xcb_bottom vcn_mid vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets the unit drains near 0.3 V
 
-* sink 1
+* sink 1, VBPL replica
+* 4 by 4 array like the reference and the OTA tail
 xsnk1_casc ISNK1 vcn snk1_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsnk1_unit snk1_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnk1_a1 snk1_mid VBN snk1_a1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_a2 snk1_a1 VBN snk1_a2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_a3 snk1_a2 VBN snk1_a3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_a4 snk1_a3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_b1 snk1_mid VBN snk1_b1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_b2 snk1_b1 VBN snk1_b2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_b3 snk1_b2 VBN snk1_b3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_b4 snk1_b3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_c1 snk1_mid VBN snk1_c1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_c2 snk1_c1 VBN snk1_c2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_c3 snk1_c2 VBN snk1_c3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_c4 snk1_c3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_d1 snk1_mid VBN snk1_d1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_d2 snk1_d1 VBN snk1_d2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_d3 snk1_d2 VBN snk1_d3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk1_d4 snk1_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 
-* sink 2
-xsnk2_casc ISNK2 vcn snk2_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsnk2_unit snk2_mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink 2, VREF1 replica at 4 uA
+* cascode and array doubled
+xsnk2_casc ISNK2 vcn snk2_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk2_a1 snk2_mid VBN snk2_a1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_a2 snk2_a1 VBN snk2_a2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_a3 snk2_a2 VBN snk2_a3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_a4 snk2_a3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_b1 snk2_mid VBN snk2_b1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_b2 snk2_b1 VBN snk2_b2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_b3 snk2_b2 VBN snk2_b3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_b4 snk2_b3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_c1 snk2_mid VBN snk2_c1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_c2 snk2_c1 VBN snk2_c2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_c3 snk2_c2 VBN snk2_c3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_c4 snk2_c3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_d1 snk2_mid VBN snk2_d1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_d2 snk2_d1 VBN snk2_d2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_d3 snk2_d2 VBN snk2_d3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_d4 snk2_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_e1 snk2_mid VBN snk2_e1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_e2 snk2_e1 VBN snk2_e2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_e3 snk2_e2 VBN snk2_e3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_e4 snk2_e3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_f1 snk2_mid VBN snk2_f1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_f2 snk2_f1 VBN snk2_f2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_f3 snk2_f2 VBN snk2_f3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_f4 snk2_f3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_g1 snk2_mid VBN snk2_g1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_g2 snk2_g1 VBN snk2_g2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_g3 snk2_g2 VBN snk2_g3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_g4 snk2_g3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_h1 snk2_mid VBN snk2_h1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_h2 snk2_h1 VBN snk2_h2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_h3 snk2_h2 VBN snk2_h3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xsnk2_h4 snk2_h3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 
 * sink 3, trim DAC reference
 xsnk3_casc ISNK3 vcn snk3_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -3,59 +3,102 @@
 .subckt modisc_ota VIP VIM VOP VON O1A O1B CMC CML VBN VBPL VREF1 VDD VSS
 
 * input pair and tail
-* 80 um2 per device for offset sigma near 1.4 mV
+* 80 um2 per device, for offset sigma near 1.2 mV with the loads
 xinp O1A VIP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinm O1B VIM TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* two bias units, 4 uA
-xtail1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two bias units, 4 uA, each a 4 by 4 array like ISNK1, because the tail-to-ISNK1 ratio sets the first-stage CM
+xtail_a1 TAIL VBN tail_a1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_a2 tail_a1 VBN tail_a2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_a3 tail_a2 VBN tail_a3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_a4 tail_a3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_b1 TAIL VBN tail_b1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_b2 tail_b1 VBN tail_b2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_b3 tail_b2 VBN tail_b3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_b4 tail_b3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_c1 TAIL VBN tail_c1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_c2 tail_c1 VBN tail_c2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_c3 tail_c2 VBN tail_c3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_c4 tail_c3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_d1 TAIL VBN tail_d1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_d2 tail_d1 VBN tail_d2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_d3 tail_d2 VBN tail_d3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_d4 tail_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_e1 TAIL VBN tail_e1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_e2 tail_e1 VBN tail_e2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_e3 tail_e2 VBN tail_e3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_e4 tail_e3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_f1 TAIL VBN tail_f1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_f2 tail_f1 VBN tail_f2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_f3 tail_f2 VBN tail_f3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_f4 tail_f3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_g1 TAIL VBN tail_g1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_g2 tail_g1 VBN tail_g2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_g3 tail_g2 VBN tail_g3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_g4 tail_g3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_h1 TAIL VBN tail_h1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_h2 tail_h1 VBN tail_h2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_h3 tail_h2 VBN tail_h3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xtail_h4 tail_h3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 
 * first-stage loads, 1.84 uA each
-* 8% narrower than the VBPL replica, because the trim DAC feeds 160 nA into each side; at the replica's width the
-* first-stage CM sat 8 mV high and the output CM 14 mV low
-xloada O1A CML VDD VDD sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
-xloadb O1B CML VDD VDD sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+* 16 um2 and W/L 4 for a load offset near 1 mV at the first-stage CM; more area couples CML to VDD and the outputs
+* overshoot during the supply ramp
+* 9% narrower than a VBPL replica finger, because the trim DAC feeds 160 nA into each side and the replica's series
+* pairs carry about 1% less than a single finger
+xloada O1A CML VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadb O1B CML VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second stage, 12 uA each
-* six copies of the VREF1 replica, near weak inversion for gm
-xdrvp1 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp2 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp3 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp4 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp5 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp6 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvn1 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvn2 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvn3 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvn4 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvn5 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvn6 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* six bias units, 12 uA at CMC = VBN
-xsinkp1 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkp2 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkp3 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkp4 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkp5 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkp6 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn1 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn2 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn3 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn4 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn5 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn6 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* six fingers at the density of the VREF1 replica, near weak inversion for gm, 8 um2 each for matching
+xdrvp1 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvp2 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvp3 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvp4 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvp5 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvp6 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvn1 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvn2 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvn3 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvn4 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvn5 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrvn6 VON O1B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* six sinks, 12 uA at CMC = VBN
+* 10% narrower than a bias finger, because at a 0.9 V drain a finger carries about 8% more than the 0.3 V units
+xsinkp1 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkp2 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkp3 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkp4 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkp5 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkp6 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkn1 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkn2 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkn3 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkn4 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkn5 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsinkn6 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * Miller compensation
-* about 15 kohm, left-half-plane zero near the second pole
-xrzp O1A ZA VSS sky130_fd_pr__res_high_po_0p35 l=14
-xrzn O1B ZB VSS sky130_fd_pr__res_high_po_0p35 l=14
+* about 18 kohm, left-half-plane zero near the second pole, which the drivers' gate area lowered
+xrzp O1A ZA VSS sky130_fd_pr__res_high_po_0p35 l=17
+xrzn O1B ZB VSS sky130_fd_pr__res_high_po_0p35 l=17
 * 0.98 pF for a GBW near 7 MHz, bottom plates on the outputs
 xccp ZA VOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccn ZB VON sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* bias replicas, fed 2 uA each by the bias block
-* same W/L as one load
-xrepl VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one driver copy, 2 uA
-xrep2 VREF1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias replicas, fed 2 uA (VBPL) and 4 uA (VREF1) by the bias block
+* four load-length fingers, two in series, for four times a load's area at a load's density
+xrepl_a1 VBPL VBPL repl_a1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xrepl_a2 repl_a1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xrepl_b1 VBPL VBPL repl_b1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xrepl_b2 repl_b1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+* eight driver fingers, two in series, for 4 uA at the drivers' density with a third of a side's gate area
+xrep2_a1 VREF1 VREF1 rep2_a1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_a2 rep2_a1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_b1 VREF1 VREF1 rep2_b1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_b2 rep2_b1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_c1 VREF1 VREF1 rep2_c1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_c2 rep2_c1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_d1 VREF1 VREF1 rep2_d1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2_d2 rep2_d1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends modisc_ota
