@@ -1,8 +1,10 @@
 * Settled start of the filter's floating nodes, so that a transient starts neither railed nor recovering.
-* Values near the clocked circuit's own at the typical corner: CMC 0.64 V, CML 0.58 V and the first-stage
-* outputs 0.80 V, read from the offset bench's first 12 us at code 16. Leaving O1A and O1B free gave them 1.6 V
-* in the starting operating point, and 5 us of common-mode and differential recovery followed.
-.param cmc_start=0.64 cml_start=0.58 o1_start=0.8
+* Values near the clocked circuit's own at the typical corner, read from the offset bench's last 20 us at code 16:
+* CMC 0.66 V, and CML and the first-stage outputs 1.12 V and 1.055 V below VDD. CML and O1 follow VDD because the
+* loads' current is steep in CML, and fixed values started the offset bench at ff_hot with a 170 mV kick.
+* Leaving O1A and O1B free gave them 1.6 V in the starting operating point, and 5 us of common-mode and
+* differential recovery followed.
+.param cmc_start=0.66 cml_start={vdd - 1.12} o1_start={vdd - 1.055}
 .ic v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.xcore.sp)=0.9 v(xdut.xcore.sn)=0.9
 + v(xdut.xcore.yp)=0.9 v(xdut.xcore.yn)=0.9 v(outp)=0.9 v(outn)=0.9 v(repp)=0.9 v(repn)=0.9
 + v(xdut.cmc)={cmc_start} v(xdut.cml)={cml_start} v(xdut.o1a)={o1_start} v(xdut.o1b)={o1_start}
