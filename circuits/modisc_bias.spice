@@ -112,10 +112,9 @@ xsnk3_unit16 snk3_s15 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as
 
 * start-up hold timer
 * The hold must outlast the supply ramp as well as the bias, because the outputs come up only with the supply.
-* Two long PMOS at the VBPL replica's gate (about 40 nA) conduct only once the sinks work, and take 1 pF from 0 to
-* the inverter threshold in about 20 us. The SC CMFB takes the outputs up in about 20 us from the end of the ramp.
-xtim_src1 tim_mid ISNK1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtim_src2 tim ISNK1 tim_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A long PMOS at the VBPL replica's gate (about 70 nA) conducts only once the sinks work, and takes 1 pF from 0 to
+* the inverter threshold in about 15 us. The SC CMFB takes the outputs up in about 10 us from the end of the ramp.
+xtim_src tim ISNK1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtim_cap tim VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xheld_n held tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, tim ramps slowly
 xheld_p held tim VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0

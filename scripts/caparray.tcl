@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Types out circuits/modisc_caparray.spice: every filter capacitor as identical cap_mim_m3_1 units.
 
-# 12 um square, about 295 fF. With 7 um units the kT/C estimate was 212 uVrms against the 200 uVrms limit, because the
-# OTA's input gates alone put about 350 fF on X, and with 10 um units and cx it was 183 uVrms at ff_hot.
-set unit_um 12
+# 11 um square, about 249 fF, the smallest unit that keeps the noise estimate within 160 uVrms at every corner
+# (151 uVrms at ff_hot, against 164 uVrms with 10 um units).
+set unit_um 11
 # kit's typical MIM: 2 fF/um2 over the drawn size plus 0.15 um of edge
 set unit_ff [format %.0f [expr {2.0 * ($unit_um + 0.15) ** 2}]]
 set halves {P N}
