@@ -121,3 +121,69 @@ All four cases held for the plan as written.
        The 0.2 fF limit on extracted coupling applies to the sum of X's couplings to OUT and Y, and
        the switch terminals are to be shielded with VCM.
      - step bench on the schematic; the extracted check is not built yet and is on the pending list
+
+Third review
+------------
+
+A review of the filter as it first ran at every corner found five faults by hand calculation and runs of
+the landed benches. Two of them changed the capacitor array, so they were settled before it was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The noise estimate left out the OTA's wideband noise on X, which is frozen into the state when
+       S leaves X and when Y leaves X. The review put the missing term near 180 uVrms at ff_hot and the
+       whole estimate near 238 uVrms.
+     - high
+     - The noise bench takes the OTA's own noise on X from a second .noise in each frozen phase (the
+       OTA's devices summed from ngspice's per-device parts, 0.5 MHz to 1 GHz), weights each phase's
+       sample by the charge it leaves in the state and prints the term as sampled_noise_uvrms. The
+       weights come from the simulated netlist's capacitors. A clocked check with seeded levels in
+       series with one OTA input showed that the OTA's gate capacitance carries none of this charge,
+       because the loop holds the gates at virtual ground, so the weights count ckeep, the switch
+       terminals and the wiring on X. That brought the phase-2 weight from 7.8 to 3.7.
+     - noise at every corner; make noise-check (outside CI), recorded in doc/failures.rst
+   * - R10
+     - cx (0.58 pF on each X) raised the noise estimate, grew every unit by 44% of area and lowered
+       the phase-1 feedback factor, only to speed up X's common-mode recovery after a supply ramp.
+     - high
+     - cx is gone. Until the bias is up and a timer in the bias block has run out, the clock generator
+       holds both early phases on, so X, S and Y sit on VCM while the outputs come up. The delayed
+       phases keep running, because the CMFB refreshes from them. The unit is the smallest that keeps
+       the full noise estimate within 160 uVrms at every corner, 11 um (249 fF), for 15.9 pF of filter
+       capacitance in 64 units.
+     - startup (X common mode is part of settle_us) and noise at every corner
+   * - R11
+     - A 2.34 mV trim step leaves 0.33 mV of the 1.5 mV limit for the DAC's own error, and the
+       15-to-16 carry can take 0.46 LSB at 3 sigma.
+     - high
+     - The DAC unit is 8.6 nA from eight 0.7 um by 20 um fingers (112 um2, four times the old area),
+       for a 1.98 mV step at tt. The reference is 117 fingers fed 125 nA. A kick during the start-up
+       hold takes the reference near its level, because its 12 pF of gate would otherwise take 80 us.
+     - own row trim_lsb (1.9 to 2.1 mV at tt); offset_trimmed on 8 samples
+   * - R12
+     - Small replicas set the first stage's common mode and through it the second stage's current.
+       On 16 samples at ss_cold the OTA current had a sigma of 11% and the phase-2 margin could fall
+       to 52 degrees at 3 sigma.
+     - high
+     - The VREF1 and VBPL replicas, the loads, the drivers, the tail, the sinks and the bias block's
+       reference and sink units were sized for matching (details in the OTA's and the bias block's
+       device comments).
+     - the own mismatch rows (ota_pm_phi2_mismatch, both CMFB margins, ota_current_mismatch) now at
+       every corner on 8 samples
+   * - R13
+     - There were 68 units of 295 fF (20.1 pF) against the plan's 6.4 pF, plus 2 x 0.98 pF of Miller
+       capacitors.
+     - medium
+     - R10 cut the array to 64 units of 249 fF (15.9 pF). The rest of the excess comes from the noise
+       limit, since kT/C and the sampled OTA noise both fall with the unit. The datasheet compares the
+       total with a conventional damped integrator of equal corner.
+     - noise at every corner; the comparison is for the datasheet
+
