@@ -48,7 +48,7 @@ clean:
 
 # crossings between the specification's corners, outside CI; doc/crossings.rst records the run
 crossings: netlists layout
-	signoff run signoff/crossings/modisc.toml
+	signoff run signoff/crossings/modisc_crossings.toml
 
 # sampled-noise weights against the clocked filter at tt, outside CI; doc/failures.rst records the run
 noise-check: netlists
