@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/modisc_cmfb.mag build/layout/modisc_caparray.mag
+LAYOUTS := build/layout/modisc_cmfb.mag build/layout/modisc_caparray.mag build/layout/modisc_ota.mag
 
 .PHONY: all step bench netlists layout measure-test trim-test test results crossings noise-check clean
 

@@ -90,3 +90,58 @@ test stb-missing "a missing loop file fails" -body {
 } -returnCodes error -match glob -result {*no data file*cm1.data*}
 
 tcltest::removeDirectory stb_case
+
+# Open-loop gain G / ((1 + jf/p1)(1 + jf/p2)) from 10 Hz. With G = 1e4, p1 = 2 kHz and p2 = 30 MHz it crosses one
+# near 17.3 MHz with a margin of 60 degrees.
+proc ota_case {sign op_cm {skip {}}} {
+    set folder [tcltest::makeDirectory ota_case]
+    file delete {*}[glob -nocomplain -directory $folder *]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "op_cm_mv = $op_cm"
+    puts $handle "op_o1_cm_mv = -0.6"
+    close $handle
+    set handle [open [file join $folder ota.data] w]
+    puts $handle " frequency f gain_re gain_im"
+    for {set k 0} {$k <= 160} {incr k} {
+        set f [expr {10 * 10 ** ($k / 20.0)}]
+        set a [expr {$f / 2e3}]
+        set b [expr {$f / 30e6}]
+        # 1 / ((1 + ja)(1 + jb)) = (1 - ab - j(a + b)) / |.|^2
+        set den [expr {(1 + $a * $a) * (1 + $b * $b)}]
+        set re [expr {$sign * 1e4 * (1 - $a * $b) / $den}]
+        set im [expr {-$sign * 1e4 * ($a + $b) / $den}]
+        puts $handle "$f $f $re $im"
+    }
+    close $handle
+    foreach name $skip {
+        file delete [file join $folder $name]
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    set figures {}
+    foreach line [split [exec tclsh [file join $::root benches ota.tcl] 2>@1] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test ota-figures "gain, unity-gain frequency and margin come out as built" -body {
+    set figures [ota_case 1 -0.5]
+    list [near [dict get $figures dc_gain_db] 80 0.1] [near [dict get $figures ugf_mhz] 17.32 0.2] \
+        [near [dict get $figures pm_deg] 60 0.5]
+} -result {1 1 1}
+
+test ota-sign "an inverting gain fails" -body {
+    ota_case -1 -0.5
+} -returnCodes error -match glob -result {*not positive*}
+
+test ota-op "an output common mode 25 mV off VCM refuses the figures" -body {
+    ota_case 1 25
+} -returnCodes error -match glob -result {*did not settle*}
+
+test ota-missing "a missing gain file fails" -body {
+    ota_case 1 -0.5 ota.data
+} -returnCodes error -match glob -result {*no data file*ota.data*}
+
+tcltest::removeDirectory ota_case
