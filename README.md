@@ -10,10 +10,15 @@ Cint. With a = Cd·Ckeep / (Cint·(Ckeep + Cdump)) = 1/80 the output follows
 
     V[n+1] = (1 - a)·V[n] + a·(Cin/Cd)·Vin[n]
 
-which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 12 µm
-cap_mim_m3_1 units (about 295 fF), so the ratio holds at the kit's cap corners. Two more units from
-each X to VCM (cx) hold X's common mode, which has no DC path and is refreshed only by charge sharing
-with S.
+which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 11 µm
+cap_mim_m3_1 units (about 249 fF), so the ratio holds at the kit's cap corners. The 64 units make
+15.9 pF of filter capacitance, and the OTA adds 2 × 0.98 pF of Miller capacitors. The unit is the
+smallest that keeps the noise estimate within 160 µVrms at every corner.
+
+X has no DC path and no capacitor to VCM, so its common mode is set by charge. At power-up the clock
+generator holds both early phases on until the bias is up and a timer in the bias block has run out
+(about 15 µs), which parks X, S and Y on VCM while the outputs come up. The delayed phases keep running
+during the hold, because the CMFB refreshes from them.
 
 ```
                  phi2d       phi1d
@@ -24,7 +29,6 @@ with S.
   S --o/o-- X  (phi1e)        S --o/o-- VCM (phi2e)
   X --- Ckeep --- free plate: phi1d OUT, phi2d VCM               1 unit
   X --o/o-- Y (phi2e)    Y --- Cint --- OUT (wired)              20 units
-  X --- cx --- VCM                                               2 units
   X --> modisc_ota --> OUTP/OUTN --> ADC sampling switch (SMP)
         ^ modisc_cmfb (output and first-stage CM)   ^ modisc_trimdac <- TRIM[4:0]
  IBIAS --> modisc_bias --> every bias      CLK --> modisc_clkgen --> every switch, SMP/SMPB
@@ -34,7 +38,14 @@ The OTA is a two-stage Miller amplifier with a 40 µm by 2 µm NMOS input pair. 
 common-mode loop of its own: the switched-capacitor CMFB senses O1A and O1B and drives the PMOS load gates
 (CML) so that the first stage sits at VREF1, the gate voltage of a replica of the second-stage drivers.
 A second loop senses the outputs and drives the second stage's NMOS sinks (CMC) so that the outputs sit at
-VCM. The stability benches read both loops, and cm_pm_deg is the lower of the two margins.
+VCM. The stability benches read both loops, and cm_pm_deg is the lower of the two margins. The replicas,
+loads, drivers and bias units are sized for matching, because the first stage's common mode sets the
+second stage's current through weak-inversion drivers.
+
+The offset is trimmed by a 5-bit current DAC (TRIM4..TRIM0) that steers 32 units of about 8.6 nA
+between the first-stage outputs. Code 16 balances them, and each code moves the input-referred offset by
+about 2.0 mV at tt. Each unit is eight 0.7 µm by 20 µm PMOS fingers. The trim search (`benches/trim.py`) finds the code
+by bisection on the offset bench and keeps the nearer of the two codes that bracket zero.
 
 ## Results
 
