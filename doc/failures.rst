@@ -15,7 +15,8 @@ First stage railed in the pinned start
   starting operating point at 1.6 V, and the outputs took 5 us to recover. That recovery left
   85 mV of differential state decaying with the filter's own time constant. The pinned state now holds
   O1A and O1B at 0.80 V, CMC at 0.64 V and CML at 0.58 V, values read from the clocked circuit, and
-  the held output starts within 0.1 mV of its settled value.
+  the held output starts within 0.1 mV of its settled value. The pins moved again when the OTA was resized
+  for matching (below).
 
 Gain read against an unsettled baseline
   The step fit took the held value just before the step as the baseline. The start drift of the
@@ -77,3 +78,33 @@ Noise deck wrote its spectrum into the project root
   there and the command then found no data in its run folder. The decks now name the run folder in
   full. The sweep also stopped one point short of 2 kHz, which the integration refused, so it now runs
   to 2.4 kHz.
+
+Second-stage current spread on mismatch samples
+  Three draws of 16 mismatch samples at each corner gave the OTA current a sigma of 10% to 13% of its mean,
+  the output common mode 8 to 9 mV and the phase-2 margin 2.8 to 3.8 degrees, so the margin less 3 sigma
+  fell to 54 degrees at ff_hot on one draw. The drivers run near weak inversion, so their current moves
+  about 1.5% for each millivolt of the first stage's common mode against VREF1, and small devices set
+  that common mode. A run that moved each device's gate by its kit mismatch sigma found, at ss_cold,
+  ISNK1 (1.8 uA of OTA current), the tail (1.6 uA), the VREF1 replica (1.6 uA), the VBN reference
+  (1.2 uA), the VBPL replica (1.1 uA), ISNK2 (1.0 uA) and the loads (0.8 uA) in a total of 3.6 uA.
+
+  The reference, ISNK1, ISNK2 and the tail are now 4 by 4 arrays of 2.18 um by 1 um fingers. Such an
+  array carries a 2 um unit's current within 1.6 mV of gate voltage at every corner, so VBN still suits
+  the OTA sinks, the trim DAC stack and the bias-up detector. The VREF1 replica is eight
+  8 um by 1 um fingers, two in series, at 4 uA, and each side drives with six of the same fingers, so
+  the replica has a third of a side's gate area at the drivers' density. The loads grew to 8 um by 2 um
+  and the VBPL replica to four load fingers, two in series. The sinks are 10% narrower, because at a
+  0.9 V drain they carry 8% more than the 0.3 V units. The drivers' gate area lowered the second pole,
+  and an 18 kohm nulling resistor in place of 15 kohm took the phase-2 margin at ff_hot from 57 back to
+  61 degrees.
+
+  Loads of 64 um2 matched better, but their gates held CML to VDD during the supply ramp. The first
+  stage then sat low, the outputs overshot to 1.5 V, and X's common mode settled only at 37 us at
+  ff_hot. At 16 um2 and W/L 4 the start-up bench is back at 22 to 23 us. The new operating point also
+  left the offset bench's fit at 296 uV rms from the old pins, so CML and the first-stage outputs are
+  now pinned relative to VDD. The VREF1 replica's extra 2 uA raised the filter's supply current at tt
+  by 2.5 uA.
+
+  Over the same three draws the OTA current's sigma is now 1.7% to 2.1% of its mean, the output common
+  mode's 1.6 to 1.7 mV and the phase-2 margin's 0.6 to 1.2 degrees, so the margin less 3 sigma is at
+  least 58.9 degrees (ff_hot).

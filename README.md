@@ -113,7 +113,7 @@ start-up begin from a pinned state near the settled one.
 Run times are from single `signoff sim ... --corner tt` runs, one after another on an otherwise idle
 8-core machine. The whole `signoff run` behind the results table took 5 minutes 37 seconds on 8 cores
 and 40 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
-it. At tt and code 16 it gave 0.014 mV.
+it. At tt and code 16 it gave 0.015 mV.
 
 ## Sign-off
 
