@@ -12,8 +12,11 @@ OFFSET_POST = ["tclsh", os.path.join(ROOT, "benches", "offset.tcl")]
 LOWEST_CODE = 0
 HIGHEST_CODE = 31
 CENTRE_CODE = 16
-SEARCH_STOP = "63u"
-CONFIRM_STOP = "150u"
+# Two extracted mismatch samples at tt read, at stops of 15, 25, 40 and 63 us, -7.6233, -7.6103, -7.6002 and
+# -7.5907 mV, and -5.0383, -5.0701, -5.0602 and -5.0568 mV: the search's 15 us errs by at most 0.033 mV, well
+# inside half a step, and the confirming 40 us by at most 0.01 mV against 63 us.
+SEARCH_STOP = "15u"
+CONFIRM_STOP = "40u"
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 

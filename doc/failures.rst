@@ -137,3 +137,37 @@ Second-stage current spread on mismatch samples
   Over the same three draws the OTA current's sigma is now 1.7% to 2.1% of its mean, the output common
   mode's 1.6 to 1.7 mV and the phase-2 margin's 0.6 to 1.2 degrees, so the margin less 3 sigma is at
   least 58.9 degrees (ff_hot).
+
+Run time after extraction
+  With the OTA, the CMFB and the array extracted, the filter has 473 leaf devices and 2169 equations, and
+  the step bench took 421 s at tt against 2 minutes on the schematics of the first whole run. From the
+  single-bench times at tt, times the corners and samples that each row runs, a whole CI run at the old
+  lengths was estimated at about 230 CPU-minutes, over the 180 that one run may take; no whole run was
+  made at those lengths. Four cuts, each checked at tt against the run it replaces:
+
+  - KLU in place of the default sparse solver: the offset bench read 0.0212097 mV both ways, in 38 s
+    against 47 s.
+  - The trim search runs the offset bench for 15 us in place of 63 us, and confirms for 40 us in place
+    of 150 us. Two extracted mismatch samples at 15, 25, 40 and 63 us read -7.6233, -7.6103, -7.6002 and
+    -7.5907 mV, and -5.0383, -5.0701, -5.0602 and -5.0568 mV.
+  - The supply-rejection window is 40 to 140 us in place of 40 to 240 us. On the 8 samples at tt the
+    worst went from 61.55 to 61.45 dB, and no sample moved by more than 2.2 dB (those above 70 dB,
+    where the filter's own settling shows).
+  - A 50 ns step in place of 10 ns was tried on the step bench and not kept: it saved 10% of the run
+    (291 s against 325 s), moved the corner by 2 Hz and smp_lead_ns from 10.6 to 9.7 ns, and raised the
+    fit's rms from 68 to 163 uV.
+
+Miller fault missed once the OTA was drawn
+  The planted fault that cuts the Miller capacitors to a tenth patched only the OTA's schematic. With the
+  drawn OTA in the filter's configuration, the benches ran on the extracted netlist, which the patch did not
+  reach, and the whole run of 11:50 on 2026-12-25 reported that no item of spec:ota_pm_phi2 went from pass
+  to fail. The patch now also shrinks the two caps in layout/modisc_ota.tcl to 7 um by 7 um, with a metal4
+  strip that still joins the top plate to the nulling resistor, and the fault rebuilds the OTA's layout
+  before the run. On a scratch copy the patched OTA passed DRC and LVS, its own phase margin at unity fell
+  to -8 degrees, and stb_phi2 at tt gave about 1 degree.
+
+Noise bench under KLU
+  KLU was first set for every simulation in the configuration's [spice] options. ngspice 45 refuses a noise
+  analysis under it ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench
+  failed in the same whole run. KLU is now set in the four transient decks that gain from it, and the
+  noise bench runs with the default solver (130.74 uVrms at tt).
