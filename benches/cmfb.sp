@@ -41,7 +41,7 @@ rp2b p2bsrc p2b 500
 
 xdut outp outn cmc vcm vbn o1a o1b cml vref1 vbpl p1 p1b p2 p2b vdd 0 modisc_cmfb
 
-* CMC drives the twelve second-stage sinks and CML the two first-stage loads, drains held near their levels
+* CMC drives the twelve second-stage sinks and CML the four first-stage load fingers, drains held near their levels
 vsinkd sinkd 0 0.9
 xsink1 sinkd cmc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2 sinkd cmc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,8 +56,10 @@ xsink10 sinkd cmc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xsink11 sinkd cmc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink12 sinkd cmc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vloadd loadd 0 {vdd - 1.0}
-xloada loadd cml vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
-xloadb loadd cml vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xloada1 loadd cml vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xloada2 loadd cml vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xloadb1 loadd cml vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xloadb2 loadd cml vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * Start both sense nodes 50 mV from where they should settle, so that a loop that does not refresh shows.
 .ic v(cmc)=0.61 v(cml)={vdd - 1.25}

@@ -3,7 +3,7 @@
 .subckt modisc_ota VIP VIM VOP VON O1A O1B CMC CML VBN VBPL VREF1 VDD VSS
 
 * input pair and tail
-* 80 um2 per device, for offset sigma near 1.2 mV with the loads
+* 80 um2 per device: 0.53 mV of pair threshold spread, about 3 mV of the filter's untrimmed offset sigma
 xinp O1A VIP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinm O1B VIM TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * two bias units, 4 uA, each a 4 by 4 array like ISNK1, because the tail-to-ISNK1 ratio sets the first-stage CM
@@ -41,12 +41,15 @@ xtail_h3 tail_h2 VBN tail_h3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as
 xtail_h4 tail_h3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 
 * first-stage loads, 1.84 uA each
-* 16 um2 and W/L 4 for a load offset near 1 mV at the first-stage CM; more area couples CML to VDD and the outputs
-* overshoot during the supply ramp
-* 9% narrower than a VBPL replica finger, because the trim DAC feeds 160 nA into each side and the replica's series
-* pairs carry about 1% less than a single finger
-xloada O1A CML VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xloadb O1B CML VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each is two fingers in series like a VBPL replica branch, 68 um2 in all at W/L 4: the loads reach the input
+* at 0.53 of their threshold error, and at 16 um2 they gave near half of the untrimmed offset's variance.
+* 17 um against the replica's 8.8 um: at the 16.2 um that 1.84 of a branch's 1 uA would give (the trim DAC feeds
+* 160 nA into each side), the first-stage common mode sat 6.7 mV below VREF1 and the OTA drew 1.4 uA more at tt;
+* 17 um restores the 3 mV and 34.7 uA of the single-finger loads.
+xloada1 O1A CML loada_m VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xloada2 loada_m CML VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xloadb1 O1B CML loadb_m VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xloadb2 loadb_m CML VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * second stage, 12 uA each
 * six fingers at the density of the VREF1 replica, near weak inversion for gm, 8 um2 each for matching
@@ -86,7 +89,7 @@ xccp ZA VOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccn ZB VON sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * bias replicas, fed 2 uA (VBPL) and 4 uA (VREF1) by the bias block
-* four load-length fingers, two in series, for four times a load's area at a load's density
+* four load-length fingers, two in series, at a load's density
 xrepl_a1 VBPL VBPL repl_a1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xrepl_a2 repl_a1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xrepl_b1 VBPL VBPL repl_b1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18

@@ -167,7 +167,12 @@ the landed benches. Two of them changed the capacitor array, so they were settle
      - The DAC unit is 8.6 nA from eight 0.7 um by 20 um fingers (112 um2, four times the old area),
        for a 1.98 mV step at tt. The reference is 117 fingers fed 125 nA. A kick during the start-up
        hold takes the reference near its level, because its 12 pF of gate would otherwise take 80 us.
-     - own row trim_lsb (1.9 to 2.1 mV at tt); offset_trimmed on 8 samples
+       The range had to be checked as well: the untrimmed spread first had a sigma of 7.7 mV on 30
+       samples, past the 7.5 mV that 4 sigma inside the trim's 30 mV allows. Each first-stage load is
+       now two 17 um by 2 um fingers in series (68 um2), which brought the sigma to 4.6 mV on the
+       extracted OTA.
+     - own rows trim_lsb (1.9 to 2.1 mV at tt) and trim_range_sigma (untrimmed sigma on 30 samples at
+       most 7.5 mV at tt); offset_trimmed on 8 samples
    * - R12
      - Small replicas set the first stage's common mode and through it the second stage's current.
        On 16 samples at ss_cold the OTA current had a sigma of 11% and the phase-2 margin could fall

@@ -171,3 +171,23 @@ Noise bench under KLU
   analysis under it ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench
   failed in the same whole run. KLU is now set in the four transient decks that gain from it, and the
   noise bench runs with the default solver (130.74 uVrms at tt).
+
+Untrimmed spread past the trim range
+  The trim reaches about -32 to +30 mV (15 codes of 2.0 mV on the narrow side), so it covers 4 sigma only
+  while the untrimmed offset's sigma is at most 7.5 mV. Thirty mismatch samples at tt and code 16
+  (`signoff sim signoff/modisc.toml offset --corner tt --samples 30 --at stop=15u`, 2026-12-25) gave
+  7.69 mV on the schematics and 7.73 mV with the OTA, CMFB and array extracted (mean -2.0 mV, samples
+  from -22.3 to +19.8 mV). The kit's mismatch models move only the threshold (3.36 mV um for NMOS and
+  5.86 mV um for PMOS, over the root of the gate area). Moving one gate by 1 mV moved the filter's
+  input-referred offset by 5.58 mV for an input device, 2.93 mV for a load and next to nothing for a
+  driver, so the 16 um2 loads gave about 6.1 mV of sigma and the 80 um2 pair about 3.0 mV.
+
+  Each load is now two 17 um by 2 um fingers in series, like a branch of the VBPL replica, for 68 um2.
+  The width is 17 um and not the 16.2 um that the replica's ratio gives, because at 16.2 um the first
+  stage's common mode sat 6.7 mV below VREF1 and the OTA drew 1.4 uA more (stb_phi2 at tt on the
+  schematic); 17 um gives back the -3.1 mV and 34.7 uA of the single-finger loads. The same 30-sample run
+  with the drawn OTA at 17 um gave a sigma of 4.60 mV (mean +0.70 mV, samples from -9.45 to +9.50 mV),
+  and the own row trim_range_sigma now holds it. The loads' larger gates were the reason the 64 um2
+  loads of the current-spread repair were dropped (see above). With the drawn OTA at 17 um the start-up
+  bench gave 25 us at ss_cold and 26 us at ff_hot, and stb_phi2 at ff_hot a margin of 57.8 degrees and
+  57.1 degrees on the worst of 8 mismatch samples (single signoff sim runs, 2026-12-25).

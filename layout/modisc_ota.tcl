@@ -54,7 +54,7 @@ proc pin {name layer x y} {
 # kit devices, one generator call for each size
 set sizes {
     tail {nfet 2.18 1} sink {nfet 1.8 1} pair {nfet 10 2}
-    load {pfet 8 2} repl {pfet 8.8 2} drv {pfet 8 1}
+    load {pfet 17 2} repl {pfet 8.8 2} drv {pfet 8 1}
 }
 foreach {kind size} $sizes {
     lassign $size type width length
@@ -251,13 +251,14 @@ row 22 $pair {O1A 2 O1B 1 TAIL -1 VSS -2 local 0} VSS
 set loads {
     {repl xrepl_a2 VDD repl_a1 bar:VBPL}
     {repl xrepl_a1 repl_a1 VBPL bar:VBPL}
-    {load xloada VDD O1A top:CML}
+    {load xloada2 VDD loada_m top:CML}
+    {load xloada1 loada_m O1A top:CML}
 }
 set load_tracks {VDD 2.4 O1A 1.2 O1B 1.2 VBPL 0 local -1.2}
-set load_extent [row 35 [mirror $loads {repl_a repl_b loada loadb} $swap] $load_tracks VDD]
+set load_extent [row 38.7 [mirror $loads {repl_a repl_b loada loadb} $swap] $load_tracks VDD]
 
 set drive_tracks {VDD 2.4 VOP 1.2 VON 1.2 VREF1 0 local -1.2}
-foreach {y first stack twin} {46 1 a b 56.5 4 c d} {
+foreach {y first stack twin} {53.4 1 a b 63.9 4 c d} {
     set devices {}
     foreach k {0 1 2} {
         set nets [expr {$k % 2 ? {VDD VOP} : {VOP VDD}}]
