@@ -7,8 +7,13 @@ set folder $::env(SIGNOFF_DIR)
 set stop [netlist::deck_param [file join $folder run.sp] stop]
 set table [measure::read_table [file join $folder offset.data]]
 
-# The first cycles carry the release of the pinned nodes, so the fit starts at cycle 3.
-set values [measure::held_samples [dict get $table time] [dict get $table vdiff] 3 [expr {int(floor($stop / 1e-6)) - 1}]]
+# The first cycles carry the release of the pinned nodes, so the fit starts at the deck's fit_from.
+set first [netlist::deck_param [file join $folder run.sp] fit_from]
+set last [expr {int(floor($stop / 1e-6)) - 1}]
+if {$first != int($first) || $first < 1 || $last - $first < 5} {
+    error "fit_from = $first leaves no five whole cycles to fit before the stop of $stop s"
+}
+set values [measure::held_samples [dict get $table time] [dict get $table vdiff] [expr {int($first)}] $last]
 set ratio [netlist::filter_ratio $::env(SIGNOFF_NETLIST) P [netlist::mim_edge_um $::env(SIGNOFF_CAP)]]
 set fit [measure::recursion_fit $values [dict get $ratio a]]
 if {[dict get $fit rms] > 50e-6} {

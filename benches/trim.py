@@ -17,6 +17,10 @@ CENTRE_CODE = 16
 # inside half a step, and the confirming 40 us by at most 0.01 mV against 63 us.
 SEARCH_STOP = "15u"
 CONFIRM_STOP = "40u"
+# At 1.98 V and 100 C the pinned nodes release over five cycles (cycles 3 and 4 of ff_hot sample 1 read -154.6
+# and +18.5 mV against -21.7 mV from cycle 5 on), which left the fit from cycle 3 at 22 to 27 mV rms; the drift
+# runs fit from cycle 6.
+DRIFT_FIT_FROM = 6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
@@ -122,7 +126,7 @@ def search(measure, lowest=LOWEST_CODE, highest=HIGHEST_CODE, centre=CENTRE_CODE
 
 # Simulation
 
-def offset_deck(template, header, netlist, code, stop, temp, vdd):
+def offset_deck(template, header, netlist, code, stop, temp, vdd, fit_from=None):
     lines = template.splitlines()
     deck = [f"MODISC offset at trim code {code}",
             f'.include "{header}"',
@@ -143,6 +147,10 @@ def offset_deck(template, header, netlist, code, stop, temp, vdd):
         elif keyword == ".param" and re.match(r"\.param\s+stop\s*=", line, re.IGNORECASE):
             line = f".param stop={stop}"
             found.add("stop")
+        elif keyword == ".param" and re.match(r"\.param\s+fit_from\s*=", line, re.IGNORECASE):
+            if fit_from is not None:
+                line = f".param fit_from={fit_from}"
+            found.add("fit_from")
         elif keyword == ".save":
             line += " v(tsense) v(vdd)"
             found.add("save")
@@ -152,7 +160,7 @@ def offset_deck(template, header, netlist, code, stop, temp, vdd):
         if keyword == "run":
             deck.extend(PROBE_COMMANDS)
             found.add("run")
-    missing = {"code", "stop", "save", "run"} - found
+    missing = {"code", "stop", "fit_from", "save", "run"} - found
     if missing:
         raise TrimError(f"{OFFSET_DECK} has no {', '.join(sorted(missing))} line to adapt")
     return "\n".join(deck) + "\n"
@@ -167,11 +175,11 @@ class OffsetBench:
             self.template = handle.read()
         self.runs = 0
 
-    def run(self, name, code, stop, temp, vdd):
+    def run(self, name, code, stop, temp, vdd, fit_from=None):
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "run.sp"), "w") as handle:
-            handle.write(offset_deck(self.template, self.header, self.netlist, code, stop, temp, vdd))
+            handle.write(offset_deck(self.template, self.header, self.netlist, code, stop, temp, vdd, fit_from))
 
         spice_log = os.path.join(folder, "run.log")
         with open(spice_log, "w") as handle:
@@ -231,7 +239,7 @@ def main():
 
     # drift at the corner's own supply and temperature
     if abs(corner_temp - TRIM_TEMP) > 1e-9 or abs(corner_vdd - TRIM_VDD) > 1e-9:
-        drift = bench.run(f"drift_code{code:02d}", code, CONFIRM_STOP, corner_temp, corner_vdd)
+        drift = bench.run(f"drift_code{code:02d}", code, CONFIRM_STOP, corner_temp, corner_vdd, DRIFT_FIT_FROM)
         figure("drift_mv", drift["offset_mv"])
         figure("drift_temp_c", drift["temp_c"])
         figure("drift_vdd_v", drift["vdd_v"])

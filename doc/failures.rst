@@ -191,3 +191,14 @@ Untrimmed spread past the trim range
   loads of the current-spread repair were dropped (see above). With the drawn OTA at 17 um the start-up
   bench gave 25 us at ss_cold and 26 us at ff_hot, and stb_phi2 at ff_hot a margin of 57.8 degrees and
   57.1 degrees on the worst of 8 mismatch samples (single signoff sim runs, 2026-12-25).
+
+Drift runs fitted over the release of the pins
+  In the whole `make test` run started at 12:45 UTC on 2026-12-25, every drift run of the trim search (four
+  mismatch samples at each of ss_cold and ff_hot) failed the offset post's 50 uV limit on the recursion
+  fit, so offset_drift had no value. The offset bench starts from nodes pinned near the settled state at
+  27 C and 1.8 V, and its fit starts at cycle 3. At 1.98 V and 100 C the release lasts five cycles: on
+  ff_hot sample 1 the held output read -154.6 and +18.5 mV at cycles 3 and 4 against -21.7 mV from cycle 5
+  on, and the fits left 22 to 27 mV rms. At ss_cold cycle 3 was off by about 0.1 mV and the fits left 50 to
+  219 uV rms. The fit's first cycle is now the deck parameter fit_from (3 by default), and the drift runs
+  set 6. Refitted from cycle 6, the same eight runs left 6.9 to 14.5 uV rms and gave drifts from -2.17 to
+  +1.37 mV. The search and confirming runs at 27 C and 1.8 V keep cycle 3.

@@ -145,3 +145,66 @@ test ota-missing "a missing gain file fails" -body {
 } -returnCodes error -match glob -result {*no data file*ota.data*}
 
 tcltest::removeDirectory ota_case
+
+# Offset bench: held values y[n] = final + (start - final)(1 - a)^(n - 3) from cycle 3, with a of the filter's own
+# capacitor array, and a glitch of 100 mV at the cycles listed, as the release of the pinned nodes leaves at a
+# corner's own supply and temperature. The final value is the input offset times Cin/Cd.
+proc offset_case {offset_mv fit_from {glitch {}} {skip {}}} {
+    lappend ::auto_path [file join $::root measure]
+    package require modisc_netlist
+    set netlist [file join $::root circuits modisc_caparray.spice]
+    set ratio [netlist::filter_ratio $netlist P [netlist::mim_edge_um typ]]
+    set a [dict get $ratio a]
+    set final [expr {$offset_mv * 1e-3 * [dict get $ratio gain]}]
+    set folder [tcltest::makeDirectory offset_case]
+    file delete {*}[glob -nocomplain -directory $folder *]
+    set handle [open [file join $folder run.sp] w]
+    puts $handle "offset case\n.param code=16\n.param stop=40u\n.param fit_from=$fit_from\n.end"
+    close $handle
+    set handle [open [file join $folder offset.data] w]
+    puts $handle " time vdiff"
+    for {set n 0} {$n < 40} {incr n} {
+        set y [expr {$final + (0.02 - $final) * pow(1.0 - $a, max($n - 3, 0))}]
+        if {$n in $glitch} {
+            set y [expr {$y + 0.1}]
+        }
+        puts $handle "[expr {($n + 0.01) * 1e-6}] $y"
+        puts $handle "[expr {($n + 0.99) * 1e-6}] $y"
+    }
+    close $handle
+    foreach name $skip {
+        file delete [file join $folder $name]
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_CAP) typ
+    set figures {}
+    foreach line [split [exec tclsh [file join $::root benches offset.tcl] 2>@1] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test offset-known "a recursion towards +5 mV and towards -2 mV at the input reads back as built" -constraints pdk -body {
+    list [near [dict get [offset_case 5 3] offset_mv] 5 1e-3] [near [dict get [offset_case -2 3] offset_mv] -2 1e-3]
+} -result {1 1}
+
+test offset-late-start "a glitch in cycles 3 and 4 is left out by a fit from cycle 6" -constraints pdk -body {
+    near [dict get [offset_case 1.5 6 {3 4}] offset_mv] 1.5 1e-3
+} -result 1
+
+test offset-early-start "the same glitch fails a fit from cycle 3" -constraints pdk -body {
+    offset_case 1.5 3 {3 4}
+} -returnCodes error -match glob -result {*recursion fit leaves*}
+
+test offset-fit-too-late "a fit start that leaves fewer than five cycles fails" -constraints pdk -body {
+    offset_case 1.5 36
+} -returnCodes error -match glob -result {*no five whole cycles*}
+
+test offset-missing "a missing data file fails" -constraints pdk -body {
+    offset_case 1.5 3 {} offset.data
+} -returnCodes error -match glob -result {*offset.data*}
+
+tcltest::removeDirectory offset_case

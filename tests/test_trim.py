@@ -168,9 +168,22 @@ class Deck(unittest.TestCase):
         self.assertNotIn(".param code=16", lines)
         self.assertIn('.include "%s"' % os.path.join(trim.ROOT, "benches", "fixture.spice"), lines)
         self.assertLess(lines.index("run"), lines.index("print temp_c vdd_v"))
+        self.assertIn(".param fit_from=3", lines)
+
+    def test_drift_deck_fits_later(self):
+        with open(trim.OFFSET_DECK) as handle:
+            template = handle.read()
+        lines = trim.offset_deck(template, "h", "n", 7, "40u", 100.0, 1.98, 6).splitlines()
+        self.assertIn(".param fit_from=6", lines)
+        self.assertNotIn(".param fit_from=3", lines)
+
+    def test_deck_without_fit_start_fails(self):
+        template = "title\n.param code=16\n.param stop=63u\n.save v(a)\n.control\nrun\n.endc\n"
+        with self.assertRaisesRegex(trim.TrimError, "no fit_from line"):
+            trim.offset_deck(template, "h", "n", 3, "63u", 27.0, 1.8)
 
     def test_deck_without_code_fails(self):
-        template = "title\n.param stop=63u\n.save v(a)\n.control\nrun\n.endc\n"
+        template = "title\n.param stop=63u\n.param fit_from=3\n.save v(a)\n.control\nrun\n.endc\n"
         with self.assertRaisesRegex(trim.TrimError, "no code line"):
             trim.offset_deck(template, "h", "n", 3, "63u", 27.0, 1.8)
 

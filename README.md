@@ -78,7 +78,9 @@ From `signoff run signoff/modisc.toml` on 2026-12-25 06:44 UTC, verdict OPEN. Wh
 | OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 30.11 | uA | tt sample 6 | 30.11 | 39.903 | met on the schematic |
 <!-- end of results -->
 
-Every figure above comes from the schematic, with estimated wire loads. The noise figure is an estimate
+The figures above come from the extracted OTA, CMFB and capacitor array, with the bias block, the clock
+generator, the switches and the trim DAC as schematics and the wiring between the blocks estimated; the
+report calls that "on the schematic" because not every block is drawn yet. The noise figure is an estimate
 from .noise in each frozen phase plus the kT/C of every sampling event, because ngspice has no periodic
 noise analysis. Rows that are not met or not built yet are listed in `signoff/pending`.
 
@@ -114,18 +116,22 @@ start-up begin from a pinned state near the settled one.
 
 | Bench | Figures | How | Run time at tt |
 |---|---|---|---|
-| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 2 min 2 s |
-| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 3 s each |
-| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 30 s |
-| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica, 8 mismatch samples | 1 min 18 s for the 8 samples side by side on 8 cores |
-| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C (an estimate) | 2 s |
-| offset | offset_mv | the whole filter at one trim code for 63 cycles, recursion fit with a from the capacitors | 21 s |
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 5 min 43 s |
+| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 3 to 6 s each |
+| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 66 s |
+| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 114 to 141 s a sample |
+| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 4 s |
+| offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 11 to 14 s a sample at 15 µs |
+| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 95 s a sample, 117 s with the drift run |
+| tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
-Run times are from single `signoff sim ... --corner tt` runs, one after another on an otherwise idle
-8-core machine. The whole `signoff run` behind the results table took 5 minutes 37 seconds on 8 cores
-and 40 CPU-minutes. The offset bench is not run by sign-off yet, because only the trim search's rows use
-it. At tt and code 16 it gave 0.015 mV.
+The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
+times are those of the whole `make test` run of 2026-12-25 (started 12:45 UTC), in which 8 simulations ran
+side by side on 8 cores, so a bench alone runs faster. That run took 19 minutes 9 seconds and 120
+CPU-minutes (7126 s user, 88 s system), within the 180 CPU-minutes that one CI run may take. Its trim
+drift runs failed at ss_cold and ff_hot and were repaired after it (doc/failures.rst, "Drift runs fitted
+over the release of the pins").
 
 ## Layout
 
@@ -148,20 +154,24 @@ VSS and VDD pads at the left edge.
 the cmfb bench on the extracted netlist at every corner. The bench drives OUTP and OUTN through 1 kΩ at
 VCM + 20 mV with a 0.4 V differential, and O1A and O1B through 100 kΩ and 1 pF at VREF1 + 20 mV with
 0.1 V, and reverses both differentials at 40 µs. The phases are 1 MHz bench pulses with 2 ns edges and
-16 ns between them. CMC carries the OTA's twelve sink gates and CML its two load gates. The figure is
+16 ns between them. CMC carries the OTA's twelve sink gates and CML its four load fingers. The figure is
 the mean of each sense node over the last 10 µs of each sign against output CM - reference + bias of
 the bench's own sources, and shift_error_mv is the largest of the four. Because it is read against the
 sources, a switch that loads an output or a reference in the wrong phase shows as well.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cmfb_shift, extracted (mV) | -10 to 10 | 1.24 | 1.59 | 0.57 |
-| cmfb_shift, schematic (mV) | | -3.25 | -2.68 | -4.31 |
+| cmfb_shift, extracted (mV) | -10 to 10 | 1.96 | 1.59 | 2.48 |
+| cmfb_shift, schematic (mV) | | -4.18 | -2.92 | -6.52 |
 | area (µm²) | | 956 | | |
 
-The extracted figures carry about 0.2 mV of numerical error, because at tt the output loop read
-1.07 mV with reltol = 1e-4 and a 1 ns step against 1.24 mV at the defaults. On the schematic at tt, the
-slips that the row is meant to catch gave these figures (runs of edited copies, not kept as faults):
+The extracted figures are from the whole `make test` run started at 12:45 UTC on 2026-12-25, and the
+schematic ones from `signoff sim signoff/modisc_cmfb.toml cmfb --corner C --schematic` after it. Since
+CML carries four load fingers, the schematic's largest error is the first-stage loop's before the
+reversal (at tt -4.18 mV, against -1.46 mV after it). The extracted figures carry about 0.2 mV of
+numerical error: with the two single-finger loads, the output loop read 1.07 mV at tt with
+reltol = 1e-4 and a 1 ns step against 1.24 mV at the defaults. On the schematic at tt, with the
+single-finger loads, the slips that the row is meant to catch gave these figures (runs of edited copies, not kept as faults):
 
 | Slip | shift_error_mv |
 |---|---|
@@ -170,6 +180,32 @@ slips that the row is meant to catch gave these figures (runs of edited copies, 
 | xnrtp2 on P1 | -21 |
 | xprbn1 on P2B | -35 |
 | xnlba2 on P1 | -24 |
+
+The capacitor array is drawn by `layout/modisc_caparray.tcl`, which reads the units and their roles from
+`circuits/modisc_caparray.spice` and places kit cap_mim_m3_1 units of 11 µm on an 8 by 8 grid inside a
+ring of dummy units, 209.75 µm by 147.4 µm (30917 µm²). The halves take the columns as P N N P, and each
+unit of the left half has its twin at the point reflection, so every role of both halves is centred on
+the array. X's unit sits in the top row, where its wire leaves at once, with Cdump units for neighbours.
+The channels between columns carry metal4 tracks: bottom plates, a VCM shield, then top plates. S and
+Y hold charge, so VCM tracks and lines separate their tracks and collectors, because coupling from S to
+Y bypasses the split (38 fF of it moved the time constant by 8%). `signoff/modisc_caparray.toml` holds
+the array to zero DRC errors and an LVS match, and its two rows read the extracted netlist: the net
+coupling of X to OUT and Y against the other half's nets, at most 0.2 fF, and that of S to Y, at most
+2 fF.
+
+The OTA is drawn by `layout/modisc_ota.tcl` from kit nfet_01v8, pfet_01v8, res_high_po_0p35 and
+cap_mim_m3_1 devices, 52.3 µm by 99.7 µm (5205 µm²), in rows mirrored about the cell's axis. From the
+bottom: four rows of tail units with the second-stage sinks beside the first two; the input pair as
+D ABBA ABBA D (four 10 µm fingers a side, dummies on VSS); the first-stage loads, each two 17 µm
+fingers in series, beside the VBPL replica's series pairs; two rows of drivers with the VREF1
+replica's series pairs between them; the nulling resistors; and the two Miller capacitors. Every net
+that leaves a row reaches a metal3 trunk at the side, and the right side's trunks mirror the left's.
+`signoff/modisc_ota.toml` holds it to zero DRC errors and an LVS match, runs the OTA alone in unity
+feedback with 1 pF loads (ota_pm_unity, at least 45 degrees at every corner), and plants a fault that
+opens one input device's drain in the layout, which LVS must catch. The filter's configuration runs
+every bench on the extracted OTA, CMFB and array; the bias block, the clock generator, the switches
+and the trim DAC are still schematics, and the wiring between the blocks is estimated (see
+`signoff/pending`).
 
 ## Sign-off
 
