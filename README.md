@@ -45,37 +45,42 @@ second stage's current through weak-inversion drivers.
 The offset is trimmed by a 5-bit current DAC (TRIM4..TRIM0) that steers 32 units of about 8.6 nA
 between the first-stage outputs. Code 16 balances them, and each code moves the input-referred offset by
 about 2.0 mV at tt. Each unit is eight 0.7 µm by 20 µm PMOS fingers. The trim search (`benches/trim.py`) finds the code
-by bisection on the offset bench and keeps the nearer of the two codes that bracket zero.
+by bisection on the offset bench and keeps the nearer of the two codes that bracket zero. The codes reach
+about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed offset has a sigma of
+4.6 mV (row trim_range_sigma), so the trim covers more than 6 sigma.
 
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` on 2026-12-25 06:44 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/modisc.toml` on 2026-12-25 13:24 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2026.5 | Hz | ff_hot | 2022.1 | 2026.5 | met on the schematic |
-| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -1.0011 | % | tt | -1.0011 | -1.0011 | met on the schematic |
-| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 0.9954 | V/V | ss_cold | 0.9954 | 0.99721 | met on the schematic |
-| supply current without the bench bias current | at most 60 | 32.775 | uA | tt | 32.775 | 32.775 | met on the schematic |
-| OTA differential phase margin, phase 1 network | at least 55 | 76.562 | deg | ss_cold | 76.562 | 84.327 | met on the schematic |
-| OTA differential phase margin, phase 2 network | at least 55 | 61.452 | deg | ss_cold | 61.452 | 66.255 | met on the schematic |
-| common-mode loop phase margin, phase 1 network | at least 45 | 97.302 | deg | ff_hot | 97.302 | 98.658 | met on the schematic |
-| common-mode loop phase margin, phase 2 network | at least 45 | 102.79 | deg | ff_hot | 102.79 | 103.61 | met on the schematic |
-| bias currents and output common mode settled after the supply ramp | at most 50 | 43 | us | ss_cold | 38 | 43 | met on the schematic |
-| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 60.19 | dB | ss_cold sample 8 | 60.19 | 81.821 | met on the schematic |
-| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 |  | mV |  |  |  | not measured |
-| spread of the input-referred offset before trim (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
-| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
-| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 156.52 | uVrms | ff_hot | 131.74 | 156.52 | met on the schematic |
+| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic |
+| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -0.63553 | % | tt | -0.63553 | -0.63553 | met on the schematic |
+| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 0.99771 | V/V | ss_cold | 0.99771 | 1.0011 | met on the schematic |
+| supply current without the bench bias current | at most 60 | 38.91 | uA | tt | 38.91 | 38.91 | met on the schematic |
+| OTA differential phase margin, phase 1 network | at least 55 | 77.213 | deg | ff_hot | 77.213 | 83.427 | met on the schematic |
+| OTA differential phase margin, phase 2 network | at least 55 | 57.808 | deg | ff_hot | 57.808 | 68.618 | met on the schematic |
+| common-mode loop phase margin, phase 1 network | at least 45 | 94.764 | deg | tt | 94.764 | 94.882 | met on the schematic |
+| common-mode loop phase margin, phase 2 network | at least 45 | 96.008 | deg | ff_hot | 96.008 | 96.691 | met on the schematic |
+| bias currents and output common mode settled after the supply ramp | at most 50 | 26 | us | ff_hot | 25 | 26 | met on the schematic |
+| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 60.57 | dB | ss_cold sample 1 | 60.57 | 92.128 | met on the schematic |
+| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | -0.83514 | mV | tt sample 7 | -0.83514 | 0.75498 | met on the schematic |
+| spread of the input-referred offset before trim (reported) | no limit | 5.2151 | mV | tt, sigma of 8 samples | 5.2151 | 5.2151 | measured on the schematic (stretch) |
+| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.32693 | mV | ss_cold sample 1 | -2.1713 | 1.3651 | measured on the schematic (stretch) |
+| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 142.44 | uVrms | ff_hot | 117.98 | 142.44 | met on the schematic |
 | real-number model against the transistors on corner frequency | at least -3, at most 3 |  | % |  |  |  | not measured |
-| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2026.5 | Hz | ff_hot | 2022.1 | 2026.5 | met on the schematic (stretch) |
+| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic (stretch) |
 | SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 |  | dB |  |  |  | not measured (stretch) |
-| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 8.9037 | ns | tt | 8.9037 | 13.217 | met on the schematic |
-| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 63.087 | deg | tt sample 7 | 63.087 | 72.022 | met on the schematic |
-| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 97.463 | deg | tt sample 2 | 97.463 | 98.612 | met on the schematic |
-| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 102.38 | deg | tt sample 2 | 102.38 | 104.69 | met on the schematic |
-| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 30.11 | uA | tt sample 6 | 30.11 | 39.903 | met on the schematic |
+| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 9.1129 | ns | ff_hot | 9.1129 | 17.86 | met on the schematic |
+| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.089 | deg | ff_hot sample 8 | 57.089 | 69.845 | met on the schematic |
+| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 94.745 | deg | tt sample 6 | 94.745 | 94.933 | met on the schematic |
+| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 95.974 | deg | ff_hot sample 5 | 95.974 | 96.852 | met on the schematic |
+| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 32.647 | uA | ff_hot sample 8 | 32.647 | 35.998 | met on the schematic |
+| switch on-resistance at VCM (0.9 V), the budget that the switch sizes were set to | at most 10 | 8.3693 | kohm | ss_cold | 0.2338 | 8.3693 | met on the schematic |
+| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.0632 | mV | tt | 2.0632 | 2.0632 | met on the schematic |
+| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 4.6009 | mV | tt stop=15u, sigma of 30 samples | 4.6009 | 4.6009 | met on the schematic |
 <!-- end of results -->
 
 The figures above come from the extracted OTA, CMFB and capacitor array, with the bias block, the clock
@@ -116,22 +121,26 @@ start-up begin from a pinned state near the settled one.
 
 | Bench | Figures | How | Run time at tt |
 |---|---|---|---|
-| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 5 min 43 s |
-| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 3 to 6 s each |
-| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 66 s |
-| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 114 to 141 s a sample |
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 5 min 9 s |
+| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 5 s each |
+| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 78 s |
+| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 99 to 114 s a sample |
 | noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 4 s |
 | offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 11 to 14 s a sample at 15 µs |
-| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 95 s a sample, 117 s with the drift run |
+| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 89 s at tt, 109 to 136 s with the drift run |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
-times are those of the whole `make test` run of 2026-12-25 (started 12:45 UTC), in which 8 simulations ran
-side by side on 8 cores, so a bench alone runs faster. That run took 19 minutes 9 seconds and 120
-CPU-minutes (7126 s user, 88 s system), within the 180 CPU-minutes that one CI run may take. Its trim
-drift runs failed at ss_cold and ff_hot and were repaired after it (doc/failures.rst, "Drift runs fitted
-over the release of the pins").
+times are those of `.ci/run` on a clean clone on 2026-12-25 (started 13:11 UTC), in which 8 simulations
+ran side by side on 8 cores, so a bench alone runs faster. That run took 19 minutes 16 seconds and 118
+CPU-minutes (6982 s user, 86 s system), within the 180 CPU-minutes that one CI run may take. The whole
+`make test` run before it (started 12:45 UTC) took 19 minutes 9 seconds and 120 CPU-minutes; its trim
+drift runs failed at ss_cold and ff_hot and were repaired between the two (doc/failures.rst, "Drift runs
+fitted over the release of the pins").
+
+The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
+own budget of 39 µA, which leaves 0.09 µA of that budget.
 
 ## Layout
 
