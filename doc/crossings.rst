@@ -44,8 +44,10 @@ the specification's limits, and the plan's 10 kOhm budget for the switch.
 Results
 -------
 
-From ``make crossings`` on the tree of commit b3105fb, with every block on its schematic (the OTA with its
-matching sizes, before it was drawn). The run ended SIGNOFF PASS: every row is met at every corner.
+From ``make crossings`` on the tree of commit a4dae5e (2026-12-25), with every block on its schematic: the
+first-stage loads are two 17 um by 2 um fingers in series, and the offset bench fits from cycle 6 at every
+crossing, because away from 27 C and 1.8 V the pinned nodes take up to five cycles to release. The run
+ended SIGNOFF PASS: every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -59,53 +61,53 @@ matching sizes, before it was drawn). The run ended SIGNOFF PASS: every row is m
      - ff_hot_rc_high
    * - ota_pm_phi1 (deg)
      - 88.8
-     - 88.0
-     - 82.1
-     - 85.9
-     - 75.3
-     - 91.9
+     - 87.5
+     - 81.7
+     - 86.2
+     - 75.2
+     - 91.5
    * - ota_pm_phi2 (deg)
-     - 68.8
-     - 70.5
-     - 62.1
-     - 64.6
-     - 61.1
-     - 71.9
+     - 68.7
+     - 69.6
+     - 61.5
+     - 65.0
+     - 61.2
+     - 71.3
    * - cmfb_pm_phi1 (deg)
-     - 97.3
-     - 98.1
-     - 96.3
-     - 96.4
-     - 96.2
-     - 98.4
+     - 93.3
+     - 93.6
+     - 93.2
+     - 93.2
+     - 93.0
+     - 93.8
    * - cmfb_pm_phi2 (deg)
-     - 103.1
-     - 104.1
-     - 101.3
-     - 101.6
-     - 100.7
-     - 104.8
+     - 95.4
+     - 96.2
+     - 94.9
+     - 94.8
+     - 94.5
+     - 96.5
    * - startup (us)
-     - 23
-     - 24
-     - 32
-     - 28
-     - 38
+     - 25
+     - 25
+     - 45
+     - 42
+     - 49
      - 31
    * - noise (uVrms)
-     - 132.3
-     - 146.6
-     - 152.4
-     - 128.9
-     - 127.3
-     - 146.5
+     - 126.9
+     - 140.1
+     - 146.0
+     - 123.8
+     - 122.2
+     - 140.0
    * - offset at code 16 (mV)
      - 0.021
-     - 0.000
-     - 0.032
-     - 0.030
-     - 0.000
-     - 0.028
+     - 0.018
+     - 0.525
+     - 0.03
+     - 0.0
+     - 0.055
    * - tgate_ron at 0.9 V (kOhm)
      - 0.43
      - 2.44
@@ -114,9 +116,23 @@ matching sizes, before it was drawn). The run ended SIGNOFF PASS: every row is m
      - 8.37
      - 0.23
 
-No block failed, so no case was added as a row of the filter's configuration. The longest start-up,
-38 us at ss_cold_rc_low, comes from the hold timer. Its 1 pF MIM is at the low corner there while the
-VBPL replica's slow PMOS charges it, so the hold ends later than at ss_cold.
+No block failed, so no case was added as a row of the filter's configuration. Start-up is the row with
+the least margin: 49 us at ss_cold_rc_low against 50 us, and 45 and 42 us at the other two corners with
+low capacitors, against 38, 32 and 28 us in the earlier run on commit b3105fb with single-finger loads
+(the earlier table is in this file's history). In each of the three the latest figure is X's common mode.
+When the start-up hold ends (near 21 us), X's common mode steps by about 45 mV at ss_cold_rc_low (9 mV at
+tt) and decays into the 10 mV band only by 48 us. The step grew with the loads: their gate area on CML
+is now 136 um2 in place of 32 um2, so each refresh of the first-stage CMFB moves CML about four times less,
+and the first stage's common mode is still moving when the hold ends. The CMFB bench shows the same on
+its own: on the schematic its first-stage error before the reversal went from -1.5 to -4.2 mV at tt.
+
+A larger first-stage refresh cap was tried on a scratch copy and not kept. At 4 um by 12 um in place of
+4 um by 4 um (drawn, DRC and LVS clean, 1156 um2 against 956 um2), start-up came to 37 us at
+ss_cold_rc_low and 22 to 25 us at the specification's corners, and the extracted CMFB bench went back to
+1.24, 1.56 and 0.66 mV. But the refresh caps load the first-stage outputs in phase 2, and the extracted
+phase-2 margin at ff_hot fell from 57.8 to 56.1 degrees, and to 55.4 degrees on the worst of 8 mismatch
+samples, 0.4 degrees above the specification's 55. That trades a row the specification holds for a
+crossing that it does not, so the 4 um caps stay, and the start-up margin at the crossings is 1 us.
 
 The switch
 ----------

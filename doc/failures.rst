@@ -201,4 +201,7 @@ Drift runs fitted over the release of the pins
   on, and the fits left 22 to 27 mV rms. At ss_cold cycle 3 was off by about 0.1 mV and the fits left 50 to
   219 uV rms. The fit's first cycle is now the deck parameter fit_from (3 by default), and the drift runs
   set 6. Refitted from cycle 6, the same eight runs left 6.9 to 14.5 uV rms and gave drifts from -2.17 to
-  +1.37 mV. The search and confirming runs at 27 C and 1.8 V keep cycle 3.
+  +1.37 mV. The search and confirming runs at 27 C and 1.8 V keep cycle 3. The crossings' offset row met
+  the same failure at three of its corners (ss_hot first) in `make crossings` after the load change; it now
+  sets fit_from = 6 as well, and the deck keeps its output from one cycle before the fit, which left the
+  30-sample spread at tt unchanged to the last digit (sigma 4.600917 mV).
