@@ -142,6 +142,11 @@ fitted over the release of the pins").
 The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
 own budget of 39 µA, which leaves 0.09 µA of that budget.
 
+`make crossings` runs the shortest benches, on schematics and outside CI, at corners between the
+specification's own (ss at 100 C, ff at 1.62 V and 100 C, ff at 0 C, and capacitors and resistors
+opposite the transistors). doc/crossings.rst records the last run: every row is met, and the least
+margin is start-up, 49 µs against 50 µs at ss with low capacitors, 1.62 V and 0 C.
+
 ## Layout
 
 The CMFB is drawn by `layout/modisc_cmfb.tcl`, a short Magic script that places the PDK's own generated
