@@ -52,7 +52,7 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` on 2026-12-25 13:24 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/modisc.toml` on 2026-12-25 14:12 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -121,23 +121,23 @@ start-up begin from a pinned state near the settled one.
 
 | Bench | Figures | How | Run time at tt |
 |---|---|---|---|
-| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 5 min 9 s |
-| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 5 s each |
-| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 78 s |
-| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 99 to 114 s a sample |
-| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 4 s |
-| offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 11 to 14 s a sample at 15 µs |
-| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 89 s at tt, 109 to 136 s with the drift run |
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 5 min 7 s |
+| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 4 s each |
+| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 77 s |
+| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 104 to 113 s a sample |
+| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 6 s |
+| offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 11 to 17 s a sample at 15 µs |
+| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 98 s at tt, 112 to 142 s with the drift run |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
-times are those of `.ci/run` on a clean clone on 2026-12-25 (started 13:11 UTC), in which 8 simulations
-ran side by side on 8 cores, so a bench alone runs faster. That run took 19 minutes 16 seconds and 118
-CPU-minutes (6982 s user, 86 s system), within the 180 CPU-minutes that one CI run may take. The whole
-`make test` run before it (started 12:45 UTC) took 19 minutes 9 seconds and 120 CPU-minutes; its trim
-drift runs failed at ss_cold and ff_hot and were repaired between the two (doc/failures.rst, "Drift runs
-fitted over the release of the pins").
+times are those of `.ci/run` on a clean clone of commit baecc7f on 2026-12-25 (started 13:59 UTC), in
+which 8 simulations ran side by side on 8 cores, so a bench alone runs faster. That run took 18 minutes
+45 seconds and 118 CPU-minutes (7005 s user, 90 s system), within the 180 CPU-minutes that one CI run may
+take. The whole `make test` run of 12:45 UTC took 120 CPU-minutes; its trim drift runs failed at ss_cold
+and ff_hot and were repaired after it (doc/failures.rst, "Drift runs fitted over the release of the
+pins").
 
 The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
 own budget of 39 µA, which leaves 0.09 µA of that budget.
