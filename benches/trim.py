@@ -134,23 +134,21 @@ def offset_deck(template, header, netlist, code, stop, temp, vdd, fit_from=None)
             "* trim conditions in place of the header's own",
             f".temp {temp:g}",
             f".param vdd={vdd:g}"]
+    # the deck's own .param lines that this run sets, None keeping the deck's value
+    settings = {"code": code, "stop": stop, "fit_from": fit_from}
     found = set()
     for line in lines[1:]:
         words = line.split()
         keyword = words[0].lower() if words else ""
+        setting = re.match(r"\.param\s+(\w+)\s*=", line, re.IGNORECASE) if keyword == ".param" else None
         if keyword == ".include":
             path = words[1].strip("\"'")
             line = f'.include "{os.path.normpath(os.path.join(os.path.dirname(OFFSET_DECK), path))}"'
-        elif keyword == ".param" and re.match(r"\.param\s+code\s*=", line, re.IGNORECASE):
-            line = f".param code={code}"
-            found.add("code")
-        elif keyword == ".param" and re.match(r"\.param\s+stop\s*=", line, re.IGNORECASE):
-            line = f".param stop={stop}"
-            found.add("stop")
-        elif keyword == ".param" and re.match(r"\.param\s+fit_from\s*=", line, re.IGNORECASE):
-            if fit_from is not None:
-                line = f".param fit_from={fit_from}"
-            found.add("fit_from")
+        elif setting and setting.group(1).lower() in settings:
+            name = setting.group(1).lower()
+            if settings[name] is not None:
+                line = f".param {name}={settings[name]}"
+            found.add(name)
         elif keyword == ".save":
             line += " v(tsense) v(vdd)"
             found.add("save")
@@ -160,7 +158,7 @@ def offset_deck(template, header, netlist, code, stop, temp, vdd, fit_from=None)
         if keyword == "run":
             deck.extend(PROBE_COMMANDS)
             found.add("run")
-    missing = {"code", "stop", "fit_from", "save", "run"} - found
+    missing = (set(settings) | {"save", "run"}) - found
     if missing:
         raise TrimError(f"{OFFSET_DECK} has no {', '.join(sorted(missing))} line to adapt")
     return "\n".join(deck) + "\n"
