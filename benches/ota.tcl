@@ -9,9 +9,7 @@ set handle [open [file join $folder run.log]]
 set log [read $handle]
 close $handle
 foreach name {op_cm_mv op_o1_cm_mv} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log - value] || ![string is double -strict $value]} {
-        error "run.log prints no $name"
-    }
+    set value [measure::logged $log $name run.log]
     if {abs($value) > 20.0} {
         error "$name = $value lies outside 20 mV, so the common-mode loops did not settle"
     }

@@ -451,6 +451,14 @@ proc measure::integrate {xs ys low high} {
     return $sum
 }
 
+# Number that a simulator log prints as "name = value" at the start of a line, or an error naming the log
+proc measure::logged {text name source} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text - value] || ![string is double -strict $value]} {
+        error "$source prints no $name"
+    }
+    return $value
+}
+
 # Prints a figure as signoff reads it
 proc measure::figure {name value} {
     if {![string is double -strict $value] || $value != $value} {

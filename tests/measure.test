@@ -433,3 +433,21 @@ test window-mean "a ramp from 0 to 2 over 2 s has a mean of 1.5 between 1 s and 
 test window-mean-outside "a window beyond the record fails" -body {
     measure::window_mean {0 1 2} {0 1 2} 1 3
 } -returnCodes error -match glob -result {*outside*}
+
+# figures read back from a simulator log
+set log "op_cm_mv = -3.25\n  op_dm_mv = 1\nop_dm_mv_max = 7\nop_o1_cm_mv = 1.2.3\n"
+test logged-value "a value at the start of its line reads back, and a longer name does not stand in" -body {
+    list [measure::logged $log op_cm_mv run.log] [measure::logged "op_dm_mv_max = 7\nop_dm_mv = 0.5" op_dm_mv run.log]
+} -result {-3.25 0.5}
+
+test logged-indented "a name that does not start its line is not read" -body {
+    measure::logged $log op_dm_mv run.log
+} -returnCodes error -result {run.log prints no op_dm_mv}
+
+test logged-garbled "a value that is not a number fails" -body {
+    measure::logged $log op_o1_cm_mv run.log
+} -returnCodes error -result {run.log prints no op_o1_cm_mv}
+
+test logged-missing "a name the log does not print fails, naming the log" -body {
+    measure::logged $log op_ota_ua noise.log
+} -returnCodes error -result {noise.log prints no op_ota_ua}
