@@ -52,7 +52,7 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` on 2026-12-25 14:12 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/modisc.toml` on 2026-12-25 14:33 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -132,12 +132,13 @@ start-up begin from a pinned state near the settled one.
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
-times are those of `.ci/run` on a clean clone of commit baecc7f on 2026-12-25 (started 13:59 UTC), in
-which 8 simulations ran side by side on 8 cores, so a bench alone runs faster. That run took 18 minutes
-45 seconds and 118 CPU-minutes (7005 s user, 90 s system), within the 180 CPU-minutes that one CI run may
-take. The whole `make test` run of 12:45 UTC took 120 CPU-minutes; its trim drift runs failed at ss_cold
-and ff_hot and were repaired after it (doc/failures.rst, "Drift runs fitted over the release of the
-pins").
+times in the table are those of `.ci/run` on a clean clone of commit baecc7f on 2026-12-25 (started
+13:59 UTC), in which 8 simulations ran side by side on 8 cores, so a bench alone runs faster; that run took
+18 minutes 45 seconds and 118 CPU-minutes. The results table above comes from the next `.ci/run` on a clean
+clone, of commit 39aace1 (started 14:20 UTC), which gave the same figures and took 17 minutes 35 seconds
+and 109 CPU-minutes (6476 s user, 80 s system), within the 180 CPU-minutes that one CI run may take. The
+whole `make test` run of 12:45 UTC took 120 CPU-minutes; its trim drift runs failed at ss_cold and ff_hot
+and were repaired after it (doc/failures.rst, "Drift runs fitted over the release of the pins").
 
 The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
 own budget of 39 µA, which leaves 0.09 µA of that budget.
