@@ -1,0 +1,446 @@
+#!/usr/bin/env tclsh
+# Datasheet plots in doc/plots from the last run of signoff/modisc.toml and the layouts in build/layout
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root measure]
+package require modisc_measure
+package require modisc_netlist
+
+set spec [file join $root build signoff modisc spec]
+set work [file join $root build plots]
+set plots [file join $root doc plots]
+set period 1e-6
+set mu \u00b5
+set root_hz "\u221aHz"
+
+# Files and logs
+
+proc need {path} {
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "$path is missing or empty"
+    }
+    return $path
+}
+
+proc slurp {path} {
+    set handle [open [need $path]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spill {path text} {
+    set handle [open $path w]
+    fconfigure $handle -encoding utf-8
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc logged {path name} {
+    measure::logged [slurp $path] $name $path
+}
+
+# A figure recomputed here must match the one the bench printed, or the data are not the run's
+proc agree {what value printed source} {
+    if {abs($value - $printed) > 1e-4 * abs($printed) + 1e-9} {
+        error "$what is $value from the data but $printed in $source, so the data are not that run's"
+    }
+}
+
+# Corner and circuit for titles
+
+proc conditions {deck corner} {
+    set temp {}
+    foreach card [netlist::cards [need $deck]] {
+        regexp -nocase {^\.temp\s+(\S+)} $card - temp
+    }
+    if {$temp eq {}} {
+        error "$deck sets no .temp"
+    }
+    return "$corner ([format %g [netlist::deck_param $deck vdd]] V, [format %g $temp] C)"
+}
+
+proc circuit {folder} {
+    set names {modisc_ota OTA modisc_cmfb CMFB modisc_caparray "cap array"}
+    set extracted {}
+    set schematic {}
+    foreach line [split [slurp [file join $folder cells.spice]] \n] {
+        if {![regexp {^\* (modisc_\w+)(, extracted by Magic)?\s*$} $line - cell magic]} {
+            continue
+        }
+        set name [expr {[dict exists $names $cell] ? [dict get $names $cell] : [string range $cell 7 end]}]
+        if {$magic ne {}} {
+            lappend extracted $name
+        } else {
+            lappend schematic $name
+        }
+    }
+    if {![llength $extracted] && ![llength $schematic]} {
+        error "$folder/cells.spice names no cell"
+    }
+    if {![llength $extracted]} {
+        return schematic
+    }
+    if {![llength $schematic]} {
+        return extracted
+    }
+    set list [join [lrange $extracted 0 end-1] ", "]
+    return "[expr {$list eq {} ? {} : "$list and "}][lindex $extracted end] extracted, the rest schematic"
+}
+
+# gnuplot
+
+proc table {name rows} {
+    set path [file join $::work $name.dat]
+    spill $path [join $rows \n]\n
+    return $path
+}
+
+proc draw {name commands} {
+    set script [file join $::work $name.gp]
+    set image [file join $::plots $name.png]
+    file delete $image
+    spill $script "set encoding utf8
+set terminal pngcairo size 640,400 font 'Sans,9' linewidth 1.2
+set output '$image'
+$commands
+unset output
+"
+    # gnuplot warns and carries on when a column is empty, so any output counts as a failure
+    if {[catch {exec gnuplot $script 2>@1} output] || [string trim $output] ne {}} {
+        error "gnuplot failed on $script: $output"
+    }
+    report $image
+}
+
+proc report {image} {
+    if {![file isfile $image] || [file size $image] == 0} {
+        error "no $image was written"
+    }
+    set size [file size $image]
+    puts [format "%-40s %5.1f kB" [file tail $image] [expr {$size / 1000.0}]]
+    if {$size > 60000} {
+        puts stderr "[file tail $image] is larger than 60 kB"
+    }
+}
+
+# Step response
+
+proc plot_step {} {
+    global mu period
+    set folder [file join $::spec step tt]
+    set deck [need [file join $folder run.sp]]
+    set step_at [netlist::deck_param $deck step_at]
+    set stop [netlist::deck_param $deck stop]
+
+    set table [measure::read_table [file join $folder step.data]]
+    set times [dict get $table time]
+    set values [dict get $table vdiff]
+    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
+        error "step.data ends at [lindex $times end] s, before the deck's stop of $stop s"
+    }
+    # cycles and fit exactly as benches/step.tcl takes them
+    set step_cycle [expr {int(ceil($step_at / $period))}]
+    set last [expr {int(floor($stop / $period)) - 1}]
+    set first_before 12
+    set first_after [expr {$step_cycle + 2}]
+    set before_cycles [measure::lseq_from $first_before [expr {$step_cycle - 1}]]
+    set after_cycles [measure::lseq_from $first_after $last]
+    set before_values [measure::held_samples $times $values $first_before [expr {$step_cycle - 1}]]
+    set after_values [measure::held_samples $times $values $first_after $last]
+    set fit [measure::step_fit $before_cycles $before_values $after_cycles $after_values]
+    set tau [dict get $fit tau]
+    set corner_hz [expr {1.0 / (2.0 * acos(-1) * $tau * $period)}]
+    agree corner_hz $corner_hz [logged [file join $folder post.log] corner_hz] post.log
+
+    # step_fit returns no transient amplitudes, so they are solved again at its tau
+    set origin [lindex $before_cycles 0]
+    set rows {}
+    foreach cycles [list $before_cycles $after_cycles] values [list $before_values $after_values] after {0 1} {
+        foreach n $cycles y $values {
+            set decay [expr {exp(-($n - $origin) / $tau)}]
+            lappend rows [list 1.0 $after [expr {$after ? 0.0 : $decay}] [expr {$after ? $decay : 0.0}] $y]
+        }
+    }
+    lassign [measure::least_squares $rows] rest height before_amplitude after_amplitude
+
+    set held {}
+    set curve {}
+    foreach cycles [list $before_cycles $after_cycles] values [list $before_values $after_values] after {0 1} {
+        foreach n $cycles y $values {
+            set decay [expr {exp(-($n - $origin) / $tau)}]
+            set y_fit [expr {$after ? $rest + $height + $after_amplitude * $decay : $rest + $before_amplitude * $decay}]
+            set time [expr {($n + 0.25) * $period * 1e6}]
+            lappend held [format "%.6g %.6g" $time [expr {$y * 1e3}]]
+            lappend curve [format "%.6g %.6g" $time [expr {$y_fit * 1e3}]]
+        }
+        lappend curve {}
+    }
+    set held [table step_held $held]
+    set curve [table step_fit $curve]
+
+    draw step "
+set title 'Step response at [conditions $deck tt], [circuit $folder]'
+set xlabel 'time (${mu}s)'
+set ylabel 'held differential output (mV)'
+set xrange \[0:[expr {$stop * 1e6}]\]
+set yrange \[-20:440\]
+set key bottom right
+set grid
+plot '$held' using 1:2 with points pt 7 ps 0.5 lc rgb '#8fb4e0' title 'output held in phase 1, one sample a cycle', \\
+     '$curve' using 1:2 with lines lw 1.2 lc rgb '#b02418' title sprintf('exponential fit, corner %.1f Hz ({/Symbol t} = %.2f ${mu}s)', $corner_hz, [expr {$tau * $period * 1e6}])
+"
+}
+
+# Loop gain
+
+proc loop_gain {path start stop} {
+    set table [measure::read_table $path]
+    set frequencies [dict get $table f]
+    if {[lindex $frequencies 0] > $start * 1.001 || [lindex $frequencies end] < $stop * 0.999} {
+        error "$path covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not the sweep's $start to $stop Hz"
+    }
+    set magnitudes {}
+    set phases {}
+    set reals {}
+    set imaginaries {}
+    set previous {}
+    set unwrap 0.0
+    foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
+        lassign [measure::tian $b_re $b_im $d_re $d_im] re im
+        lappend reals $re
+        lappend imaginaries $im
+        lappend magnitudes [expr {20.0 * log10(hypot($re, $im))}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne {}} {
+            while {$phase + $unwrap - $previous > 180.0} { set unwrap [expr {$unwrap - 360.0}] }
+            while {$phase + $unwrap - $previous < -180.0} { set unwrap [expr {$unwrap + 360.0}] }
+        }
+        set previous [expr {$phase + $unwrap}]
+        lappend phases $previous
+    }
+    # same reference as measure::phase_margin, where the margin is 180 degrees plus the phase
+    set offset [expr {360.0 * round([lindex $phases 0] / 360.0)}]
+    set rows {}
+    foreach f $frequencies magnitude $magnitudes phase $phases {
+        lappend rows [format "%.6g %.6g %.6g" $f $magnitude [expr {$phase - $offset}]]
+    }
+    return [list [measure::phase_margin $frequencies $reals $imaginaries] $rows]
+}
+
+proc plot_loop_gain {} {
+    set plot {}
+    foreach phase {1 2} color {#1f5fa8 #d0402a} {
+        set folder [file join $::spec stb_phi$phase tt]
+        set deck [file join $folder run.sp]
+        if {![regexp -line {^ac\s+dec\s+\S+\s+(\S+)\s+(\S+)} [slurp $deck] - start stop]} {
+            error "$deck runs no ac sweep"
+        }
+        set start [netlist::spice_number $start]
+        set stop [netlist::spice_number $stop]
+        lassign [loop_gain [file join $folder dm.data] $start $stop] margin rows
+        agree "phase-$phase margin" [dict get $margin margin] [logged [file join $folder post.log] pm_deg] post.log
+        set data [table loop_gain_phi$phase $rows]
+        set key [format "phase %d, margin %.1f deg at %.2f MHz" $phase [dict get $margin margin] [expr {[dict get $margin crossover] / 1e6}]]
+        lappend magnitude "'$data' using 1:2 with lines lw 1.5 lc rgb '$color' title '$key'"
+        lappend angle "'$data' using 1:3 with lines lw 1.5 lc rgb '$color' notitle"
+    }
+    set folder [file join $::spec stb_phi1 tt]
+
+    draw loop_gain "
+set multiplot layout 2,1 title 'Differential loop gain at [conditions [file join $folder run.sp] tt], [circuit $folder]' margins 0.11,0.97,0.11,0.91 spacing 0,0.04
+set logscale x
+set xrange \[$start:$stop\]
+set format x ''
+set grid
+set ylabel 'magnitude (dB)'
+set key top right
+set arrow from $start,0 to $stop,0 nohead dt 2 lc rgb 'gray40'
+plot [join $magnitude {, }]
+unset arrow
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel 'phase (deg)'
+set yrange \[-270:0\]
+set ytics 45
+set arrow from $start,-180 to $stop,-180 nohead dt 2 lc rgb 'gray40'
+plot [join $angle {, }]
+unset multiplot
+"
+}
+
+# Noise
+
+proc plot_noise {} {
+    global mu root_hz
+    set folder [file join $::spec noise tt]
+    set log [file join $folder command.log]
+    foreach name {ota_noise_uvrms sampled_noise_uvrms ktc_noise_uvrms noise_uvrms} {
+        set $name [logged $log $name]
+    }
+    set low 1.0
+    set high 2000.0
+
+    # inoise_spectrum is at the OTA input, and noise.tcl pumps it to the filter input by (Cin + Cd + Cdump) / Cd
+    set header [need [file join $folder header.spice]]
+    if {![regexp {parameters_cap_(nom|low|high)\.spice} [slurp $header] - cap]} {
+        error "$header names no cap corner"
+    }
+    set ratio [netlist::filter_ratio [file join $folder cells.spice] P [netlist::mim_edge_um [string map {nom typ} $cap]]]
+    set pump [expr {([dict get $ratio cin] + [dict get $ratio cd] + [dict get $ratio cdump]) / [dict get $ratio cd]}]
+
+    set worst 0.0
+    set plot {}
+    foreach phase {1 2} color {#1f5fa8 #d0402a} {
+        set path [file join $folder noise_phi$phase.data]
+        set table [measure::read_table $path]
+        set frequencies [dict get $table frequency]
+        if {[lindex $frequencies 0] > $low || [lindex $frequencies end] < $high} {
+            error "$path covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high Hz"
+        }
+        set densities [lmap density [dict get $table inoise_spectrum] {expr {$pump * $density}}]
+        set power [measure::integrate $frequencies [lmap density $densities {expr {$density * $density}}] $low $high]
+        set uvrms [expr {sqrt($power) * 1e6}]
+        set worst [expr {max($worst, $uvrms)}]
+        set data [table noise_phi$phase [lmap f $frequencies density $densities {format "%.6g %.6g" $f [expr {$density * 1e6}]}]]
+        lappend plot "'$data' using 1:2 with lines lw 1.5 lc rgb '$color' title sprintf('OTA, phase-$phase network, %.1f ${mu}Vrms', $uvrms)"
+    }
+    agree ota_noise_uvrms $worst $ota_noise_uvrms command.log
+
+    # the sampled parts are white at the input over this band, drawn at their mean density
+    foreach uvrms [list $sampled_noise_uvrms $ktc_noise_uvrms] label {"OTA noise sampled on X" "kT/C of the sampling events"} color {#2e8b57 #7b4fa0} {
+        lappend plot "[expr {$uvrms / sqrt($high - $low)}] with lines dt 2 lw 1.5 lc rgb '$color' title sprintf('$label, %.1f ${mu}Vrms', $uvrms)"
+    }
+
+    draw noise "
+set title 'Input noise at [conditions $header tt], [circuit $folder]'
+set logscale xy
+set xrange \[$low:$high\]
+set yrange \[0.3:100\]
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel 'noise density at INP/INN (${mu}V/$root_hz)'
+set grid
+set key top right
+set label sprintf('estimate 1 Hz to 2 kHz: %.1f ${mu}Vrms', $noise_uvrms) at graph 0.03,0.06
+plot [join $plot {, }]
+"
+}
+
+# Trim
+
+proc search_runs {folder} {
+    set rows {}
+    foreach run [lsort [glob -nocomplain -type d -directory $folder search_code*]] {
+        if {![regexp {search_code0*(\d+)$} $run - code]} {
+            error "$run is not named for a code"
+        }
+        lappend rows [list $code [logged [file join $run post.log] offset_mv]]
+    }
+    if {[llength $rows] < 2} {
+        error "$folder holds fewer than two search runs"
+    }
+    logged [file join $folder command.log] code
+    return [lsort -integer -index 0 $rows]
+}
+
+proc plot_trim {} {
+    set folder [file join $::spec trim tt]
+    set log [file join $folder command.log]
+    set conditions "tt ([format %g [logged $log trim_vdd_v]] V, [format %g [logged $log trim_temp_c]] C)"
+    set samples [glob -nocomplain -type d -directory [file join $::spec trim] tt_sample_*]
+    if {![llength $samples]} {
+        error "[file join $::spec trim] holds no mismatch sample at tt"
+    }
+
+    set plot {}
+    set colors {#1f77b4 #ff7f0e #2ca02c #9467bd #8c564b #e377c2 #17becf #bcbd22}
+    foreach sample [lsort -dictionary $samples] {
+        regexp {(\d+)$} $sample - number
+        set data [table trim_sample$number [lmap row [search_runs $sample] {join $row}]]
+        set color [lindex $colors [expr {($number - 1) % [llength $colors]}]]
+        lappend plot "'$data' using 1:2 with linespoints pt 7 ps 0.6 lc rgb '$color' title 'sample $number'"
+    }
+    set data [table trim_nominal [lmap row [search_runs $folder] {join $row}]]
+    lappend plot "'$data' using 1:2 with linespoints pt 5 ps 0.8 lw 2 lc rgb 'black' title 'nominal'"
+
+    draw trim "
+set title 'Trim search at $conditions, [circuit $folder]'
+set xlabel 'trim code'
+set ylabel 'input-referred offset (mV)'
+set xrange \[0:31\]
+set xtics 0,4,31
+set mxtics 4
+set grid
+set key bottom left maxrows 5 spacing 1.1 box opaque
+set arrow from 0,0 to 31,0 nohead dt 2 lc rgb 'gray40'
+plot [join $plot {, }]
+"
+}
+
+# Layouts
+
+proc plot_layout {cell} {
+    set layout [need [file join $::root build layout $cell.mag]]
+    set folder [file join $::work gds]
+    file mkdir $folder
+    set gds [file join $folder $cell.gds]
+    set script [file join $folder $cell.tcl]
+    set log [file join $folder $cell.log]
+    file delete $gds
+    spill $script "cd [file dirname $layout]
+load $cell
+gds write $gds
+quit -noprompt
+"
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    # Magic exits 0 even when the script stops at an error, so the GDS itself is the check
+    catch {exec magic -dnull -noconsole -rcfile [need $rc] $script </dev/null >$log 2>@1}
+    if {![file isfile $gds] || [file size $gds] == 0} {
+        error "Magic wrote no $gds; see $log"
+    }
+
+    set image [file join $::plots layout_$cell.png]
+    file delete $image
+    set layers [file join $::env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
+    if {![file isfile $layers]} {
+        set layers {}
+    }
+    if {[catch {exec klayout -b -r [file join $::root scripts layout_image.py] -rd gds=$gds -rd image=$image -rd layers=$layers 2>@1} output]} {
+        error "KLayout failed on $gds: $output"
+    }
+    report $image
+}
+
+# Plots
+
+# names the picture in any error, since the measurement procs do not name their file
+proc render {image args} {
+    if {[catch $args message]} {
+        error "$image: $message"
+    }
+}
+
+proc main {} {
+    foreach tool {gnuplot magic klayout} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not installed"
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    file mkdir $::work $::plots
+
+    render step.png plot_step
+    render loop_gain.png plot_loop_gain
+    render noise.png plot_noise
+    render trim.png plot_trim
+    foreach cell {modisc_ota modisc_cmfb modisc_caparray} {
+        render layout_$cell.png plot_layout $cell
+    }
+}
+
+if {[catch main message]} {
+    puts stderr "plots: $message"
+    exit 1
+}
