@@ -1,66 +1,8 @@
 * Filter network frozen in one phase, with the OTA's outputs and CMFB nodes broken for loop-gain injection
-
-vdd vdd 0 {vdd}
-vbench vddb 0 {vdd}
-vcmsrc vcmsrc 0 0.9
-rcm vcmsrc vcm 100
-ibias vddb ibias 2u
-rinp vcm inp 1k
-rinn vcm inn 1k
+.include frozen_network.spice
 
 * switch gates held in the frozen phase
 vphase1 p1 0 {vdd * phase1}
 vphase1b p1b 0 {vdd * (1 - phase1)}
 vphase2 p2 0 {vdd * (1 - phase1)}
 vphase2b p2b 0 {vdd * phase1}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 {vdd}
-
-xbias ibias vbn vbpl vref1 vbpd rdy vdd 0 modisc_bias
-* OTA supply through its own meter
-vota vdd vdd_ota 0
-xota xa_ota xb_ota vop von o1a o1b cmc cml_ota vbn vbpl vref1 vdd_ota 0 modisc_ota
-xcore inp inn outp outn xp xn o1a o1b cmc cml vcm vbn vbpl vref1 vbpd p1 p1b p1 p1b p2 p2b p2 p2b
-+ trim0 trim1 trim2 trim3 trim4 vdd 0 modisc_core
-
-* ADC replica, closed in phase 2
-xrepp outp repp p2 p2b vddb 0 modisc_tgate
-xrepn outn repn p2 p2b vddb 0 modisc_tgate
-xcrepp repp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcrepn repn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* noise input in series with the OTA's non-inverting input
-vnoise xn_noise xn dc 0 ac 0
-
-* common-mode injection at the OTA inputs, for the loop that closes through X's common mode
-vinjxa xa_ota xn_noise dc 0 ac 0
-vinjxb xb_ota xp dc 0 ac 0
-iinjxa 0 xa_ota dc 0 ac 0
-iinjxb 0 xb_ota dc 0 ac 0
-
-* injection: series sources from the OTA side to the network side, currents into the network side
-vinjp outp vop dc 0 ac 0
-vinjn outn von dc 0 ac 0
-iinjp 0 outp dc 0 ac 0
-iinjn 0 outn dc 0 ac 0
-vinjc cml_ota cml dc 0 ac 0
-iinjc 0 cml_ota dc 0 ac 0
-
-* Bench-only DC paths. X, S, Y and the CMFB nodes touch only capacitors and open switches when frozen, so
-* 1 Gohm paths set the operating point that the clocked circuit settles to, with poles below 100 Hz.
-* X follows its own output differentially and sits at VCM in common mode, where charge sharing with S holds it
-* in the clocked circuit. A path from X to its output alone also admits a second solution with X and the
-* outputs low and the input pair off.
-exp xp_rest 0 vol='v(vcm) + (v(outp) - v(outn)) / 2'
-exn xn_rest 0 vol='v(vcm) - (v(outp) - v(outn)) / 2'
-rdcp xp xp_rest 1g noisy=0
-rdcn xn xn_rest 1g noisy=0
-* output CMFB at rest: out_cm - CMC = VCM - VBN
-ecmc cmc_rest 0 vol='(v(outp) + v(outn)) / 2 - v(vcm) + v(vbn)'
-rdcc cmc cmc_rest 1g noisy=0
-* first-stage CMFB at rest: o1_cm - CML = VREF1 - VBPL
-ecml cml_rest 0 vol='(v(o1a) + v(o1b)) / 2 - v(vref1) + v(vbpl)'
-rdcl cml cml_rest 1g noisy=0

@@ -1,0 +1,283 @@
+# Real-number model against the transistors: parameters from block simulations at this corner, the step corner of
+# both, and the model's long SNDR record
+lappend auto_path [file join [file dirname [info script]] .. measure]
+package require modisc_measure
+package require modisc_netlist
+package require modisc_spectrum
+
+set root [pwd]
+set folder $::env(SIGNOFF_DIR)
+set netlist $::env(SIGNOFF_NETLIST)
+set period 1e-6
+set band_low 1.0
+set band_high 2000.0
+
+# the transistor step runs 200 us past the step, 2.5 time constants, to keep CI's time down
+set step_stop 240u
+# phase 2 of the clocked filter, from its gates closing to SMP falling
+set phase2_hold 470e-9
+# trim conditions and the half step within which code 16 is the search's own choice
+set trim_temp 27
+set trim_vdd 1.8
+set half_step_mv 0.95
+set sndr_cycles [expr {1 << 17}]
+set sndr_settle 2048
+set sndr_amplitude 0.25
+set sndr_hz 200.0
+
+# Deck from a bench of the project: its includes made absolute, the given .param values set in place of the deck's
+# own, and .meas lines dropped where the shorter run leaves their window
+proc bench_deck {bench settings {conditions {}} {drop_measures 0}} {
+    set source [file join $::root benches $bench]
+    set handle [open $source]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [list "[lindex $lines 0] (model bench)" ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::netlist\""]
+    lappend deck {*}$conditions
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -inline -all {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".include"} {
+            set line ".include \"[file normalize [file join [file dirname $source] [string trim [lindex $words 1] {"'}]]]\""
+        } elseif {$keyword eq ".param"} {
+            dict for {name value} $settings {
+                if {[regsub -nocase "\\m$name\\s*=\\s*\\S+" $line "$name=$value" line]} {
+                    lappend found $name
+                }
+            }
+        } elseif {$drop_measures && $keyword eq ".meas"} {
+            continue
+        }
+        lappend deck $line
+    }
+    dict for {name value} $settings {
+        if {$name ni $found} {
+            error "$source has no .param $name to set"
+        }
+    }
+    return [join $deck \n]
+}
+
+# Runs a deck in its own folder under this run's and returns the log
+proc run_spice {name text} {
+    set place [file join $::folder $name]
+    file mkdir $place
+    set handle [open [file join $place run.sp] w]
+    puts $handle $text
+    close $handle
+    set log [file join $place run.log]
+    if {[catch {exec sh -c "cd '$place' && ngspice -b run.sp" > $log 2>@1} message]} {
+        error "ngspice failed on $name: $message; see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|ERROR|.*Timestep too small|.*simulation\(s\) aborted).*$} $text line]} {
+        error "ngspice: $line; see $log"
+    }
+    return $text
+}
+
+# Runs one of the project's bench scripts on a folder and returns the figures it printed
+proc run_post {script place} {
+    set log [file join $place post.log]
+    if {[catch {exec env SIGNOFF_DIR=$place tclsh [file join $::root benches $script] > $log 2>@1} message]} {
+        error "$script failed on $place: $message; see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc held_cycles {times values first last} {
+    measure::held_samples $times $values $first $last
+}
+
+# capacitors
+set edge [netlist::mim_edge_um $::env(SIGNOFF_CAP)]
+set ratio [netlist::filter_ratio $netlist P $edge]
+dict with ratio {}
+
+# transistor step, as the step bench but shorter
+run_spice step [bench_deck step.sp [dict create stop $step_stop] {} 1]
+set step_place [file join $folder step]
+set text [run_post step.tcl $step_place]
+set transistor_corner [measure::logged $text corner_hz "the transistor step"]
+set transistor_tau [expr {1.0 / (2.0 * acos(-1) * $transistor_corner * $period)}]
+
+# OTA gain and X's capacitance in the phase-2 network, and the held output's DC sweep. The feedback factor is read
+# with the loop driven at the outputs, as it runs, so that the input pair's gate-drain capacitance sees its own
+# first-stage gain.
+set deck [list "MODISC OTA in the phase-2 network: gain, feedback factor and DC sweep" \
+    ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$netlist\"" \
+    ".include \"[file join $root circuits modisc_core.spice]\"" ".include \"[file join $root benches frozen.spice]\"" \
+    ".param phase1=0" ".control" "set wr_singlescale" "set wr_vecnames" "op" \
+    "let op_cm_mv = (v(outp) + v(outn)) / 2 * 1000 - v(vcm) * 1000" "let op_dm_mv = (v(outp) - v(outn)) * 1000" \
+    "print op_cm_mv op_dm_mv" "alter @vnoise\[acmag\] = 1" "ac lin 1 1 1" \
+    "let gain = (v(vop) - v(von)) / (v(xa_ota) - v(xb_ota))" "let gain_re = real(gain)" "let gain_im = imag(gain)" \
+    "print gain_re gain_im" "alter @vnoise\[acmag\] = 0" \
+    "alter @vinjp\[acmag\] = 0.5" "alter @vinjn\[acmag\] = 0.5" "alter @vinjn\[acphase\] = 180" \
+    "ac lin 1 100k 100k" "let beta = (v(xp) - v(xn)) / (v(outp) - v(outn))" \
+    "let beta_re = real(beta)" "let beta_im = imag(beta)" "print beta_re beta_im" \
+    "alter @vinjp\[acmag\] = 0" "alter @vinjn\[acmag\] = 0" \
+    "dc vnoise -0.52 0.52 0.02" "let vout = v(vop) - v(von)" "let verr = v(xa_ota) - v(xb_ota)" \
+    "wrdata sweep.data vout verr" "quit" ".endc" ".end"]
+set text [run_spice gain [join $deck \n]]
+foreach name {op_cm_mv op_dm_mv} {
+    if {abs([measure::logged $text $name "the phase-2 network"]) > 20.0} {
+        error "the phase-2 network's $name is not within 20 mV, so its operating point is not the settled one"
+    }
+}
+set gain_re [measure::logged $text gain_re "the phase-2 network"]
+set gain_im [measure::logged $text gain_im "the phase-2 network"]
+set beta_re [measure::logged $text beta_re "the phase-2 network"]
+if {$gain_re <= 0.0 || abs($gain_im) > 0.01 * $gain_re} {
+    error "the OTA's gain at 1 Hz is $gain_re + j$gain_im, not a positive real DC gain"
+}
+set ota_gain $gain_re
+set x_parasitic [expr {$cint / $beta_re - $cint - $ckeep}]
+
+# virtual-ground error against the held output, as a cubic
+set table [measure::read_table [file join $folder gain sweep.data]]
+set rows {}
+foreach vout [dict get $table vout] verr [dict get $table verr] {
+    if {abs($vout) <= 0.5} {
+        lappend rows [list 1.0 $vout [expr {$vout * $vout}] [expr {$vout ** 3}] $verr]
+    }
+}
+if {[llength $rows] < 20} {
+    error "the DC sweep reached only [llength $rows] points within 0.5 V"
+}
+lassign [measure::least_squares $rows] - sweep_slope vx_square vx_cube
+
+# one phase-2 step, long enough to see where it ends
+set deck [list "MODISC phase-2 settling" ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$netlist\"" \
+    ".include \"[file join $root circuits modisc_core.spice]\"" ".include \"[file join $root benches phase2_step.spice]\"" \
+    ".options reltol=1e-6 vntol=1e-10 abstol=1e-15" ".tran 0.5n 4.6u" ".control" "run" \
+    "let vout = v(outp) - v(outn)" \
+    "meas tran held_u find vout at=3u" \
+    "meas tran held_w find vout at=[expr {3.022e-6 + $phase2_hold}]" \
+    "meas tran late_w find vout at=4.022u" \
+    "meas tran final_w find vout at=4.522u" \
+    "print held_u held_w late_w final_w" "quit" ".endc" ".end"]
+set text [run_spice settle [join $deck \n]]
+foreach name {held_u held_w late_w final_w} {
+    set $name [measure::logged $text $name "the phase-2 step"]
+}
+if {abs($held_u - $final_w) < 0.05} {
+    error "the phase-2 step moves the output by [expr {($held_u - $final_w) * 1e3}] mV, too little to read its settling"
+}
+set settling_error [expr {($held_w - $final_w) / ($held_u - $final_w)}]
+set settling_drift [expr {($late_w - $final_w) / ($held_u - $final_w)}]
+
+# offset at code 16, fitted with the transistors' own a from the step
+set fit_a [expr {1.0 - exp(-1.0 / $transistor_tau)}]
+proc offset_at {name conditions} {
+    run_spice $name [bench_deck offset.sp [dict create code 16 stop 40u fit_from 6] $conditions]
+    set place [file join $::folder $name]
+    set stop [netlist::deck_param [file join $place run.sp] stop]
+    set table [measure::read_table [file join $place offset.data]]
+    set values [measure::held_samples [dict get $table time] [dict get $table vdiff] 6 [expr {int(round($stop / 1e-6)) - 1}]]
+    set fit [measure::recursion_fit $values $::fit_a]
+    if {[dict get $fit rms] > 50e-6} {
+        error "the recursion fit of $name leaves [expr {[dict get $fit rms] * 1e6}] uV rms, more than 50 uV"
+    }
+    return [expr {[dict get $fit final] / $::gain}]
+}
+set offset [offset_at offset {}]
+set trim_offset $offset
+if {$::env(SIGNOFF_TEMP) != $trim_temp || $::env(SIGNOFF_VDD) != $trim_vdd} {
+    set trim_offset [offset_at offset_trim [list ".temp $trim_temp" ".param vdd=$trim_vdd"]]
+}
+# The trim search keeps the nearer of the two codes that bracket zero, so code 16 is its choice when the offset
+# there is within half a step.
+if {abs($trim_offset) * 1e3 > $half_step_mv} {
+    error "the offset at code 16 is [expr {$trim_offset * 1e3}] mV at $trim_temp C and $trim_vdd V, so 16 is not the trimmed code"
+}
+
+# The noise estimate is input-referred and white in the band, as state noise is once referred through a g, so
+# the state's per-cycle rms follows from the band.
+file mkdir [file join $folder noise]
+set text [run_post noise.tcl [file join $folder noise]]
+set noise [expr {[measure::logged $text noise_uvrms "the noise estimate"] * 1e-6}]
+set state_noise [expr {$a * $gain * $noise * sqrt(1.0 / ($period * 2.0 * ($band_high - $band_low)))}]
+
+# parameter file
+set parameters [file join $folder model.params]
+set handle [open $parameters w]
+puts $handle "# MODISC model parameters at $::env(SIGNOFF_CORNER), written by benches/model.tcl"
+foreach {name value unit} [list cin $cin fF cd $cd fF ckeep $ckeep fF cdump $cdump fF cint $cint fF \
+    x_parasitic $x_parasitic fF ota_gain $ota_gain V/V settling_error $settling_error V/V offset $offset V \
+    state_noise $state_noise V vx_square $vx_square 1/V vx_cube $vx_cube 1/V^2] {
+    puts $handle [format "%s = %.9g %s" $name $value $unit]
+}
+close $handle
+
+# model runs
+set model [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $model [file join $root model modisc_model.sv] \
+        [file join $root model modisc_model_bench.sv] 2>@1} message]} {
+    error "iverilog: $message"
+}
+proc run_model {name arguments} {
+    set out [file join $::folder $name.data]
+    set log [file join $::folder $name.log]
+    if {[catch {exec vvp -n $::model +params=$::parameters +seed=1 +out=$out {*}$arguments > $log 2>@1} message]} {
+        error "the model's $name run failed: $message; see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [list $text [measure::read_table $out]]
+}
+
+# model step with the transistor step's stimulus and fit; cycle n of the model is read in the replica in cycle n + 1
+set step_at [netlist::deck_param [file join $step_place run.sp] step_at]
+set step_size [netlist::deck_param [file join $step_place run.sp] step_size]
+set step_cycle [expr {int(ceil($step_at / $period))}]
+set last [expr {int(round([netlist::spice_number $step_stop] / $period)) - 1}]
+lassign [run_model model_step [list +cycles=$last +step=$step_size +step_cycle=[expr {$step_cycle - 1}]]] text table
+set model_a [measure::logged $text a "the model"]
+set model_gain [measure::logged $text gain "the model"]
+set held [dict create]
+foreach cycle [dict get $table cycle] value [dict get $table vout] {
+    dict set held [expr {int($cycle) + 1}] $value
+}
+set before [measure::lseq_from 12 [expr {$step_cycle - 1}]]
+set after [measure::lseq_from [expr {$step_cycle + 2}] $last]
+set fit [measure::step_fit $before [lmap n $before {dict get $held $n}] $after [lmap n $after {dict get $held $n}]]
+set model_corner [expr {1.0 / (2.0 * acos(-1) * [dict get $fit tau] * $period)}]
+
+# SNDR on the model, after the start-up
+lassign [run_model model_sine [list +cycles=[expr {$sndr_settle + $sndr_cycles}] +sine_amplitude=$sndr_amplitude \
+    +sine_hz=$sndr_hz]] text table
+set record [lrange [dict get $table vout] $sndr_settle end]
+set sndr [spectrum::sndr $record [expr {1.0 / $period}] $sndr_hz $band_low $band_high]
+
+measure::figure corner_error_pct [expr {100.0 * ($model_corner - $transistor_corner) / $transistor_corner}]
+measure::figure model_corner_hz $model_corner
+measure::figure transistor_corner_hz $transistor_corner
+measure::figure model_a $model_a
+measure::figure model_gain $model_gain
+measure::figure capacitor_a $a
+measure::figure ota_gain $ota_gain
+measure::figure sweep_gain [expr {1.0 / $sweep_slope}]
+measure::figure x_parasitic_ff $x_parasitic
+measure::figure settling_error $settling_error
+measure::figure settling_drift $settling_drift
+measure::figure offset_mv [expr {$offset * 1e3}]
+measure::figure trim_offset_mv [expr {$trim_offset * 1e3}]
+measure::figure state_noise_uv [expr {$state_noise * 1e6}]
+measure::figure vx_square $vx_square
+measure::figure vx_cube $vx_cube
+measure::figure sndr_db [dict get $sndr sndr_db]
+measure::figure snr_db [dict get $sndr snr_db]
+measure::figure tone_mvrms [expr {[dict get $sndr tone_rms] * 1e3}]
+measure::figure noise_out_uvrms [expr {[dict get $sndr noise_rms] * 1e6}]
+measure::figure harmonics_uvrms [expr {[dict get $sndr harmonic_rms] * 1e6}]
+# THD has no level in dB when the harmonics do not stand above the noise in their lobes
+if {[dict get $sndr harmonic_rms] > 0.0} {
+    measure::figure thd_db [dict get $sndr thd_db]
+}
