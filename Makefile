@@ -63,7 +63,7 @@ model-test:
 	@status=0; \
 	for bench in tests/model/*.sv; do \
 		name=$$(basename $$bench .sv); \
-		if { iverilog -g2012 -o build/model/$$name.vvp model/modisc_model.sv $$bench && \
+		if { iverilog -g2012 -I tests/model -o build/model/$$name.vvp model/modisc_model.sv $$bench && \
 			vvp -n build/model/$$name.vvp; } >build/model/$$name.log 2>&1; \
 		then grep -E '^(PASS|FAIL)' build/model/$$name.log; \
 		else cat build/model/$$name.log; echo "FAIL $$name"; status=1; fi; \

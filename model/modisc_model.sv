@@ -95,36 +95,35 @@ module modisc_model (
     endcase
   endfunction
 
+  // first position at or after start that is not a digit
+  function automatic int after_digits(input string text, input int start);
+    int position;
+    position = start;
+    while (position < text.len() && text[position] >= "0" && text[position] <= "9") position++;
+    return position;
+  endfunction
+
   // plain decimal number: sign, digits with an optional point, optional exponent
   function automatic bit is_number(input string text);
     int i;
     int digits;
+    int exponent_start;
     i = 0;
     if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-
-    digits = 0;
-    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-      i++;
-      digits++;
-    end
+    digits = after_digits(text, i) - i;
+    i += digits;
     if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-        i++;
-        digits++;
-      end
+      digits += after_digits(text, i + 1) - (i + 1);
+      i = after_digits(text, i + 1);
     end
     if (digits == 0) return 1'b0;
 
     if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
       i++;
       if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      digits = 0;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-        i++;
-        digits++;
-      end
-      if (digits == 0) return 1'b0;
+      exponent_start = i;
+      i = after_digits(text, i);
+      if (i == exponent_start) return 1'b0;
     end
     return i == text.len();
   endfunction

@@ -3,6 +3,8 @@
 // Settled DC output against (Cin/Cd)*(Vin + Vos)
 module dc_gain_test;
 
+  `include "harness.svh"
+
   localparam int CYCLES = 2500;
   localparam real INPUT = 0.25;
 
@@ -12,28 +14,12 @@ module dc_gain_test;
   localparam real RATIO = 1.5;
   localparam real RATIO_OFFSET = -0.02;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = INPUT;
   real unity_vout, ratio_vout;
   logic unity_smp, ratio_smp;
-  int failures = 0;
 
   modisc_model unity (.clk(clk), .reset(reset), .vin(vin), .vout(unity_vout), .smp(unity_smp));
   modisc_model ratio (.clk(clk), .reset(reset), .vin(vin), .vout(ratio_vout), .smp(ratio_smp));
-
-  always #500 clk = ~clk;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit valid(input logic strobe, input real value);
-    return strobe === 1'b1 && value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   task automatic check_settled(input string name, input real value, input real expected);
     $display("%s: settled at %.9f V, expected %.9f V", name, value, expected);
@@ -55,12 +41,7 @@ module dc_gain_test;
     check_settled("Cin/Cd = 1, Vos = +10 mV", unity_vout, UNITY_RATIO * (INPUT + UNITY_OFFSET));
     check_settled("Cin/Cd = 1.5, Vos = -20 mV", ratio_vout, RATIO * (INPUT + RATIO_OFFSET));
 
-    if (failures == 0) begin
-      $display("PASS DC gain");
-      $finish;
-    end
-    $display("FAIL DC gain, %0d checks failed", failures);
-    $fatal(1);
+    verdict("DC gain");
   end
 
 endmodule

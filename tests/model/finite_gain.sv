@@ -3,6 +3,8 @@
 // a and g at an OTA gain of 1000 against the closed form, and the recursion that uses them
 module finite_gain_test;
 
+  `include "harness.svh"
+
   localparam int STEP_CYCLE = 10;
   localparam int CYCLES = 3000;
   localparam real STEP = 0.2;
@@ -16,29 +18,13 @@ module finite_gain_test;
   localparam real CX = 800.0;
   localparam real MU = 1.0 / 1000;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = 0.0;
   real vout;
   logic smp;
-  int failures = 0;
 
   modisc_model model (.clk(clk), .reset(reset), .vin(vin), .vout(vout), .smp(smp));
 
-  always #500 clk = ~clk;
-
   initial #((5 + STEP_CYCLE) * 1000 + 200) vin = STEP;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit valid(input logic strobe, input real value);
-    return strobe === 1'b1 && value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   function automatic bit close(input real value, input real expected, input real tolerance);
     return value >= expected - tolerance * $abs(expected) && value <= expected + tolerance * $abs(expected);
@@ -78,12 +64,7 @@ module finite_gain_test;
     $display("settled at %.9f V, expected %.9f V", vout, expected_g * STEP);
     check(close(vout, expected_g * STEP, 1.0e-6), "settled output is not g*Vin");
 
-    if (failures == 0) begin
-      $display("PASS finite gain");
-      $finish;
-    end
-    $display("FAIL finite gain, %0d checks failed", failures);
-    $fatal(1);
+    verdict("finite gain");
   end
 
 endmodule

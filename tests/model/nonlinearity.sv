@@ -3,6 +3,8 @@
 // Held output of DC inputs against y = V - K*(vx_square*V^2 + vx_cube*V^3)
 module nonlinearity_test;
 
+  `include "harness.svh"
+
   localparam int SETTLE_CYCLES = 2500;
 
   // model_nonlinear.params, capacitors in fF; model_nonlinear_ideal_gain.params has A = 1e9
@@ -15,28 +17,12 @@ module nonlinearity_test;
   localparam real VX_SQUARE = 0.01;
   localparam real VX_CUBE = -0.02;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = 0.0;
-  real finite_vout, ideal_vout;
-  logic finite_smp, ideal_smp;
-  int failures = 0;
+  real low_gain_vout, ideal_vout;
+  logic low_gain_smp, ideal_smp;
 
-  modisc_model finite (.clk(clk), .reset(reset), .vin(vin), .vout(finite_vout), .smp(finite_smp));
+  modisc_model low_gain (.clk(clk), .reset(reset), .vin(vin), .vout(low_gain_vout), .smp(low_gain_smp));
   modisc_model ideal (.clk(clk), .reset(reset), .vin(vin), .vout(ideal_vout), .smp(ideal_smp));
-
-  always #500 clk = ~clk;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit valid(input logic strobe, input real value);
-    return strobe === 1'b1 && value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   // K = (1 - g*Cd/Cin)*A = Cc*(D1 - N)/(N*Cd + Cc*mu*(D1 - N)), the finite_gain.sv notation
   function automatic real error_factor(input real mu);
@@ -63,17 +49,17 @@ module nonlinearity_test;
 
   initial begin
     real levels [0:2];
-    real finite_factor, ideal_factor;
+    real low_gain_factor, ideal_factor;
 
     levels[0] = -0.6;
     levels[1] = 0.3;
     levels[2] = 0.7;
-    finite_factor = error_factor(1.0 / 1000);
+    low_gain_factor = error_factor(1.0 / 1000);
     ideal_factor = error_factor(0.0);
 
-    finite.load_parameters("tests/cases/model_nonlinear.params", 1);
+    low_gain.load_parameters("tests/cases/model_nonlinear.params", 1);
     ideal.load_parameters("tests/cases/model_nonlinear_ideal_gain.params", 1);
-    $display("K at A = 1000: %.9f, model %.9f", finite_factor, finite.gain_error_factor);
+    $display("K at A = 1000: %.9f, model %.9f", low_gain_factor, low_gain.gain_error_factor);
     $display("K at A = 1e9: %.9f (limit), model %.9f", ideal_factor, ideal.gain_error_factor);
     check(ideal.gain_error_factor > 0.9999 * ideal_factor && ideal.gain_error_factor < 1.0001 * ideal_factor,
           "K at A = 1e9 is not at its limit");
@@ -84,19 +70,14 @@ module nonlinearity_test;
       vin = levels[level];
       for (int n = 0; n < SETTLE_CYCLES; n++) begin
         #1000;
-        check(valid(finite_smp, finite_vout) && valid(ideal_smp, ideal_vout),
+        check(valid(low_gain_smp, low_gain_vout) && valid(ideal_smp, ideal_vout),
               "smp not high or vout not finite");
       end
-      check_output("A = 1000", levels[level], finite.g, finite_factor, finite.state, finite_vout);
+      check_output("A = 1000", levels[level], low_gain.g, low_gain_factor, low_gain.state, low_gain_vout);
       check_output("A = 1e9", levels[level], ideal.g, ideal_factor, ideal.state, ideal_vout);
     end
 
-    if (failures == 0) begin
-      $display("PASS nonlinearity");
-      $finish;
-    end
-    $display("FAIL nonlinearity, %0d checks failed", failures);
-    $fatal(1);
+    verdict("nonlinearity");
   end
 
 endmodule

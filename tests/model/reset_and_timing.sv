@@ -3,29 +3,15 @@
 // Asynchronous reset, smp by phase and vout held through phase 1
 module reset_and_timing_test;
 
+  `include "harness.svh"
+
   localparam real INPUT = 0.5;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = INPUT;
   real vout;
   logic smp;
-  int failures = 0;
 
   modisc_model model (.clk(clk), .reset(reset), .vin(vin), .vout(vout), .smp(smp));
-
-  always #500 clk = ~clk;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit finite(input real value);
-    return value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   // one cycle from the middle of phase 2: phase 2, then phase 1 holding the same vout
   task automatic check_cycle(input int n);
@@ -67,12 +53,7 @@ module reset_and_timing_test;
     check(vout == first, "restart after reset differs from the first start");
     for (int n = 0; n < 10; n++) check_cycle(n);
 
-    if (failures == 0) begin
-      $display("PASS reset and timing");
-      $finish;
-    end
-    $display("FAIL reset and timing, %0d checks failed", failures);
-    $fatal(1);
+    verdict("reset and timing");
   end
 
 endmodule

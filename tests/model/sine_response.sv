@@ -3,6 +3,8 @@
 // 10 kHz sine against a*g/(1 - (1 - a)*z^-1)
 module sine_response_test;
 
+  `include "harness.svh"
+
   localparam real PI = 3.141592653589793;
   localparam real AMPLITUDE = 0.1;
   localparam real FREQUENCY = 10.0e3;
@@ -14,27 +16,11 @@ module sine_response_test;
   localparam real A = 1.0 / 80;
   localparam real G = 1.0;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = 0.0;
   real vout;
   logic smp;
-  int failures = 0;
 
   modisc_model model (.clk(clk), .reset(reset), .vin(vin), .vout(vout), .smp(smp));
-
-  always #500 clk = ~clk;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit valid(input logic strobe, input real value);
-    return strobe === 1'b1 && value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   initial begin
     real omega, sine_sum, cosine_sum;
@@ -72,12 +58,7 @@ module sine_response_test;
     check(phase > expected_phase - 0.01 && phase < expected_phase + 0.01,
           "phase off by more than 0.01 rad");
 
-    if (failures == 0) begin
-      $display("PASS sine response");
-      $finish;
-    end
-    $display("FAIL sine response, %0d checks failed", failures);
-    $fatal(1);
+    verdict("sine response");
   end
 
 endmodule

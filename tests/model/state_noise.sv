@@ -3,6 +3,8 @@
 // Seeded state noise: repeats for one seed, differs for another, stationary rms
 module state_noise_test;
 
+  `include "harness.svh"
+
   localparam int SETTLE_CYCLES = 1000;
   localparam int MEASURE_CYCLES = 65536;
 
@@ -10,29 +12,13 @@ module state_noise_test;
   localparam real A = 1.0 / 80;
   localparam real NOISE = 1.0e-3;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = 0.0;
   real first_vout, again_vout, other_vout;
   logic first_smp, again_smp, other_smp;
-  int failures = 0;
 
   modisc_model first (.clk(clk), .reset(reset), .vin(vin), .vout(first_vout), .smp(first_smp));
   modisc_model again (.clk(clk), .reset(reset), .vin(vin), .vout(again_vout), .smp(again_smp));
   modisc_model other (.clk(clk), .reset(reset), .vin(vin), .vout(other_vout), .smp(other_smp));
-
-  always #500 clk = ~clk;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit valid(input logic strobe, input real value);
-    return strobe === 1'b1 && value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   initial begin
     int repeated, differing;
@@ -66,12 +52,7 @@ module state_noise_test;
     check(differing > (SETTLE_CYCLES + MEASURE_CYCLES) * 0.99, "another seed gave the same noise");
     check(rms > 0.9 * expected_rms && rms < 1.1 * expected_rms, "rms off by more than 10%");
 
-    if (failures == 0) begin
-      $display("PASS state noise");
-      $finish;
-    end
-    $display("FAIL state noise, %0d checks failed", failures);
-    $fatal(1);
+    verdict("state noise");
   end
 
 endmodule

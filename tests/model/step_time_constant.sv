@@ -3,15 +3,14 @@
 // Step response time constants against the exact discrete values
 module step_time_constant_test;
 
+  `include "harness.svh"
+
   localparam int STEP_CYCLE = 10;
   localparam int CYCLES = 800;
 
-  logic clk = 1'b1;
-  logic reset = 1'b1;
   real vin = 0.0;
   real fast_vout, slow_vout, settling_vout;
   logic fast_smp, slow_smp, settling_smp;
-  int failures = 0;
 
   // fit sums of ln(1 - vout) against the cycle, one row per model
   real count [0:2], sum_x [0:2], sum_y [0:2], sum_xx [0:2], sum_xy [0:2];
@@ -21,21 +20,8 @@ module step_time_constant_test;
   modisc_model settling (.clk(clk), .reset(reset), .vin(vin), .vout(settling_vout),
                          .smp(settling_smp));
 
-  always #500 clk = ~clk;
-
   // 1 V step 0.2 us after the rising edge of STEP_CYCLE
   initial #((5 + STEP_CYCLE) * 1000 + 200) vin = 1.0;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      if (failures < 10) $display("%s", message);
-      failures++;
-    end
-  endtask
-
-  function automatic bit valid(input logic strobe, input real value);
-    return strobe === 1'b1 && value == value && value < 1.0e30 && value > -1.0e30;
-  endfunction
 
   task automatic record(input int row, input int n, input real value);
     real remaining;
@@ -105,12 +91,7 @@ module step_time_constant_test;
     check_time_constant(1, "a = 1/160", 1.0 / 160, slow_first);
     check_time_constant(2, "a = 1/80, settling error 0.1", 0.9 / 80, settling_first);
 
-    if (failures == 0) begin
-      $display("PASS step time constant");
-      $finish;
-    end
-    $display("FAIL step time constant, %0d checks failed", failures);
-    $fatal(1);
+    verdict("step time constant");
   end
 
 endmodule
