@@ -236,8 +236,9 @@ proc run_model {name arguments} {
 # model step with the transistor step's stimulus and fit; cycle n of the model is read in the replica in cycle n + 1
 set step_at [netlist::deck_param [file join $step_place run.sp] step_at]
 set step_size [netlist::deck_param [file join $step_place run.sp] step_size]
-set step_cycle [expr {int(ceil($step_at / $period))}]
-set last [expr {int(round([netlist::spice_number $step_stop] / $period)) - 1}]
+set cycles [measure::step_cycles $step_at [netlist::spice_number $step_stop] $period]
+set step_cycle [dict get $cycles step]
+set last [lindex [dict get $cycles after] end]
 lassign [run_model model_step [list +cycles=$last +step=$step_size +step_cycle=[expr {$step_cycle - 1}]]] text table
 set model_a [measure::logged $text a "the model"]
 set model_gain [measure::logged $text gain "the model"]
@@ -245,8 +246,8 @@ set held [dict create]
 foreach cycle [dict get $table cycle] value [dict get $table vout] {
     dict set held [expr {int($cycle) + 1}] $value
 }
-set before [measure::lseq_from 12 [expr {$step_cycle - 1}]]
-set after [measure::lseq_from [expr {$step_cycle + 2}] $last]
+set before [dict get $cycles before]
+set after [dict get $cycles after]
 set fit [measure::step_fit $before [lmap n $before {dict get $held $n}] $after [lmap n $after {dict get $held $n}]]
 set model_corner [expr {1.0 / (2.0 * acos(-1) * [dict get $fit tau] * $period)}]
 

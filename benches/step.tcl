@@ -15,14 +15,11 @@ set stop [netlist::deck_param $deck stop]
 set table [measure::read_table [file join $folder step.data]]
 set times [dict get $table time]
 set values [dict get $table vdiff]
-set step_cycle [expr {int(ceil($step_at / $period))}]
-set last [expr {int(floor($stop / $period)) - 1}]
-set first_before 12
-set first_after [expr {$step_cycle + 2}]
-set before_cycles [measure::lseq_from $first_before [expr {$step_cycle - 1}]]
-set after_cycles [measure::lseq_from $first_after $last]
-set fit [measure::step_fit $before_cycles [measure::held_samples $times $values $first_before [expr {$step_cycle - 1}]] \
-    $after_cycles [measure::held_samples $times $values $first_after $last]]
+set cycles [measure::step_cycles $step_at $stop $period]
+set before_cycles [dict get $cycles before]
+set after_cycles [dict get $cycles after]
+set fit [measure::step_fit $before_cycles [measure::held_samples $times $values [lindex $before_cycles 0] [lindex $before_cycles end]] \
+    $after_cycles [measure::held_samples $times $values [lindex $after_cycles 0] [lindex $after_cycles end]]]
 set tau [expr {[dict get $fit tau] * $period}]
 
 # capacitor-ratio formula from the simulated caparray

@@ -110,6 +110,18 @@ proc measure::step_fit {before_cycles before_values after_cycles after_values} {
     return $fit
 }
 
+# Cycles that the step fit reads for a step at step_at in a run to stop: from cycle 12, past the pinned start,
+# to the cycle before the step, and from two cycles after the step's cycle to the last whole cycle
+proc measure::step_cycles {step_at stop {period 1e-6}} {
+    set step_cycle [expr {int(ceil($step_at / $period))}]
+    set last [expr {int(floor($stop / $period + 1e-9)) - 1}]
+    if {$step_cycle - 12 < 4 || $last - $step_cycle - 2 < 7} {
+        error "a step at $step_at s in a run to $stop s leaves too few cycles on one side to fit"
+    }
+    return [dict create step $step_cycle before [lseq_from 12 [expr {$step_cycle - 1}]] \
+        after [lseq_from [expr {$step_cycle + 2}] $last]]
+}
+
 # For a fixed tau, the linear unknowns rest, height, D and E of step_fit and the rms residual
 proc measure::step_residual {samples tau} {
     set rows {}
@@ -173,20 +185,8 @@ proc measure::phase_margin {frequencies reals imaginaries} {
     if {$count < 3 || [llength $reals] != $count || [llength $imaginaries] != $count} {
         error "loop gain needs at least 3 points of frequency, real and imaginary part"
     }
-    set magnitudes {}
-    set phases {}
-    set previous {}
-    set unwrap 0.0
-    foreach re $reals im $imaginaries {
-        lappend magnitudes [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$previous ne {}} {
-            while {$phase + $unwrap - $previous > 180.0} { set unwrap [expr {$unwrap - 360.0}] }
-            while {$phase + $unwrap - $previous < -180.0} { set unwrap [expr {$unwrap + 360.0}] }
-        }
-        set previous [expr {$phase + $unwrap}]
-        lappend phases $previous
-    }
+    set magnitudes [lmap re $reals im $imaginaries {expr {hypot($re, $im)}}]
+    set phases [unwrapped_phase $reals $imaginaries]
     if {[lindex $magnitudes 0] <= 1.0} {
         error "the loop gain starts at [lindex $magnitudes 0], not above one"
     }
@@ -207,6 +207,23 @@ proc measure::phase_margin {frequencies reals imaginaries} {
         }
     }
     error "the loop gain never falls through one"
+}
+
+# Phase in degrees of each point of a sweep, unwrapped so that no step between neighbours exceeds 180 degrees
+proc measure::unwrapped_phase {reals imaginaries} {
+    set phases {}
+    set previous {}
+    set unwrap 0.0
+    foreach re $reals im $imaginaries {
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne {}} {
+            while {$phase + $unwrap - $previous > 180.0} { set unwrap [expr {$unwrap - 360.0}] }
+            while {$phase + $unwrap - $previous < -180.0} { set unwrap [expr {$unwrap + 360.0}] }
+        }
+        set previous [expr {$phase + $unwrap}]
+        lappend phases $previous
+    }
+    return $phases
 }
 
 # Largest magnitude of a loop gain given as real and imaginary parts

@@ -139,14 +139,11 @@ proc plot_step {} {
         error "step.data ends at [lindex $times end] s, before the deck's stop of $stop s"
     }
     # cycles and fit exactly as benches/step.tcl takes them
-    set step_cycle [expr {int(ceil($step_at / $period))}]
-    set last [expr {int(floor($stop / $period)) - 1}]
-    set first_before 12
-    set first_after [expr {$step_cycle + 2}]
-    set before_cycles [measure::lseq_from $first_before [expr {$step_cycle - 1}]]
-    set after_cycles [measure::lseq_from $first_after $last]
-    set before_values [measure::held_samples $times $values $first_before [expr {$step_cycle - 1}]]
-    set after_values [measure::held_samples $times $values $first_after $last]
+    set cycles [measure::step_cycles $step_at $stop $period]
+    set before_cycles [dict get $cycles before]
+    set after_cycles [dict get $cycles after]
+    set before_values [measure::held_samples $times $values [lindex $before_cycles 0] [lindex $before_cycles end]]
+    set after_values [measure::held_samples $times $values [lindex $after_cycles 0] [lindex $after_cycles end]]
     set fit [measure::step_fit $before_cycles $before_values $after_cycles $after_values]
     set tau [dict get $fit tau]
     set corner_hz [expr {1.0 / (2.0 * acos(-1) * $tau * $period)}]
@@ -191,6 +188,50 @@ plot '$held' using 1:2 with points pt 7 ps 0.5 lc rgb '#8fb4e0' title 'output he
 "
 }
 
+# Model against transistors
+
+proc plot_model {} {
+    global mu period
+    set folder [file join $::spec model tt]
+    set deck [need [file join $folder step run.sp]]
+    set stop [netlist::deck_param $deck stop]
+    set log [file join $folder command.log]
+    set error_pct [logged $log corner_error_pct]
+    set model_hz [logged $log model_corner_hz]
+    set transistor_hz [logged $log transistor_corner_hz]
+
+    set table [measure::read_table [file join $folder step step.data]]
+    set last [expr {int(floor($stop / $period)) - 1}]
+    set transistor [measure::held_samples [dict get $table time] [dict get $table vdiff] 1 $last]
+    set transistor_rows {}
+    foreach n [measure::lseq_from 1 $last] y $transistor {
+        lappend transistor_rows [format "%.6g %.6g" [expr {($n + 0.25) * $period * 1e6}] [expr {$y * 1e3}]]
+    }
+    # the model's cycle n is the value that the replica holds in cycle n + 1
+    set table [measure::read_table [file join $folder model_step.data]]
+    set model_rows {}
+    foreach n [dict get $table cycle] y [dict get $table vout] {
+        lappend model_rows [format "%.6g %.6g" [expr {($n + 1.25) * $period * 1e6}] [expr {$y * 1e3}]]
+    }
+    if {[llength $model_rows] < $last - 1} {
+        error "model_step.data holds [llength $model_rows] cycles, fewer than the transistor step's $last"
+    }
+    set transistor_rows [table model_transistor $transistor_rows]
+    set model_rows [table model_step $model_rows]
+
+    draw model_step "
+set title 'Model against transistors at [conditions [file join $folder header.spice] tt], [circuit $folder]'
+set xlabel 'time (${mu}s)'
+set ylabel 'held differential output (mV)'
+set xrange \[0:[expr {$stop * 1e6}]\]
+set yrange \[-20:440\]
+set key bottom right
+set grid
+plot '$transistor_rows' using 1:2 with points pt 7 ps 0.5 lc rgb '#8fb4e0' title sprintf('transistors, corner %.1f Hz', $transistor_hz), \\
+     '$model_rows' using 1:2 with lines lw 1.2 lc rgb '#b02418' title sprintf('model, corner %.1f Hz (%+.2f%%)', $model_hz, $error_pct)
+"
+}
+
 # Loop gain
 
 proc loop_gain {path start stop} {
@@ -203,21 +244,13 @@ proc loop_gain {path start stop} {
     set phases {}
     set reals {}
     set imaginaries {}
-    set previous {}
-    set unwrap 0.0
     foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
         lassign [measure::tian $b_re $b_im $d_re $d_im] re im
         lappend reals $re
         lappend imaginaries $im
         lappend magnitudes [expr {20.0 * log10(hypot($re, $im))}]
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$previous ne {}} {
-            while {$phase + $unwrap - $previous > 180.0} { set unwrap [expr {$unwrap - 360.0}] }
-            while {$phase + $unwrap - $previous < -180.0} { set unwrap [expr {$unwrap + 360.0}] }
-        }
-        set previous [expr {$phase + $unwrap}]
-        lappend phases $previous
     }
+    set phases [measure::unwrapped_phase $reals $imaginaries]
     # same reference as measure::phase_margin, where the margin is 180 degrees plus the phase
     set offset [expr {360.0 * round([lindex $phases 0] / 360.0)}]
     set rows {}
@@ -432,6 +465,7 @@ proc main {} {
     file mkdir $::work $::plots
 
     render step.png plot_step
+    render model_step.png plot_model
     render loop_gain.png plot_loop_gain
     render noise.png plot_noise
     render trim.png plot_trim

@@ -451,3 +451,43 @@ test logged-garbled "a value that is not a number fails" -body {
 test logged-missing "a name the log does not print fails, naming the log" -body {
     measure::logged $log op_ota_ua noise.log
 } -returnCodes error -result {noise.log prints no op_ota_ua}
+
+# phase unwrapping
+
+test unwrapped-phase-falling "a phase falling through -180 degrees keeps falling" -body {
+    set degrees {0 -90 -170 -190 -270 -350}
+    set pi [expr {acos(-1)}]
+    set phases [measure::unwrapped_phase [lmap d $degrees {expr {cos($d * $pi / 180)}}] [lmap d $degrees {expr {sin($d * $pi / 180)}}]]
+    lmap phase $phases {expr {round($phase)}}
+} -result {0 -90 -170 -190 -270 -350}
+
+test unwrapped-phase-rising "a phase rising through 180 degrees keeps rising, the other way round" -body {
+    set degrees {100 170 190 260}
+    set pi [expr {acos(-1)}]
+    set phases [measure::unwrapped_phase [lmap d $degrees {expr {cos($d * $pi / 180)}}] [lmap d $degrees {expr {sin($d * $pi / 180)}}]]
+    lmap phase $phases {expr {round($phase)}}
+} -result {100 170 190 260}
+
+test unwrapped-phase-garbled "a part that is not a number fails" -body {
+    measure::unwrapped_phase {1.0 0.5x} {0.0 0.5}
+} -returnCodes error -match glob -result {*}
+
+# step fit windows
+
+test step-cycles-step-bench "the step bench's step at 40.2 us in 400 us" -body {
+    set cycles [measure::step_cycles 40.2e-6 400e-6]
+    list [dict get $cycles step] [lindex [dict get $cycles before] 0] [lindex [dict get $cycles before] end] \
+        [lindex [dict get $cycles after] 0] [lindex [dict get $cycles after] end]
+} -result {41 12 40 43 399}
+
+test step-cycles-model-bench "the model bench's shorter run to 240 us ends at cycle 239" -body {
+    lindex [dict get [measure::step_cycles 40.2e-6 240e-6] after] end
+} -result 239
+
+test step-cycles-too-short "a run that ends soon after the step fails" -body {
+    measure::step_cycles 40.2e-6 48e-6
+} -returnCodes error -match glob -result {*too few cycles*}
+
+test step-cycles-garbled "a stop that is not a number fails" -body {
+    measure::step_cycles 40.2e-6 400u
+} -returnCodes error -match glob -result {*}
