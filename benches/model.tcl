@@ -91,10 +91,6 @@ proc run_post {script place} {
     return $text
 }
 
-proc held_cycles {times values first last} {
-    measure::held_samples $times $values $first $last
-}
-
 # capacitors
 set edge [netlist::mim_edge_um $::env(SIGNOFF_CAP)]
 set ratio [netlist::filter_ratio $netlist P $edge]
