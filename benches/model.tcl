@@ -117,9 +117,15 @@ set deck [list "MODISC OTA in the phase-2 network: gain, feedback factor and DC 
     "alter @vinjp\[acmag\] = 0.5" "alter @vinjn\[acmag\] = 0.5" "alter @vinjn\[acphase\] = 180" \
     "ac lin 1 100k 100k" "let beta = (v(xp) - v(xn)) / (v(outp) - v(outn))" \
     "let beta_re = real(beta)" "let beta_im = imag(beta)" "print beta_re beta_im" \
-    "alter @vinjp\[acmag\] = 0" "alter @vinjn\[acmag\] = 0" \
-    "dc vnoise -0.52 0.52 0.02" "let vout = v(vop) - v(von)" "let verr = v(xa_ota) - v(xb_ota)" \
-    "wrdata sweep.data vout verr" "quit" ".endc" ".end"]
+    "alter @vinjp\[acmag\] = 0" "alter @vinjn\[acmag\] = 0"]
+# The sweep drives the OTA's inputs half each way, so that their common mode stays at X's. On one input alone it
+# moved the common mode by half the output, and at ss_cold the input pair left saturation above +0.3 V.
+for {set point 0} {$point <= 52} {incr point} {
+    set level [expr {($point - 26) * 0.02}]
+    lappend deck "alter vnoise = [expr {$level / 2}]" "alter vinjxb = [expr {-$level / 2}]" "op" \
+        "let sweep_out = v(vop) - v(von)" "let sweep_error = v(xa_ota) - v(xb_ota)" "print sweep_out sweep_error"
+}
+lappend deck "quit" ".endc" ".end"
 set text [run_spice gain [join $deck \n]]
 foreach name {op_cm_mv op_dm_mv} {
     if {abs([measure::logged $text $name "the phase-2 network"]) > 20.0} {
@@ -136,9 +142,16 @@ set ota_gain $gain_re
 set x_parasitic [expr {$cint / $beta_re - $cint - $ckeep}]
 
 # virtual-ground error against the held output, as a cubic
-set table [measure::read_table [file join $folder gain sweep.data]]
+set outputs [regexp -all -inline -line {^sweep_out\s*=\s*(\S+)$} $text]
+set errors [regexp -all -inline -line {^sweep_error\s*=\s*(\S+)$} $text]
+if {[llength $outputs] != 106 || [llength $errors] != 106} {
+    error "the DC sweep printed [expr {[llength $outputs] / 2}] outputs and [expr {[llength $errors] / 2}] errors, not 53 of each"
+}
 set rows {}
-foreach vout [dict get $table vout] verr [dict get $table verr] {
+foreach {- vout} $outputs {- verr} $errors {
+    if {![string is double -strict $vout] || ![string is double -strict $verr]} {
+        error "the DC sweep printed '$vout' and '$verr', not numbers"
+    }
     if {abs($vout) <= 0.5} {
         lappend rows [list 1.0 $vout [expr {$vout * $vout}] [expr {$vout ** 3}] $verr]
     }

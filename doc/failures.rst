@@ -205,3 +205,42 @@ Drift runs fitted over the release of the pins
   the same failure at three of its corners (ss_hot first) in `make crossings` after the load change; it now
   sets fit_from = 6 as well, and the deck keeps its output from one cycle before the fit, which left the
   30-sample spread at tt unchanged to the last digit (sigma 4.600917 mV).
+
+Planted split-phase fault crashed the model bench
+  The first planted fault put only the P half's Cdump output switch on the delayed phase 2. The transistor
+  step then read 8348 Hz with 1.85 mV rms left by a one-pole fit, because the halves no longer share a time
+  constant, and the trim search's offset runs refused their fit (122 uV rms against the 50 uV limit), so the
+  model bench exited before it printed a figure. Sign-off counts a crash as no catch. The fault now moves the
+  switch of both halves, and the model bench fits its offset run with the a of the transistor step it has
+  just run, not with the capacitor ratio. On the faulted copy at tt (a development run of the bench) the offset
+  fit passed, the transistor corner read 12208 Hz and corner_error_pct read -93.9%.
+
+Feedback factor read with the loop broken at the OTA input
+  The first model bench read X's parasitic capacitance from the phase-2 feedback factor with the AC source in
+  series with the OTA input, and got 142 fF at tt. The input pair's gate-drain capacitance then sees the
+  source's drive rather than the first stage's own gain, so its Miller part was missing. Driven at the outputs
+  through the stability bench's injection sources, as the loop runs, the same network gives 513 fF at tt,
+  against 611 fF of X capacitance (Ckeep included) in the noise bench's probes.
+
+Model refused the faulted circuit's nonlinearity
+  The model's parameter file first allowed the virtual-ground error terms within 1 1/V and 1 1/V^2. With the
+  split-phase fault the OTA drives two switches to VCM in phase 2, its gain falls to 21 and the quadratic term
+  reads 1.08 1/V, so the model refused its own parameters and the bench crashed. The limits are now 10 1/V and
+  100 1/V^2, which still refuse a value entered in the wrong unit.
+
+Model needs Icarus Verilog 13
+  The model reads its parameter file with $fgets into a string. Debian's Icarus Verilog 12, which CI's
+  package install brings, refuses that ($fgets's first argument must be a reg) along with break, continue and
+  return in tasks. The loops and tasks were rewritten without break, continue and return, and CI now stops
+  with a plain message when iverilog -V is older than 13.
+
+DC sweep moved the OTA's input common mode
+  The model bench first swept the OTA's output over ±0.5 V with the source in series with one OTA input. The
+  frozen network's rest paths hold X at VCM plus or minus half the output, so the OTA's input common mode rose
+  by half the output. At ss_cold the input pair left saturation above +0.3 V and the input error rose to 6.2 mV
+  at +0.52 V on that side alone. The cubic fit then gave a DC-sweep gain of -623 and a cube term of
+  0.020 1/V^2, and in the CI run of commit 250ff5b the model's corner read 5.44% above the transistors' at
+  ss_cold (limit 3%) and its SNDR 42.6 dB, while the transistors' own gain there was 0.998. The sweep now drives
+  the two inputs half each way. At ss_cold it gives a gain of 11426 against 11423 from the AC run, a cube term
+  of 6.4e-6 1/V^2, a corner error of -0.69% and an SNDR of 64.2 dB (development run of the model bench on that
+  run's netlist, with its transistor corner).
