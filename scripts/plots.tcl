@@ -220,7 +220,7 @@ proc plot_model {} {
     set model_rows [table model_step $model_rows]
 
     draw model_step "
-set title 'Model against transistors at [conditions [file join $folder header.spice] tt], [circuit $folder]'
+set title 'Model step at [conditions [file join $folder header.spice] tt], [circuit $folder]'
 set xlabel 'time (${mu}s)'
 set ylabel 'held differential output (mV)'
 set xrange \[0:[expr {$stop * 1e6}]\]
