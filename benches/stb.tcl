@@ -15,26 +15,13 @@ foreach name {op_cm_mv op_dm_mv} {
     }
 }
 
-# frequencies and Tian's loop gain from one pair of injections
-proc loop_gain {path} {
-    set table [measure::read_table $path]
-    set reals {}
-    set imaginaries {}
-    foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
-        lassign [measure::tian $b_re $b_im $d_re $d_im] re im
-        lappend reals $re
-        lappend imaginaries $im
-    }
-    return [list [dict get $table f] $reals $imaginaries]
-}
-
-set dm [measure::phase_margin {*}[loop_gain [file join $folder dm.data]]]
-set cm [measure::phase_margin {*}[loop_gain [file join $folder cm.data]]]
-set cm1 [measure::phase_margin {*}[loop_gain [file join $folder cm1.data]]]
+set dm [measure::phase_margin {*}[measure::tian_loop_gain [file join $folder dm.data]]]
+set cm [measure::phase_margin {*}[measure::tian_loop_gain [file join $folder cm.data]]]
+set cm1 [measure::phase_margin {*}[measure::tian_loop_gain [file join $folder cm1.data]]]
 
 # The first-stage margin is read with X's common mode held. It describes the circuit only while the loop through
 # X's common mode, with both CMFB loops closed, stays below one at every frequency.
-lassign [loop_gain [file join $folder xcm.data]] - reals imaginaries
+lassign [measure::tian_loop_gain [file join $folder xcm.data]] - reals imaginaries
 set x_peak [measure::peak_magnitude $reals $imaginaries]
 if {$x_peak >= 1.0} {
     error "the loop through X's common mode reaches a gain of $x_peak, so the first-stage margin read with X held does not describe the circuit"

@@ -226,6 +226,25 @@ proc measure::unwrapped_phase {reals imaginaries} {
     return $phases
 }
 
+# Frequencies and Tian's loop gain (real and imaginary parts) from a table of one pair of injections, with
+# columns f b_re b_im d_re d_im
+proc measure::tian_loop_gain {path} {
+    set table [read_table $path]
+    foreach column {f b_re b_im d_re d_im} {
+        if {![dict exists $table $column]} {
+            error "$path has no column $column"
+        }
+    }
+    set reals {}
+    set imaginaries {}
+    foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
+        lassign [tian $b_re $b_im $d_re $d_im] re im
+        lappend reals $re
+        lappend imaginaries $im
+    }
+    return [list [dict get $table f] $reals $imaginaries]
+}
+
 # Largest magnitude of a loop gain given as real and imaginary parts
 proc measure::peak_magnitude {reals imaginaries} {
     if {![llength $reals] || [llength $reals] != [llength $imaginaries]} {

@@ -125,6 +125,16 @@ proc report {image} {
 
 # Step response
 
+# axes shared by the step plots, for a run to stop
+proc step_axes {stop} {
+    return "set xlabel 'time (${::mu}s)'
+set ylabel 'held differential output (mV)'
+set xrange \[0:[expr {$stop * 1e6}]\]
+set yrange \[-20:440\]
+set key bottom right
+set grid"
+}
+
 proc plot_step {} {
     global mu period
     set folder [file join $::spec step tt]
@@ -177,12 +187,7 @@ proc plot_step {} {
 
     draw step "
 set title 'Step response at [conditions $deck tt], [circuit $folder]'
-set xlabel 'time (${mu}s)'
-set ylabel 'held differential output (mV)'
-set xrange \[0:[expr {$stop * 1e6}]\]
-set yrange \[-20:440\]
-set key bottom right
-set grid
+[step_axes $stop]
 plot '$held' using 1:2 with points pt 7 ps 0.5 lc rgb '#8fb4e0' title 'output held in phase 1, one sample a cycle', \\
      '$curve' using 1:2 with lines lw 1.2 lc rgb '#b02418' title sprintf('exponential fit, corner %.1f Hz ({/Symbol t} = %.2f ${mu}s)', $corner_hz, [expr {$tau * $period * 1e6}])
 "
@@ -221,12 +226,7 @@ proc plot_model {} {
 
     draw model_step "
 set title 'Model step at [conditions [file join $folder header.spice] tt], [circuit $folder]'
-set xlabel 'time (${mu}s)'
-set ylabel 'held differential output (mV)'
-set xrange \[0:[expr {$stop * 1e6}]\]
-set yrange \[-20:440\]
-set key bottom right
-set grid
+[step_axes $stop]
 plot '$transistor_rows' using 1:2 with points pt 7 ps 0.5 lc rgb '#8fb4e0' title sprintf('transistors, corner %.1f Hz', $transistor_hz), \\
      '$model_rows' using 1:2 with lines lw 1.2 lc rgb '#b02418' title sprintf('model, corner %.1f Hz (%+.2f%%)', $model_hz, $error_pct)
 "
@@ -235,21 +235,11 @@ plot '$transistor_rows' using 1:2 with points pt 7 ps 0.5 lc rgb '#8fb4e0' title
 # Loop gain
 
 proc loop_gain {path start stop} {
-    set table [measure::read_table $path]
-    set frequencies [dict get $table f]
+    lassign [measure::tian_loop_gain $path] frequencies reals imaginaries
     if {[lindex $frequencies 0] > $start * 1.001 || [lindex $frequencies end] < $stop * 0.999} {
         error "$path covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not the sweep's $start to $stop Hz"
     }
-    set magnitudes {}
-    set phases {}
-    set reals {}
-    set imaginaries {}
-    foreach b_re [dict get $table b_re] b_im [dict get $table b_im] d_re [dict get $table d_re] d_im [dict get $table d_im] {
-        lassign [measure::tian $b_re $b_im $d_re $d_im] re im
-        lappend reals $re
-        lappend imaginaries $im
-        lappend magnitudes [expr {20.0 * log10(hypot($re, $im))}]
-    }
+    set magnitudes [lmap re $reals im $imaginaries {expr {20.0 * log10(hypot($re, $im))}}]
     set phases [measure::unwrapped_phase $reals $imaginaries]
     # same reference as measure::phase_margin, where the margin is 180 degrees plus the phase
     set offset [expr {360.0 * round([lindex $phases 0] / 360.0)}]

@@ -491,3 +491,33 @@ test step-cycles-too-short "a run that ends soon after the step fails" -body {
 test step-cycles-garbled "a stop that is not a number fails" -body {
     measure::step_cycles 40.2e-6 400u
 } -returnCodes error -match glob -result {*}
+
+# loop gain tables
+
+test tian-loop-gain-table "a table of injections gives each point's loop gain as tian does" -setup {
+    set path [file join [tcltest::temporaryDirectory] loop.data]
+    set handle [open $path w]
+    puts $handle " f b_re b_im d_re d_im"
+    puts $handle " 1e3 -100.0 0.0 -99.0 0.0"
+    puts $handle " 1e6 -2.0 1.0 -1.5 0.5"
+    close $handle
+} -body {
+    lassign [measure::tian_loop_gain $path] frequencies reals imaginaries
+    set expected [list [measure::tian -100.0 0.0 -99.0 0.0] [measure::tian -2.0 1.0 -1.5 0.5]]
+    list $frequencies [expr {[lindex $reals 0] == [lindex $expected 0 0] && [lindex $imaginaries 1] == [lindex $expected 1 1]}]
+} -cleanup {
+    file delete $path
+} -result {{1e3 1e6} 1}
+
+test tian-loop-gain-column "a table without one of the injections' columns fails" -setup {
+    set path [file join [tcltest::temporaryDirectory] loop.data]
+    set handle [open $path w]
+    puts $handle " f b_re b_im d_re"
+    puts $handle " 1e3 -100.0 0.0 -99.0"
+    puts $handle " 1e6 -2.0 1.0 -1.5"
+    close $handle
+} -body {
+    measure::tian_loop_gain $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*has no column d_im}
