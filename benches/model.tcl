@@ -147,19 +147,8 @@ set errors [regexp -all -inline -line {^sweep_error\s*=\s*(\S+)$} $text]
 if {[llength $outputs] != 106 || [llength $errors] != 106} {
     error "the DC sweep printed [expr {[llength $outputs] / 2}] outputs and [expr {[llength $errors] / 2}] errors, not 53 of each"
 }
-set rows {}
-foreach {- vout} $outputs {- verr} $errors {
-    if {![string is double -strict $vout] || ![string is double -strict $verr]} {
-        error "the DC sweep printed '$vout' and '$verr', not numbers"
-    }
-    if {abs($vout) <= 0.5} {
-        lappend rows [list 1.0 $vout [expr {$vout * $vout}] [expr {$vout ** 3}] $verr]
-    }
-}
-if {[llength $rows] < 20} {
-    error "the DC sweep reached only [llength $rows] points within 0.5 V"
-}
-lassign [measure::least_squares $rows] - sweep_slope vx_square vx_cube
+lassign [measure::error_polynomial [lmap {- value} $outputs {set value}] [lmap {- value} $errors {set value}] 0.5] \
+    - sweep_slope vx_square vx_cube
 
 # one phase-2 step, long enough to see where it ends
 set deck [list "MODISC phase-2 settling" ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$netlist\"" \
@@ -175,11 +164,8 @@ set text [run_spice settle [join $deck \n]]
 foreach name {held_u held_w late_w final_w} {
     set $name [measure::logged $text $name "the phase-2 step"]
 }
-if {abs($held_u - $final_w) < 0.05} {
-    error "the phase-2 step moves the output by [expr {($held_u - $final_w) * 1e3}] mV, too little to read its settling"
-}
-set settling_error [expr {($held_w - $final_w) / ($held_u - $final_w)}]
-set settling_drift [expr {($late_w - $final_w) / ($held_u - $final_w)}]
+set settling_error [measure::settling_error $held_u $held_w $final_w]
+set settling_drift [measure::settling_error $held_u $late_w $final_w]
 
 # offset at code 16, fitted with the transistors' own a from the step
 set fit_a [expr {1.0 - exp(-1.0 / $transistor_tau)}]
@@ -206,12 +192,11 @@ if {abs($trim_offset) * 1e3 > $half_step_mv} {
     error "the offset at code 16 is [expr {$trim_offset * 1e3}] mV at $trim_temp C and $trim_vdd V, so 16 is not the trimmed code"
 }
 
-# The noise estimate is input-referred and white in the band, as state noise is once referred through a g, so
-# the state's per-cycle rms follows from the band.
+# the noise estimate as state noise, referred through the capacitor ratio's a and gain
 file mkdir [file join $folder noise]
 set text [run_post noise.tcl [file join $folder noise]]
 set noise [expr {[measure::logged $text noise_uvrms "the noise estimate"] * 1e-6}]
-set state_noise [expr {$a * $gain * $noise * sqrt(1.0 / ($period * 2.0 * ($band_high - $band_low)))}]
+set state_noise [measure::state_noise $noise $a $gain $period $band_low $band_high]
 
 # parameter file
 set parameters [file join $folder model.params]

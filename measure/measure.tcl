@@ -390,6 +390,58 @@ proc measure::recursion_fit {values a} {
     return [dict create final $final start $start rms [expr {sqrt($sum / $count)}]]
 }
 
+# Model parameters
+
+# Unsettled share of a phase-2 step at the hold: the output moves from start towards final and reads held.
+# Overshoot gives a negative share.
+proc measure::settling_error {start held final {least 0.05}} {
+    foreach {name value} [list start $start held $held final $final] {
+        if {![string is double -strict $value]} {
+            error "the settling $name '$value' is not a number"
+        }
+    }
+    if {abs($start - $final) < $least} {
+        error "the step moves the output by [expr {($start - $final) * 1e3}] mV, too little to read its settling"
+    }
+    return [expr {($held - $final) / ($start - $final)}]
+}
+
+# Per-cycle rms of white state noise that gives an input-referred rms noise over low to high, for a recursion
+# whose input reaches the state through a times gain. Referred to the input, white state noise is white, with a
+# one-sided density of 2 T variance / (a g)^2.
+proc measure::state_noise {noise a gain period low high} {
+    foreach {name value} [list noise $noise a $a gain $gain period $period] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "$name = $value is not a positive number"
+        }
+    }
+    if {$low < 0.0 || $high <= $low || $high > 0.5 / $period} {
+        error "band $low to $high does not fit below half the clock of period $period"
+    }
+    return [expr {$a * $gain * $noise / sqrt(2.0 * $period * ($high - $low))}]
+}
+
+# Cubic fit of an amplifier's input error against its output, over outputs within reach. Returns the constant,
+# the slope (1/gain), and the square and cube terms.
+proc measure::error_polynomial {outputs errors reach} {
+    if {[llength $outputs] != [llength $errors]} {
+        error "the error fit needs as many errors as outputs"
+    }
+    set rows {}
+    foreach output $outputs error $errors {
+        if {![string is double -strict $output] || ![string is double -strict $error]} {
+            error "the error fit was given '$output' and '$error', not numbers"
+        }
+        if {abs($output) <= $reach} {
+            lappend rows [list 1.0 $output [expr {$output * $output}] [expr {$output ** 3}] $error]
+        }
+    }
+    if {[llength $rows] < 20} {
+        error "only [llength $rows] points lie within $reach of zero, too few for the error fit"
+    }
+    return [least_squares $rows]
+}
+
 # Noise sums
 
 # Largest input-referred power of the OTA's noise over the phase networks. Each spectrum is a pair of lists,

@@ -521,3 +521,64 @@ test tian-loop-gain-column "a table without one of the injections' columns fails
 } -cleanup {
     file delete $path
 } -returnCodes error -match glob -result {*has no column d_im}
+
+# model parameters
+
+test settling-error-under "an output 1 mV short of a 100 mV step leaves 1%, falling or rising" -body {
+    list [format %.6f [measure::settling_error 0.105 0.006 0.005]] [format %.6f [measure::settling_error -0.095 0.004 0.005]]
+} -result {0.010000 0.010000}
+
+test settling-error-over "an overshoot reads negative" -body {
+    format %.6f [measure::settling_error 0.105 0.004 0.005]
+} -result -0.010000
+
+test settling-error-small-step "a step of 10 mV is too small to read" -body {
+    measure::settling_error 0.015 0.005 0.005
+} -returnCodes error -match glob -result {*too little to read its settling}
+
+test settling-error-garbled "a held value that is not a number fails" -body {
+    measure::settling_error 0.105 0.006x 0.005
+} -returnCodes error -result {the settling held '0.006x' is not a number}
+
+test state-noise-known "100 uVrms from 1 Hz to 2 kHz at a = 1/80 and unity gain is 19.77 uV a cycle" -body {
+    format %.2f [expr {[measure::state_noise 100e-6 0.0125 1.0 1e-6 1.0 2000.0] * 1e6}]
+} -result 19.77
+
+test state-noise-gain "the state noise follows a times the gain, so a gain of 2 doubles it" -body {
+    expr {[measure::state_noise 100e-6 0.0125 2.0 1e-6 1.0 2000.0] / [measure::state_noise 100e-6 0.0125 1.0 1e-6 1.0 2000.0]}
+} -result 2.0
+
+test state-noise-band "a band above half the clock fails" -body {
+    measure::state_noise 100e-6 0.0125 1.0 1e-6 1.0 6e5
+} -returnCodes error -match glob -result {band 1.0 to 6e5 does not fit*}
+
+test error-polynomial-known "a known cubic of both signs comes back" -body {
+    set outputs {}
+    set errors {}
+    for {set n -25} {$n <= 25} {incr n} {
+        set v [expr {$n * 0.02}]
+        lappend outputs $v
+        lappend errors [expr {2e-6 + $v / 12000.0 - 3e-5 * $v * $v + 4e-4 * $v ** 3}]
+    }
+    lassign [measure::error_polynomial $outputs $errors 0.5] constant slope square cube
+    list [format %.4g $constant] [format %.5g [expr {1.0 / $slope}]] [format %.4g $square] [format %.4g $cube]
+} -result {2e-06 12000 -3e-05 0.0004}
+
+test error-polynomial-reach "points beyond the reach are left out of the fit" -body {
+    set outputs {}
+    set errors {}
+    for {set n -30} {$n <= 30} {incr n} {
+        set v [expr {$n * 0.02}]
+        lappend outputs $v
+        lappend errors [expr {abs($v) > 0.5 ? 1.0 : $v / 12000.0}]
+    }
+    format %.5g [expr {1.0 / [lindex [measure::error_polynomial $outputs $errors 0.5] 1]}]
+} -result 12000
+
+test error-polynomial-few "too few points within reach fail" -body {
+    measure::error_polynomial {0.1 0.2 0.3} {1e-5 2e-5 3e-5} 0.5
+} -returnCodes error -match glob -result {only 3 points*}
+
+test error-polynomial-garbled "an error that is not a number fails" -body {
+    measure::error_polynomial {0.1 0.2} {1e-5 2e-5x} 0.5
+} -returnCodes error -match glob -result {*not numbers}
