@@ -59,24 +59,14 @@ proc bench_deck {bench settings {conditions {}} {drop_measures 0}} {
     return [join $deck \n]
 }
 
-# Runs a deck in its own folder under this run's and returns the log
+# Runs a deck in its own folder under this run's and returns what it printed
 proc run_spice {name text} {
     set place [file join $::folder $name]
     file mkdir $place
     set handle [open [file join $place run.sp] w]
     puts $handle $text
     close $handle
-    set log [file join $place run.log]
-    if {[catch {exec sh -c "cd '$place' && ngspice -b run.sp" > $log 2>@1} message]} {
-        error "ngspice failed on $name: $message; see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|ERROR|.*Timestep too small|.*simulation\(s\) aborted).*$} $text line]} {
-        error "ngspice: $line; see $log"
-    }
-    return $text
+    return [measure::ngspice $place run.sp run.log]
 }
 
 # Runs one of the project's bench scripts on a folder and returns the figures it printed

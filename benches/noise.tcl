@@ -112,16 +112,7 @@ foreach phase {1 2} {
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
-    set log [file join $folder noise_phi$phase.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on the phase-$phase noise deck: $message; see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|ERROR|.*Timestep too small|.*simulation\(s\) aborted).*$} $text line]} {
-        error "ngspice: $line; see $log"
-    }
+    set text [measure::ngspice $folder $deck noise_phi$phase.log]
     foreach name {op_cm_mv op_dm_mv} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text - value] || abs($value) > 20.0} {
             error "phase $phase: $name is [expr {[info exists value] ? $value : {missing}}], not within 20 mV, so the frozen operating point is not the settled one"
@@ -132,7 +123,7 @@ foreach phase {1 2} {
     set index 0
     foreach probe [concat $gate_probes $probes] {
         if {![regexp -line "^probe$index\\s*=\\s*(\\S+)" $text - value] || ![string is double -strict $value]} {
-            error "phase $phase: $probe was not printed; see $log"
+            error "phase $phase: $probe was not printed; see [file join $folder noise_phi$phase.log]"
         }
         if {$index < [llength $gate_probes]} {
             set gates [expr {$gates + abs($value)}]

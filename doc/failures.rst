@@ -244,3 +244,13 @@ DC sweep moved the OTA's input common mode
   the two inputs half each way. At ss_cold it gives a gain of 11426 against 11423 from the AC run, a cube term
   of 6.4e-6 1/V^2, a corner error of -0.69% and an SNDR of 64.2 dB (development run of the model bench on that
   run's netlist, with its transistor corner).
+
+Simulator notes inside a printed line
+  The CI run of commit c93945d stopped the model bench at ss_cold: the DC sweep printed 52 output values
+  instead of 53. From the sweep's 13th point on, every operating point at ss_cold needed dynamic gmin stepping,
+  whose notes ngspice writes on stderr, unbuffered, while the printed values wait in stdout's buffer. With both
+  streams in one log a note landed inside a line, "sweep_outNote: Starting dynamic gmin stepping", and the value
+  went missing. ngspice's printed output now goes to the run's log and its messages to log.err, both scanned
+  for errors, through one proc (measure::ngspice) that the model bench and the noise estimate share. The
+  development run of the model bench on that run's ss_cold netlist then read all 53 points, with 112 gmin notes
+  in the messages, and the figures of the earlier development run.

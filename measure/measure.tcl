@@ -539,6 +539,29 @@ proc measure::integrate {xs ys low high} {
     return $sum
 }
 
+# Runs ngspice in batch on a deck in place and returns what it printed. The printed output goes to log and the
+# messages to log.err, because a note on stderr (gmin stepping, for one) can otherwise land inside a printed line.
+proc measure::ngspice {place deck log} {
+    set out [file join $place $log]
+    set messages $out.err
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $place $deck > $out 2> $messages} problem]} {
+        error "ngspice failed on $deck: $problem; see $out and $messages"
+    }
+    set text {}
+    foreach path [list $out $messages] {
+        set handle [open $path]
+        set stream [read $handle]
+        close $handle
+        if {[regexp -line {^(Error|ERROR|.*Timestep too small|.*simulation\(s\) aborted).*$} $stream line]} {
+            error "ngspice: $line; see $path"
+        }
+        if {$path eq $out} {
+            set text $stream
+        }
+    }
+    return $text
+}
+
 # Number that a simulator log prints as "name = value" at the start of a line, or an error naming the log
 proc measure::logged {text name source} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text - value] || ![string is double -strict $value]} {

@@ -582,3 +582,29 @@ test error-polynomial-few "too few points within reach fail" -body {
 test error-polynomial-garbled "an error that is not a number fails" -body {
     measure::error_polynomial {0.1 0.2} {1e-5 2e-5x} 0.5
 } -returnCodes error -match glob -result {*not numbers}
+
+# ngspice runs
+
+test ngspice-printed "a printed value reaches the caller, with the messages kept apart" -constraints pdk -setup {
+    set place [file join [tcltest::temporaryDirectory] ngspice_run]
+    file mkdir $place
+    set handle [open [file join $place divider.sp] w]
+    puts $handle "divider\nv1 in 0 1.8\nr1 in mid 1k\nr2 mid 0 2k\n.control\nop\nlet half = v(mid)\nprint half\nquit\n.endc\n.end"
+    close $handle
+} -body {
+    format %.4f [measure::logged [measure::ngspice $place divider.sp run.log] half divider]
+} -cleanup {
+    file delete -force $place
+} -result 1.2000
+
+test ngspice-error "a deck that ngspice refuses fails" -constraints pdk -setup {
+    set place [file join [tcltest::temporaryDirectory] ngspice_run]
+    file mkdir $place
+    set handle [open [file join $place broken.sp] w]
+    puts $handle "broken\nv1 in 0 1.8\nx1 in 0 nosuchcell\n.control\nop\nquit\n.endc\n.end"
+    close $handle
+} -body {
+    measure::ngspice $place broken.sp run.log
+} -cleanup {
+    file delete -force $place
+} -returnCodes error -match glob -result {*}
