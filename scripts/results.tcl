@@ -1,6 +1,22 @@
 #!/usr/bin/env tclsh
-# Writes the results table of README.md from the last whole run of signoff/modisc.toml.
+# Writes the results tables of README.md and doc/datasheet.rst from the last whole run of each configuration.
 package require json
+
+# Replaces the text from the line starting with first up to the end of the line holding last
+proc replace_between {path first last lines} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set start [string first $first $text]
+    set end [string first $last $text]
+    if {$start < 0 || $end < $start} {
+        error "[file tail $path] has no '$first' and '$last' markers"
+    }
+    set text "[string range $text 0 [expr {$start - 1}]][join $lines \n][string range $text [expr {$end + [string length $last]}] end]"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set report [file join $root build signoff modisc report.json]
@@ -28,16 +44,172 @@ lappend lines ""
 lappend lines $rows
 lappend lines "<!-- end of results -->"
 
-set readme [file join $root README.md]
-set handle [open $readme]
-set text [read $handle]
-close $handle
-set first [string first "<!-- results:" $text]
-set last [string first "<!-- end of results -->" $text]
-if {$first < 0 || $last < $first} {
-    error "README.md has no results markers"
+replace_between [file join $root README.md] "<!-- results:" "<!-- end of results -->" $lines
+
+# Datasheet table: every row of each configuration at each corner, from the last run of each
+
+# name, limits, unit and stretch of each [[spec]] row in a configuration and the files it includes
+proc spec_rows {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text - included]} {
+        set rows [spec_rows [file join $::root $included]]
+    }
+    foreach block [split [regsub -all {\n(?=\[)} $text "\x01"] "\x01"] {
+        if {![string match {\[\[spec\]\]*} $block]} {
+            continue
+        }
+        set row [dict create min {} max {} unit {} stretch false corners {tt ss_cold ff_hot}]
+        if {[regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block - listed]} {
+            dict set row corners [regexp -all -inline {\w+} $listed]
+        }
+        foreach key {name min max unit stretch} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\n\]*)\"?\\s*$" $block - value]} {
+                dict set row $key $value
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
 }
-set text "[string range $text 0 [expr {$first - 1}]][join $lines \n][string range $text [expr {$last + [string length "<!-- end of results -->"]}] end]"
-set handle [open $readme w]
-puts -nonewline $handle $text
-close $handle
+
+proc limit_text {row} {
+    set min [dict get $row min]
+    set max [dict get $row max]
+    if {$min ne {} && $max ne {}} { return "$min to $max" }
+    if {$min ne {}} { return "at least $min" }
+    if {$max ne {}} { return "at most $max" }
+    return "reported"
+}
+
+# values.csv as a dict: row -> corner -> list of {where value}
+proc run_values {config} {
+    set path [file join $::root build signoff $config spec values.csv]
+    if {![file exists $path]} {
+        error "$path is missing: run signoff run signoff/$config.toml first"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with its header"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^(\w+),("[^"]*"|[^,]*),([^,]+),([^,]*),(\w+)$} $line - row where value unit netlist]} {
+            error "$path: unreadable line '$line'"
+        }
+        set where [string trim $where \"]
+        set corner [lindex [split $where " ,"] 0]
+        set entries {}
+        if {[dict exists $values $row $corner]} {
+            set entries [dict get $values $row $corner]
+        }
+        dict set values $row $corner [linsert $entries end [list $where $value]]
+    }
+    return $values
+}
+
+proc cell_text {entries} {
+    if {![llength $entries]} {
+        return "not run"
+    }
+    if {[llength $entries] == 1} {
+        lassign [lindex $entries 0] where value
+        if {[regexp {sigma of (\d+) samples} $where - count]} {
+            return "σ [format %.4g $value] ($count samples)"
+        }
+        return [format %.5g $value]
+    }
+    set numbers [lsort -real [lmap entry $entries {lindex $entry 1}]]
+    return "[format %.5g [lindex $numbers 0]] to [format %.5g [lindex $numbers end]] ([llength $numbers] samples)"
+}
+
+set sources {
+    modisc "transistors, OTA, CMFB and array extracted"
+    modisc_schematic "schematic"
+    modisc_ota "extracted layout"
+    modisc_cmfb "extracted layout"
+    modisc_caparray "extracted layout"
+}
+set lines [list ".. figures: typed out by scripts/results.tcl from the last signoff run of each configuration" ""]
+lappend lines ".. csv-table::" "   :header: \"Row\", \"Limit\", \"tt\", \"ss_cold\", \"ff_hot\", \"Unit\", \"Source\"" ""
+foreach {config source} $sources {
+    set values [run_values $config]
+    foreach row [spec_rows [file join $root signoff $config.toml]] {
+        set name [dict get $row name]
+        set row_source $source
+        if {$name eq "model_agreement"} {
+            set row_source "model against the transistors"
+        } elseif {$name eq "sndr"} {
+            set row_source "model"
+        }
+        if {[dict get $row stretch] eq "true"} {
+            append row_source " (stretch)"
+        }
+        set cells {}
+        foreach corner {tt ss_cold ff_hot} {
+            if {$corner ni [dict get $row corners]} {
+                lappend cells "—"
+                continue
+            }
+            set entries {}
+            if {[dict exists $values $name $corner]} {
+                set entries [dict get $values $name $corner]
+            }
+            lappend cells [cell_text $entries]
+        }
+        set label [expr {$config eq "modisc" ? $name : "$name ($config)"}]
+        lappend lines "   \"$label\", \"[limit_text $row]\", \"[join $cells {", "}]\", \"[dict get $row unit]\", \"$row_source\""
+    }
+}
+lappend lines "" ".. end of figures"
+
+set datasheet [file join $root doc datasheet.rst]
+replace_between $datasheet ".. figures:" ".. end of figures" $lines
+
+# Datasheet table of the model bench's parameters and figures at each corner
+set figures {
+    capacitor_a "a from the capacitors" ""
+    ota_gain "OTA DC gain, phase-2 load" "V/V"
+    x_parasitic_ff "X's own capacitance" "fF"
+    settling_error "phase-2 settling error" ""
+    offset_mv "offset at code 16, input-referred" "mV"
+    state_noise_uv "state noise per cycle" "uV"
+    vx_square "virtual-ground error, square term" "1/V"
+    vx_cube "virtual-ground error, cube term" "1/V^2"
+    model_a "model's a with the OTA's gain" ""
+    model_gain "model's DC gain" "V/V"
+    model_corner_hz "model's step corner" "Hz"
+    transistor_corner_hz "transistors' step corner" "Hz"
+    corner_error_pct "model against transistors" "%"
+    sndr_db "SNDR, 200 Hz at 0.5 Vpp" "dB"
+    snr_db "SNR" "dB"
+    harmonics_uvrms "harmonics in the band" "uVrms"
+}
+set logs {}
+foreach corner {tt ss_cold ff_hot} {
+    set path [file join $root build signoff modisc spec model $corner command.log]
+    if {![file exists $path]} {
+        error "$path is missing: run signoff run signoff/modisc.toml first"
+    }
+    set handle [open $path]
+    lappend logs [read $handle]
+    close $handle
+}
+set lines [list ".. model: typed out by scripts/results.tcl from the model bench's logs in the last signoff run" ""]
+lappend lines ".. csv-table::" "   :header: \"Parameter or figure\", \"Name\", \"tt\", \"ss_cold\", \"ff_hot\", \"Unit\"" ""
+foreach {name label unit} $figures {
+    set cells [lmap log $logs {
+        if {![regexp -line "^$name = (\\S+)$" $log - value]} {
+            error "the model bench's log prints no $name"
+        }
+        format %.5g $value
+    }]
+    lappend lines "   \"$label\", \"$name\", \"[join $cells {", "}]\", \"$unit\""
+}
+lappend lines "" ".. end of model"
+
+replace_between $datasheet ".. model:" ".. end of model" $lines

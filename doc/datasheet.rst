@@ -1,0 +1,322 @@
+MODISC datasheet
+================
+
+MODISC is a fully differential first-order switched-capacitor low-pass filter on SKY130. It averages a
+rail's current-sense voltage ahead of a telemetry ADC, with a 2.0 kHz corner from a 1 MHz clock and unity
+DC gain. It runs from 1.62 V to 1.98 V and from 0 C to 100 C, and takes 39 uA at the typical corner.
+
+The integrator uses the split-integrating-capacitor technique (K. Nagaraj, "A parasitic-insensitive
+area-efficient approach for realizing very large time constants in switched-capacitor circuits", IEEE
+Transactions on Circuits and Systems, 1989). A time constant of 80 clock periods would need an integrating
+capacitor 80 times the damping capacitor in a plain integrator. Here the feedback capacitor is split so that
+only an eighth of each cycle's charge reaches the integrating capacitor, and an integrating capacitor ten
+times the damping capacitor does the job.
+
+Design
+------
+
+Each half of the filter holds five capacitors, all counts of one 11 um cap_mim_m3_1 unit (248.6 fF at the
+typical corner), so every ratio holds at the kit's capacitor corners.
+
+.. csv-table::
+   :header: "Capacitor", "Units", "Connection"
+
+   "Cin", "2", "samples the input in phase 2, gives it up to S in phase 1"
+   "Cd", "2", "samples the opposite output in phase 2, the damping branch"
+   "Cdump", "7", "S to a free plate on the output in phase 1, on VCM in phase 2"
+   "Ckeep", "1", "X to a free plate on the output in phase 1, on VCM in phase 2"
+   "Cint", "20", "Y to the output, joined to X in phase 2"
+
+In phase 1, S joins the OTA's virtual ground X and the charge of Cin and Cd divides between Cdump and Ckeep.
+In phase 2, Cdump is emptied to VCM while Ckeep hands its share to Cint through the Y-to-X switch. The held
+output then follows
+
+    V[n+1] = (1 - a)·V[n] + a·(Cin/Cd)·Vin[n],   a = Cd·Ckeep / (Cint·(Ckeep + Cdump)) = 1/80
+
+which is a time constant of 79.5 periods and a 2.00 kHz corner. Cd is fed from the opposite output, so the
+damping is negative feedback and the DC gain is Cin/Cd = 1. The 64 units make 15.9 pF, and the OTA adds
+2 × 0.98 pF of Miller capacitors.
+
+The OTA is a two-stage Miller amplifier with a 40 um by 2 um NMOS input pair. A switched-capacitor CMFB of
+its own holds the first stage at the gate voltage of a replica of the second-stage drivers, and a second one
+holds the outputs at VCM. A cascoded mirror biases everything from the 2 uA at IBIAS. A transistor clock
+generator makes the early and delayed phases of both phases and the ADC's sampling phase SMP. A 5-bit current
+DAC steers 32 units of about 8.6 nA between the first-stage outputs to trim the offset.
+
+Ports
+-----
+
+.. csv-table::
+   :header: "Port", "Direction", "Description"
+
+   "VDD, VSS", "supply", "1.62 V to 1.98 V"
+   "INP, INN", "input", "differential input, common mode 0.9 V, fed through at most 1 kOhm a side"
+   "OUTP, OUTN", "output", "differential output, common mode 0.9 V, valid in phase 2"
+   "VCM", "input", "0.9 V common-mode reference"
+   "IBIAS", "input", "2 uA into the pin"
+   "CLK", "input", "1 MHz, 50% duty, high for phase 1"
+   "TRIM4 to TRIM0", "input", "static trim code, offset binary (code 16 is the centre), CMOS levels"
+   "SMP, SMPB", "output", "ADC sampling phase and its complement, high in phase 2, for two transmission gates (7 um LVT NMOS and 5 um PMOS each)"
+
+Operation and timing
+--------------------
+
+CLK high is phase 1. The clock generator opens the early switch of a phase (the ones at X, S and Y) before
+its delayed switches, and a latch fed from the delayed phases' own outputs holds the next phase off until the
+last one has opened at its load. The state updates at the start of phase 2, and the output settles within
+the phase: in the model bench's phase-2 step, at most 1.1e-5 of the swing is left after 470 ns.
+
+The ADC samples the output in phase 2. SMP is a copy of phase 2's early gate that falls ahead of it, so the
+ADC's sampling switch opens before any switch of the filter moves. From SMP falling below 20% of VDD to the
+first switch of phase 1 passing 20%, the lead is 9.1 ns at ff_hot and 17.9 ns at ss_cold against the
+specification's 2 ns (row adc_sample_lead). After SMP falls the output moves towards its phase-1 value, which
+the ADC must ignore.
+
+.. csv-table::
+   :header: "Item", "Value"
+
+   "Clock", "1 MHz, 50% duty"
+   "Input sampled", "end of phase 2 (CLK rising)"
+   "Output updated", "start of phase 2 (CLK falling), held to the end of phase 2"
+   "ADC sample", "on SMP falling, at least 2 ns before phase 1"
+   "Start-up hold", "about 15 us after the supply, both early phases held on"
+   "Settled after a supply ramp", "26 us at worst (row startup, limit 50 us)"
+
+At power-up the clock generator holds both early phases on until the bias is up and a timer in the bias
+block has run out. X, S and Y sit on VCM meanwhile, because X has no DC path and its common mode is set by
+charge alone. The delayed phases keep running through the hold, since the CMFB refreshes from them.
+
+Figures
+-------
+
+Every row of the specification and the project's own rows, at each corner. The filter's rows come from the
+whole filter with the OTA, the CMFB and the capacitor array extracted from their layouts and the bias block,
+the clock generator, the switches and the trim DAC as schematics, with the wiring between the blocks
+estimated. Sign-off calls that "on the schematic" because not every block is drawn. The block rows come from
+each drawn block alone, extracted, and the schematic row from the filter with every block on its schematic.
+Where a row runs mismatch samples, the table gives their range at that corner, or their sigma. A dash marks
+a corner that the row does not run at. offset_untrimmed has a value at tt alone: at ss_cold and ff_hot the
+trim bench runs the 4 samples of offset_drift, and sign-off gave the 8-sample sigma at tt only. The noise row
+is an estimate from .noise in each frozen phase plus the sampled kT/C, because ngspice has no periodic noise
+analysis.
+
+The table is typed out by ``scripts/results.tcl`` from the run named under Results at the end.
+
+.. figures: typed out by scripts/results.tcl from the last signoff run of each configuration
+
+.. csv-table::
+   :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Unit", "Source"
+
+   "corner_hz", "1800 to 2200", "2014.8", "2014.3", "2016.2", "Hz", "transistors, OTA, CMFB and array extracted"
+   "tau_match", "-2 to 2", "-0.63553", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
+   "gain", "0.98 to 1.02", "0.99961", "0.99771", "1.0011", "V/V", "transistors, OTA, CMFB and array extracted"
+   "idd", "at most 60", "38.91", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi1", "at least 55", "83.427", "80.318", "77.213", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2", "at least 55", "64.82", "68.618", "57.808", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1", "at least 45", "94.764", "94.824", "94.882", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2", "at least 45", "96.332", "96.691", "96.008", "deg", "transistors, OTA, CMFB and array extracted"
+   "startup", "at most 50", "25", "25", "26", "us", "transistors, OTA, CMFB and array extracted"
+   "psrr", "at least 40", "65.732 to 89.436 (8 samples)", "60.57 to 69.711 (8 samples)", "63.665 to 92.128 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
+   "offset_trimmed", "-1.5 to 1.5", "-0.83514 to 0.75498 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "offset_untrimmed", "reported", "σ 5.215 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "offset_drift", "reported", "—", "-0.32693 to 1.3651 (4 samples)", "-2.1713 to -0.022322 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "noise", "at most 200", "125.26", "117.98", "142.44", "uVrms", "transistors, OTA, CMFB and array extracted"
+   "model_agreement", "-3 to 3", "-0.74917", "-0.6936", "-0.80973", "%", "model against the transistors"
+   "corner_hz_tight", "1900 to 2100", "2014.8", "2014.3", "2016.2", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
+   "sndr", "at least 66", "63.725", "64.245", "62.608", "dB", "model (stretch)"
+   "adc_sample_lead", "at least 2", "10.146", "17.86", "9.1129", "ns", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2_mismatch", "at least 55", "63.99 to 65.211 (8 samples)", "66.424 to 69.845 (8 samples)", "57.089 to 58.216 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1_mismatch", "at least 45", "94.745 to 94.824 (8 samples)", "94.798 to 94.901 (8 samples)", "94.863 to 94.933 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2_mismatch", "at least 45", "96.285 to 96.448 (8 samples)", "96.62 to 96.852 (8 samples)", "95.974 to 96.094 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_current_mismatch", "16 to 55", "33.57 to 35.268 (8 samples)", "34.17 to 35.998 (8 samples)", "32.647 to 34.083 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
+   "tgate_ron", "at most 10", "0.43007", "8.3693", "0.2338", "kohm", "transistors, OTA, CMFB and array extracted"
+   "trim_lsb", "1.9 to 2.1", "2.0632", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "trim_range_sigma", "at most 7.5", "σ 4.601 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "corner_hz (modisc_schematic)", "1800 to 2200", "2021.2", "2020.6", "2025.4", "Hz", "schematic"
+   "ota_pm_unity (modisc_ota)", "at least 45", "63.128", "49.339", "67.212", "deg", "extracted layout"
+   "cmfb_shift (modisc_cmfb)", "-10 to 10", "1.9614", "1.5896", "2.4841", "mV", "extracted layout"
+   "x_net_coupling (modisc_caparray)", "at most 0.2", "0", "0", "0", "fF", "extracted layout"
+   "s_y_coupling (modisc_caparray)", "at most 2", "0.75827", "0.75827", "0.75827", "fF", "extracted layout"
+
+.. end of figures
+
+Model
+-----
+
+``model/modisc_model.sv`` is a real-number SystemVerilog model of the whole filter for Icarus Verilog 13. It
+updates once a clock, at the start of phase 2, as
+
+    V[n+1] = V[n] + (1 - ε)·((1 - a)·V[n] + a·g·(Vin[n] + Vos) - V[n]) + e[n]
+
+and drives the held output y = V - K·(k2·V² + k3·V³). The ratio a and the gain g come from the two phases'
+charge balances with the OTA's finite gain A and X's own capacitance Cx, and reduce to the capacitor formula
+for an ideal OTA. ε is the phase-2 settling error, Vos the input-referred offset, e[n] a seeded Gaussian
+state noise, and k2 and k3 the square and cube terms of the OTA's virtual-ground error. K turns that error
+into the output's DC error, and is the same factor that turns the linear part 1/A into the gain error.
+
+The model bench (``benches/model.tcl``) takes every parameter from simulations at the same corner, on the
+same netlist as the filter's other rows:
+
+.. csv-table::
+   :header: "Parameter", "From"
+
+   "Cin, Cd, Ckeep, Cdump, Cint", "the MIM capacitors in the simulated netlist, with the corner's edge shift"
+   "A", "an AC run at 1 Hz of the OTA in the frozen phase-2 network, read at its own terminals"
+   "Cx", "the phase-2 feedback factor at 100 kHz with the loop driven at the outputs"
+   "ε", "a transient of one phase-2 step of 95 mV, read 470 ns in against 1.5 us in"
+   "Vos", "the offset bench at code 16, fitted with the a of the transistor step"
+   "state noise", "the noise estimate, referred to the state through a·g"
+   "k2, k3", "a cubic fit of the OTA's input error against its output over a DC sweep of ±0.5 V"
+
+Code 16 is the trimmed code of the nominal circuit. The bench checks that at 27 C and 1.8 V its offset is
+within half a step, where the trim search would keep it. The bench then runs the whole filter's step bench
+for 240 us (2.5 time constants after the step), runs the model on the same step, and fits both with the
+step bench's own fit. model_agreement is the difference between the two corners.
+
+.. model: typed out by scripts/results.tcl from the model bench's logs in the last signoff run
+
+.. csv-table::
+   :header: "Parameter or figure", "Name", "tt", "ss_cold", "ff_hot", "Unit"
+
+   "a from the capacitors", "capacitor_a", "0.0125", "0.0125", "0.0125", ""
+   "OTA DC gain, phase-2 load", "ota_gain", "14658", "11423", "14685", "V/V"
+   "X's own capacitance", "x_parasitic_ff", "512.94", "472.33", "557.84", "fF"
+   "phase-2 settling error", "settling_error", "1.0653e-05", "2.5309e-07", "-1.242e-06", ""
+   "offset at code 16, input-referred", "offset_mv", "0.030948", "0.14077", "-0.20412", "mV"
+   "state noise per cycle", "state_noise_uv", "24.762", "23.323", "28.159", "uV"
+   "virtual-ground error, square term", "vx_square", "5.1822e-11", "8.3168e-12", "3.7904e-11", "1/V"
+   "virtual-ground error, cube term", "vx_cube", "4.0468e-06", "6.4378e-06", "4.1894e-06", "1/V^2"
+   "model's a with the OTA's gain", "model_a", "0.012509", "0.012511", "0.01251", ""
+   "model's DC gain", "model_gain", "0.99927", "0.99912", "0.99922", "V/V"
+   "model's step corner", "model_corner_hz", "1999.7", "2000.2", "1999.3", "Hz"
+   "transistors' step corner", "transistor_corner_hz", "2014.8", "2014.2", "2015.6", "Hz"
+   "model against transistors", "corner_error_pct", "-0.74917", "-0.6936", "-0.80973", "%"
+   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "63.725", "64.245", "62.608", "dB"
+   "SNR", "snr_db", "63.725", "64.245", "62.608", "dB"
+   "harmonics in the band", "harmonics_uvrms", "0", "0", "0", "uVrms"
+
+.. end of model
+
+The model's corner sits 0.69% to 0.81% below the transistors'. The model leaves out the coupling
+capacitance from X and S to Y, which bypasses the split (the estimated 0.3 fF between X and Y in the core
+and what the array's extraction gives between S and Y). The same difference shows in the tau_match row as
+the transistors' time constant being 0.64% shorter than the capacitor formula.
+
+The SNDR record runs on the model alone: 2^17 cycles after 2048 cycles of start-up, a 0.5 Vpp differential
+tone at 200 Hz, and a 5-term Blackman-Harris spectrum summed from 1 Hz to 2 kHz. It is limited by the noise.
+The harmonics do not stand above the noise in their bins, because the OTA's virtual-ground error bends the
+output by microvolts. The stretch goal of 66 dB needs 1.8 dB (ss_cold) to 3.4 dB (ff_hot) less noise, 1.5
+to 2.2 times less noise power, and so about that much more capacitance (see the comparison below).
+
+A planted fault (``tests/faults/split_phase.patch``) drives the switch from Cdump's free plate to the output
+of each half from the delayed phase 2 in place of phase 1. Cdump then floats in phase 1 and the transistors'
+corner moves to about 12 kHz, while the capacitors, and so the model's a, stay put. Sign-off plants it in a
+copy of the project and requires model_agreement to fail.
+
+Trim
+----
+
+The offset is trimmed once, at 27 C and 1.8 V. ``benches/trim.py`` runs the offset bench at code 16,
+bisects the code on the bench's offset (each run 15 us long, the recursion fitted with a from the
+capacitors), runs both codes that bracket zero and keeps the nearer, and confirms that code in a 40 us run of
+the whole filter. At ss_cold and ff_hot the same code is then run at the corner's own supply and temperature,
+which gives the drift.
+
+The trim step is 2.06 mV (row trim_lsb), and the codes above 16 reach about 30 mV. On 30 mismatch samples at
+tt the untrimmed offset has a sigma of 4.60 mV (row trim_range_sigma), so the trim covers more than 6 sigma,
+and the 8 samples of the trim rows have a sigma of 5.2 mV (row offset_untrimmed).
+After trim the 8 mismatch samples at tt lie within ±0.84 mV (row offset_trimmed, limit ±1.5 mV), and at the
+other corners the trimmed samples drift to between -2.2 mV and +1.4 mV (row offset_drift, reported). The
+trim transfer is plotted below.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench, on schematics and outside CI, at the corners between
+the specification's own: ss at 1.62 V and 100 C, ff at 1.62 V and 100 C, ff at 1.98 V and 0 C, and the
+resistors and capacitors at the corner opposite the transistors'. Its last run (commit a4dae5e) ended SIGNOFF
+PASS with every row met at every crossing. The least margin is start-up at ss with low capacitors, 1.62 V
+and 0 C, 49 us against 50 us. ``doc/crossings.rst`` has the whole table.
+
+Changes for 1.8 V
+-----------------
+
+The published design ("Power Aware Switched Capacitor Integrator Design", sections 7.6 and 8.3.2) is a
+3.3 V integrator. Four things changed to bring the technique to 1.8 V.
+
+A switched-capacitor damping branch replaces the 100 MOhm resistor across the integrating capacitor. The
+resistor bled the integrated offset charge away. Here Cd samples the opposite output each cycle, which sets
+both the pole and the unity DC gain as counts of one unit. For scale, the 17 um of res_high_po_0p35 in the
+OTA's nulling resistor give about 18 kOhm, so 100 MOhm would take about 94 mm of it, and its value would
+move with the resistor corner while the capacitor ratio does not.
+
+The switches are transmission gates of nfet_01v8_lvt and pfet_01v8. At 1.62 V and 0 C a standard-threshold
+NMOS has little overdrive left at a 0.9 V level, and the LVT device keeps the on-resistance at VCM to
+8.4 kOhm at ss_cold against the 10 kOhm that the switch sizes were set to (row tgate_ron).
+
+Both common modes sit at 0.9 V, mid-supply. The headroom budget at ss_cold puts the input pair's tail about
+0.15 V above saturation and lets the outputs swing from 0.65 V to 1.15 V.
+
+The OTA's first stage has a common-mode loop of its own. At 1.8 V the second stage's drivers run in weak
+inversion, so the first stage's common mode sets the second stage's current steeply. A switched-capacitor
+CMFB on the PMOS load gates holds the first stage at the gate voltage of a replica of the drivers, and the
+stability benches read both common-mode loops (rows cmfb_pm_phi1 and cmfb_pm_phi2).
+
+Capacitance against a conventional damped integrator
+----------------------------------------------------
+
+A conventional damped integrator with the same corner realises the same recursion with a = Cd/Cint, so
+Cint = 80·Cd, and Cin = Cd for unity gain. We compare total capacitance of both halves by calculation.
+
+At equal unit size, with Cin = Cd = one 248.6 fF unit, the conventional integrator needs 1 + 1 + 80 = 82
+units a half, 164 units or 40.8 pF in all. MODISC uses 32 units a half, 64 units or 15.9 pF, which is 2.6
+times less.
+
+At equal noise the result goes the other way. The split passes an eighth of the sampled charge to Cint but
+none of the kT/C charge left on X when S and Y leave it, so it amplifies that noise against the signal. A
+conventional integrator's sampled kT/C referred to the input is 8·kT·B/(C·fclk) for Cin = Cd = C and a band
+B (two sampling events a cycle on each of two capacitors). Setting that equal to MODISC's own kT/C part of
+the noise estimate, 96.6 uVrms at tt (noise bench, figure ktc_noise_uvrms, in the run named below), gives
+C = 7.1 fF, and 82 units a half of that make 1.2 pF in all. MODISC then uses about 14 times the capacitance
+of the conventional integrator. The conventional integrator's 7 fF input capacitor is only a calculation
+here, and is not checked against switch parasitics, charge injection or matching. The OTA's own noise favours
+it too, because MODISC pumps the OTA's noise to the input by (Cin + Cd + Cdump)/Cd = 5.5 against about 2.
+
+In this design the unit was set by the noise estimate, so the technique saves capacitance only where the unit
+is set by something else, such as matching or the smallest capacitor that the switches allow.
+
+Plots
+-----
+
+Drawn by ``scripts/plots.tcl`` (``make plots``) from the run named under Results, at tt.
+
+.. image:: plots/step.png
+
+.. image:: plots/model_step.png
+
+.. image:: plots/loop_gain.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/trim.png
+
+Layout
+------
+
+The OTA (52.3 um by 99.7 um), the CMFB and the capacitor array (209.75 um by 147.4 um) are drawn by short
+Magic scripts from the kit's device generators and extracted for every filter row. They are not yet placed
+together as one core. The pictures come from ``scripts/plots.tcl`` through KLayout.
+
+.. image:: plots/layout_modisc_ota.png
+
+.. image:: plots/layout_modisc_cmfb.png
+
+.. image:: plots/layout_modisc_caparray.png
+
+Results
+-------
+
+The figures, the model's table and the plots come from ``.ci/run`` on a clean clone of commit ddc156d on
+2026-12-25 (started 16:14 UTC), which ended SIGNOFF PASS on every configuration, with the planted faults
+caught: the split-phase fault moved the model's agreement to between -84.5% and -18.8%. The crossings come
+from ``make crossings`` on commit a4dae5e.

@@ -52,7 +52,7 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` on 2026-12-25 14:33 UTC, verdict OPEN. Where names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/modisc.toml` on 2026-12-25 16:36 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,9 +70,9 @@ From `signoff run signoff/modisc.toml` on 2026-12-25 14:33 UTC, verdict OPEN. Wh
 | spread of the input-referred offset before trim (reported) | no limit | 5.2151 | mV | tt, sigma of 8 samples | 5.2151 | 5.2151 | measured on the schematic (stretch) |
 | residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.32693 | mV | ss_cold sample 1 | -2.1713 | 1.3651 | measured on the schematic (stretch) |
 | input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 142.44 | uVrms | ff_hot | 117.98 | 142.44 | met on the schematic |
-| real-number model against the transistors on corner frequency | at least -3, at most 3 |  | % |  |  |  | not measured |
+| real-number model against the transistors on corner frequency | at least -3, at most 3 | -0.80973 | % | ff_hot | -0.80973 | -0.6936 | met on the schematic |
 | corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic (stretch) |
-| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 |  | dB |  |  |  | not measured (stretch) |
+| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 62.608 | dB | ff_hot | 62.608 | 64.245 | missed on the schematic (stretch) |
 | SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 9.1129 | ns | ff_hot | 9.1129 | 17.86 | met on the schematic |
 | OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.089 | deg | ff_hot sample 8 | 57.089 | 69.845 | met on the schematic |
 | lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 94.745 | deg | tt sample 6 | 94.745 | 94.933 | met on the schematic |
@@ -87,7 +87,10 @@ The figures above come from the extracted OTA, CMFB and capacitor array, with th
 generator, the switches and the trim DAC as schematics and the wiring between the blocks estimated; the
 report calls that "on the schematic" because not every block is drawn yet. The noise figure is an estimate
 from .noise in each frozen phase plus the kT/C of every sampling event, because ngspice has no periodic
-noise analysis. Rows that are not met or not built yet are listed in `signoff/pending`.
+noise analysis. The model's rows compare the real-number model in `model/` with the transistors' step at
+each corner (model_agreement) and give its SNDR (sndr, a stretch goal missed by 1.8 to 3.4 dB because of
+the noise); `doc/datasheet.rst` has every row at every corner with its source. Rows that are not met or not
+built yet are listed in `signoff/pending`.
 
 ## Ports
 
@@ -107,7 +110,12 @@ The ADC must open its sampling switch on SMP. After SMP falls the output returns
 ## Use
 
     make step     # the whole filter's step response at tt, with its figures
-    make test     # measurement tests, then signoff run on every configuration in signoff/
+    make test     # measurement and model tests, then signoff run on every configuration in signoff/
+    make plots    # the datasheet's plots from the last run (needs gnuplot and KLayout)
+
+The datasheet is `doc/datasheet.rst`. The tools are ngspice, Magic, tclsh with tcllib, Python 3, and Icarus
+Verilog 13 or later for the model (Debian's Icarus 12 can't read a file line into a string, so `.ci/run`
+stops with a message when it finds an older one).
 
 `make bench BENCH=stb_phi2 CORNER=ss_cold` runs any bench at one corner, and `make results` rewrites the
 table above from the last whole run.
@@ -121,24 +129,24 @@ start-up begin from a pinned state near the settled one.
 
 | Bench | Figures | How | Run time at tt |
 |---|---|---|---|
-| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 5 min 7 s |
-| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 4 s each |
-| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 77 s |
-| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 104 to 113 s a sample |
-| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 6 s |
-| offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 11 to 17 s a sample at 15 µs |
-| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 98 s at tt, 112 to 142 s with the drift run |
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 6 min 52 s |
+| stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 4 to 5 s each |
+| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 91 s |
+| psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 133 to 181 s a sample |
+| noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 3 s |
+| offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 12 to 16 s a sample at 15 µs |
+| trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 90 to 108 s at tt, 111 to 130 s with the drift run |
+| model | corner_error_pct, sndr_db and the model's parameters | command: the model's parameters from the capacitors, an AC run and a DC sweep of the OTA in the frozen phase-2 network, a transient of one phase-2 step, the offset bench at code 16 and the noise estimate, then a 240 µs transistor step against the model's step in Icarus, and the model's SNDR over 2^17 cycles | 4 min 34 s, of which 3 min 13 s is the transistor step; 4 min 36 s and 4 min 51 s at ss_cold and ff_hot |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
-times in the table are those of `.ci/run` on a clean clone of commit baecc7f on 2026-12-25 (started
-13:59 UTC), in which 8 simulations ran side by side on 8 cores, so a bench alone runs faster; that run took
-18 minutes 45 seconds and 118 CPU-minutes. The results table above comes from the next `.ci/run` on a clean
-clone, of commit 39aace1 (started 14:20 UTC), which gave the same figures and took 17 minutes 35 seconds
-and 109 CPU-minutes (6476 s user, 80 s system), within the 180 CPU-minutes that one CI run may take. The
-whole `make test` run of 12:45 UTC took 120 CPU-minutes; its trim drift runs failed at ss_cold and ff_hot
-and were repaired after it (doc/failures.rst, "Drift runs fitted over the release of the pins").
+times in the table and the results table above are those of `.ci/run` on a clean clone of commit ddc156d on
+2026-12-25 (started 16:14 UTC), in which 8 simulations ran side by side on 8 cores, so a bench alone runs
+faster. That run ended SIGNOFF PASS on every configuration and took 27 minutes 41 seconds and 145
+CPU-minutes (8612 s user, 100 s system), within the 180 CPU-minutes that one CI run may take. The model
+bench's three runs took 14 of those minutes, and the planted fault reruns it at each corner. The last run
+before the model, of commit 39aace1, took 109 CPU-minutes.
 
 The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
 own budget of 39 µA, which leaves 0.09 µA of that budget.
@@ -229,6 +237,9 @@ mismatch samples, and holds each figure to the specification's limits in `signof
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-The measurement code lives in `measure/` (Tcl) and has its own tests in `tests/`. The design review's
+The measurement code lives in `measure/` (Tcl) and has its own tests in `tests/`. The real-number model
+lives in `model/` (SystemVerilog), with its tests in `tests/model/`. A test of our own that fails stays in
+as a known miss: it is listed in `signoff/pending` with a reason beginning "test miss:", `tests/all.tcl`
+runs it last and reports it without failing, and fails the run if it starts to pass. The design review's
 findings and how each is covered are in `doc/design_review.rst`, and the failures met on the way in
 `doc/failures.rst`.
