@@ -212,8 +212,9 @@ Planted split-phase fault crashed the model bench
   constant, and the trim search's offset runs refused their fit (122 uV rms against the 50 uV limit), so the
   model bench exited before it printed a figure. Sign-off counts a crash as no catch. The fault now moves the
   switch of both halves, and the model bench fits its offset run with the a of the transistor step it has
-  just run, not with the capacitor ratio. On the faulted copy at tt (a development run of the bench) the offset
-  fit passed, the transistor corner read 12208 Hz and corner_error_pct read -93.9%.
+  just run, not with the capacitor ratio. With the fault in both halves the step bench read 12208 Hz at tt, and
+  a development run of the model bench on that copy passed the offset fit and read -93.9%. In the CI run of
+  commit ddc156d the fault was caught at every corner, from -84.5% at ss_cold to -18.8% at ff_hot.
 
 Feedback factor read with the loop broken at the OTA input
   The first model bench read X's parasitic capacitance from the phase-2 feedback factor with the AC source in
