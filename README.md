@@ -145,8 +145,10 @@ times in the table and the results table above are those of `.ci/run` on a clean
 2026-12-25 (started 16:14 UTC), in which 8 simulations ran side by side on 8 cores, so a bench alone runs
 faster. That run ended SIGNOFF PASS on every configuration and took 27 minutes 41 seconds and 145
 CPU-minutes (8612 s user, 100 s system), within the 180 CPU-minutes that one CI run may take. The model
-bench's three runs took 14 of those minutes, and the planted fault reruns it at each corner. The last run
-before the model, of commit 39aace1, took 109 CPU-minutes.
+bench's three runs took 14 of those minutes, and the planted fault reruns it at each corner. The next
+`.ci/run` on a clean clone, of commit 3b66774 (started 16:51 UTC), which adds the datasheet, gave the same
+figures and took 24 minutes 29 seconds and 136 CPU-minutes (8084 s user, 97 s system). The last run before
+the model, of commit 39aace1, took 109 CPU-minutes.
 
 The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
 own budget of 39 µA, which leaves 0.09 µA of that budget.
