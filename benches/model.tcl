@@ -162,14 +162,10 @@ set fit_a [expr {1.0 - exp(-1.0 / $transistor_tau)}]
 proc offset_at {name conditions} {
     run_spice $name [bench_deck offset.sp [dict create code 16 stop 40u fit_from 6] $conditions]
     set place [file join $::folder $name]
-    set stop [netlist::deck_param [file join $place run.sp] stop]
-    set table [measure::read_table [file join $place offset.data]]
-    set values [measure::held_samples [dict get $table time] [dict get $table vdiff] 6 [expr {int(round($stop / 1e-6)) - 1}]]
-    set fit [measure::recursion_fit $values $::fit_a]
-    if {[dict get $fit rms] > 50e-6} {
-        error "the recursion fit of $name leaves [expr {[dict get $fit rms] * 1e6}] uV rms, more than 50 uV"
-    }
-    return [expr {[dict get $fit final] / $::gain}]
+    set deck [file join $place run.sp]
+    set fit [measure::offset_fit [file join $place offset.data] [netlist::deck_param $deck fit_from] \
+        [netlist::deck_param $deck stop] $::fit_a $::gain]
+    return [dict get $fit offset]
 }
 set offset [offset_at offset {}]
 set trim_offset $offset

@@ -390,6 +390,23 @@ proc measure::recursion_fit {values a} {
     return [dict create final $final start $start rms [expr {sqrt($sum / $count)}]]
 }
 
+# Offset bench run: the held output in the table at path, fitted from cycle first to the last whole cycle before
+# stop with a fixed, refused above 50 uV rms. Returns the input-referred offset (the end point over the gain) and
+# the rms residual.
+proc measure::offset_fit {path first stop a gain} {
+    set last [expr {int(floor($stop / 1e-6)) - 1}]
+    if {$first != int($first) || $first < 1 || $last - $first < 5} {
+        error "fit_from = $first leaves no five whole cycles to fit before the stop of $stop s"
+    }
+    set table [read_table $path]
+    set values [held_samples [dict get $table time] [dict get $table vdiff] [expr {int($first)}] $last]
+    set fit [recursion_fit $values $a]
+    if {[dict get $fit rms] > 50e-6} {
+        error "the recursion fit leaves [expr {[dict get $fit rms] * 1e6}] uV rms, more than 50 uV"
+    }
+    return [dict create offset [expr {[dict get $fit final] / $gain}] rms [dict get $fit rms]]
+}
+
 # Model parameters
 
 # Unsettled share of a phase-2 step at the hold: the output moves from start towards final and reads held.
