@@ -117,11 +117,7 @@ for {set point 0} {$point <= 52} {incr point} {
 }
 lappend deck "quit" ".endc" ".end"
 set text [run_spice gain [join $deck \n]]
-foreach name {op_cm_mv op_dm_mv} {
-    if {abs([measure::logged $text $name "the phase-2 network"]) > 20.0} {
-        error "the phase-2 network's $name is not within 20 mV, so its operating point is not the settled one"
-    }
-}
+measure::settled $text {op_cm_mv op_dm_mv} "the phase-2 network" "its operating point is not the settled one"
 set gain_re [measure::logged $text gain_re "the phase-2 network"]
 set gain_im [measure::logged $text gain_im "the phase-2 network"]
 set beta_re [measure::logged $text beta_re "the phase-2 network"]

@@ -113,11 +113,8 @@ foreach phase {1 2} {
     puts $handle ".end"
     close $handle
     set text [measure::ngspice $folder $deck noise_phi$phase.log]
-    foreach name {op_cm_mv op_dm_mv} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text - value] || abs($value) > 20.0} {
-            error "phase $phase: $name is [expr {[info exists value] ? $value : {missing}}], not within 20 mV, so the frozen operating point is not the settled one"
-        }
-    }
+    measure::settled $text {op_cm_mv op_dm_mv} noise_phi$phase.log \
+        "the phase-$phase frozen operating point is not the settled one"
     set gates 0.0
     set switches 0.0
     set index 0

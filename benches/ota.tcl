@@ -8,12 +8,7 @@ set folder $::env(SIGNOFF_DIR)
 set handle [open [file join $folder run.log]]
 set log [read $handle]
 close $handle
-foreach name {op_cm_mv op_o1_cm_mv} {
-    set value [measure::logged $log $name run.log]
-    if {abs($value) > 20.0} {
-        error "$name = $value lies outside 20 mV, so the common-mode loops did not settle"
-    }
-}
+measure::settled $log {op_cm_mv op_o1_cm_mv} run.log "the common-mode loops did not settle"
 
 # The margin below is read against the starting phase, so the sign is checked here: the inductors make the
 # loop negative only for a non-inverting gain from VIP - VIM to VOP - VON.

@@ -8,12 +8,7 @@ set folder $::env(SIGNOFF_DIR)
 set handle [open [file join $folder run.log]]
 set log [read $handle]
 close $handle
-foreach name {op_cm_mv op_dm_mv} {
-    set value [measure::logged $log $name run.log]
-    if {abs($value) > 20.0} {
-        error "$name = $value lies outside 20 mV, so the frozen operating point is not the settled one"
-    }
-}
+measure::settled $log {op_cm_mv op_dm_mv} run.log "the frozen operating point is not the settled one"
 
 set dm [measure::phase_margin {*}[measure::tian_loop_gain [file join $folder dm.data]]]
 set cm [measure::phase_margin {*}[measure::tian_loop_gain [file join $folder cm.data]]]

@@ -587,6 +587,17 @@ proc measure::logged {text name source} {
     return $value
 }
 
+# Checks that each named operating-point figure a log prints, in mV, lies within 20 mV of zero; consequence says
+# what a miss means for the bench
+proc measure::settled {text names source consequence} {
+    foreach name $names {
+        set value [logged $text $name $source]
+        if {abs($value) > 20.0} {
+            error "$name = $value lies outside 20 mV, so $consequence"
+        }
+    }
+}
+
 # Prints a figure as signoff reads it
 proc measure::figure {name value} {
     if {![string is double -strict $value] || $value != $value} {

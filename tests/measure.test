@@ -608,3 +608,18 @@ test ngspice-error "a deck that ngspice refuses fails" -constraints pdk -setup {
 } -cleanup {
     file delete -force $place
 } -returnCodes error -match glob -result {*}
+
+# settled operating points
+
+test settled-within "figures within 20 mV of zero, of either sign, pass" -body {
+    measure::settled "op_cm_mv = 19.9\nop_dm_mv = -19.9\n" {op_cm_mv op_dm_mv} run.log "it did not settle"
+} -result {}
+
+test settled-outside "a figure 20.1 mV off fails with the bench's consequence, the other way round too" -body {
+    list [catch {measure::settled "op_cm_mv = 20.1\nop_dm_mv = 0\n" {op_cm_mv op_dm_mv} run.log "it did not settle"} first] $first \
+        [catch {measure::settled "op_cm_mv = 0\nop_dm_mv = -20.1\n" {op_cm_mv op_dm_mv} run.log "it did not settle"} second] $second
+} -result {1 {op_cm_mv = 20.1 lies outside 20 mV, so it did not settle} 1 {op_dm_mv = -20.1 lies outside 20 mV, so it did not settle}}
+
+test settled-missing "a figure the log does not print fails" -body {
+    measure::settled "op_cm_mv = 1\n" {op_cm_mv op_dm_mv} run.log "it did not settle"
+} -returnCodes error -result {run.log prints no op_dm_mv}
