@@ -169,7 +169,8 @@ if {$::env(SIGNOFF_TEMP) != $trim_temp || $::env(SIGNOFF_VDD) != $trim_vdd} {
     set trim_offset [offset_at offset_trim [list ".temp $trim_temp" ".param vdd=$trim_vdd"]]
 }
 # The trim search keeps the nearer of the two codes that bracket zero, so code 16 is its choice when the offset
-# there is within half a step.
+# there is within half a step. The run at the trim conditions only checks this and prints no figure, because its
+# supply and temperature are not the corner's.
 if {abs($trim_offset) * 1e3 > $half_step_mv} {
     error "the offset at code 16 is [expr {$trim_offset * 1e3}] mV at $trim_temp C and $trim_vdd V, so 16 is not the trimmed code"
 }
@@ -245,7 +246,6 @@ measure::figure x_parasitic_ff $x_parasitic
 measure::figure settling_error $settling_error
 measure::figure settling_drift $settling_drift
 measure::figure offset_mv [expr {$offset * 1e3}]
-measure::figure trim_offset_mv [expr {$trim_offset * 1e3}]
 measure::figure state_noise_uv [expr {$state_noise * 1e6}]
 measure::figure vx_square $vx_square
 measure::figure vx_cube $vx_cube
