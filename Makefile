@@ -105,6 +105,7 @@ noise-check: netlists
 plots:
 	tclsh scripts/plots.tcl
 
-# README results table from the last whole run
+# README and datasheet tables from the last whole run, named by RUN, for example
+# make results RUN="the clean-clone .ci/run of commit abc1234"
 results:
-	tclsh scripts/results.tcl
+	tclsh scripts/results.tcl "$(RUN)"

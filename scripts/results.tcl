@@ -19,32 +19,10 @@ proc replace_between {path first last lines} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set report [file join $root build signoff modisc report.json]
-set table [file join $root build signoff modisc spec table.md]
-foreach path [list $report $table] {
-    if {![file exists $path]} {
-        error "$path is missing: run signoff run signoff/modisc.toml first"
-    }
+if {$argc != 1 || [string trim [lindex $argv 0]] eq ""} {
+    error "usage: tclsh scripts/results.tcl RUN, where RUN names the run that made build/signoff (for example \"the clean-clone .ci/run of commit abc1234\")"
 }
-
-set handle [open $report]
-set verdict [dict get [json::json2dict [read $handle]] verdict]
-close $handle
-set handle [open $table]
-set rows [string trim [read $handle]]
-close $handle
-if {![string match "| Row |*" $rows]} {
-    error "$table does not start with the table's header"
-}
-set when [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-
-set lines [list "<!-- results: typed out by scripts/results.tcl from the last signoff run -->"]
-lappend lines "From \`signoff run signoff/modisc.toml\` on $when, verdict $verdict. Where names the corner (and mismatch sample) of the worst value."
-lappend lines ""
-lappend lines $rows
-lappend lines "<!-- end of results -->"
-
-replace_between [file join $root README.md] "<!-- results:" "<!-- end of results -->" $lines
+set run [lindex $argv 0]
 
 # Datasheet table: every row of each configuration at each corner, from the last run of each
 
@@ -61,11 +39,11 @@ proc spec_rows {path} {
         if {![string match {\[\[spec\]\]*} $block]} {
             continue
         }
-        set row [dict create min {} max {} unit {} stretch false corners {tt ss_cold ff_hot}]
+        set row [dict create min {} max {} unit {} stretch false about {} corners {tt ss_cold ff_hot}]
         if {[regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block - listed]} {
             dict set row corners [regexp -all -inline {\w+} $listed]
         }
-        foreach key {name min max unit stretch} {
+        foreach key {name min max unit stretch about} {
             if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\n\]*)\"?\\s*$" $block - value]} {
                 dict set row $key $value
             }
@@ -73,6 +51,15 @@ proc spec_rows {path} {
         lappend rows $row
     }
     return $rows
+}
+
+# Where a row's figure comes from: the model's rows name the model, the others their configuration's netlist
+proc row_source {name source} {
+    set model {model_agreement "model against the transistors" sndr "model"}
+    if {[dict exists $model $name]} {
+        return [dict get $model $name]
+    }
+    return $source
 }
 
 proc limit_text {row} {
@@ -140,12 +127,7 @@ foreach {config source} $sources {
     set values [run_values $config]
     foreach row [spec_rows [file join $root signoff $config.toml]] {
         set name [dict get $row name]
-        set row_source $source
-        if {$name eq "model_agreement"} {
-            set row_source "model against the transistors"
-        } elseif {$name eq "sndr"} {
-            set row_source "model"
-        }
+        set row_source [row_source $name $source]
         if {[dict get $row stretch] eq "true"} {
             append row_source " (stretch)"
         }
@@ -213,3 +195,52 @@ foreach {name label unit} $figures {
 lappend lines "" ".. end of model"
 
 replace_between $datasheet ".. model:" ".. end of model" $lines
+
+# README results table
+
+set report [file join $root build signoff modisc report.json]
+set table [file join $root build signoff modisc spec table.md]
+foreach path [list $report $table] {
+    if {![file exists $path]} {
+        error "$path is missing: run signoff run signoff/modisc.toml first"
+    }
+}
+
+set handle [open $report]
+set verdict [dict get [json::json2dict [read $handle]] verdict]
+close $handle
+set handle [open $table]
+set rows [string trim [read $handle]]
+close $handle
+if {![string match "| Row |*" $rows]} {
+    error "$table does not start with the table's header"
+}
+set when [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+
+# a Source column, from each row's about text
+set abouts [dict create]
+foreach row [spec_rows [file join $root signoff modisc.toml]] {
+    dict set abouts [dict get $row about] [row_source [dict get $row name] "transistors, OTA, CMFB and array extracted"]
+}
+set table_lines {}
+foreach line [split $rows \n] {
+    set cells [split [string trim $line |] |]
+    set about [string trim [lindex $cells 0]]
+    if {$about eq "Row"} {
+        lappend table_lines "$line Source |"
+    } elseif {[string match {---*} $about]} {
+        lappend table_lines "$line---|"
+    } elseif {[dict exists $abouts $about]} {
+        lappend table_lines "$line [dict get $abouts $about] |"
+    } else {
+        error "$table has a row '$about' that no \[\[spec\]\] of signoff/modisc.toml describes"
+    }
+}
+
+set lines [list "<!-- results: typed out by scripts/results.tcl from the last signoff run -->"]
+lappend lines "From \`signoff run signoff/modisc.toml\` in $run, on $when, verdict $verdict. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter \"the schematic\", and Source says what the figure was simulated on."
+lappend lines ""
+lappend lines [join $table_lines \n]
+lappend lines "<!-- end of results -->"
+
+replace_between [file join $root README.md] "<!-- results:" "<!-- end of results -->" $lines

@@ -52,35 +52,35 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` on 2026-12-25 16:36 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit ddc156d, on 2026-12-25 16:36 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic |
-| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -0.63553 | % | tt | -0.63553 | -0.63553 | met on the schematic |
-| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 0.99771 | V/V | ss_cold | 0.99771 | 1.0011 | met on the schematic |
-| supply current without the bench bias current | at most 60 | 38.91 | uA | tt | 38.91 | 38.91 | met on the schematic |
-| OTA differential phase margin, phase 1 network | at least 55 | 77.213 | deg | ff_hot | 77.213 | 83.427 | met on the schematic |
-| OTA differential phase margin, phase 2 network | at least 55 | 57.808 | deg | ff_hot | 57.808 | 68.618 | met on the schematic |
-| common-mode loop phase margin, phase 1 network | at least 45 | 94.764 | deg | tt | 94.764 | 94.882 | met on the schematic |
-| common-mode loop phase margin, phase 2 network | at least 45 | 96.008 | deg | ff_hot | 96.008 | 96.691 | met on the schematic |
-| bias currents and output common mode settled after the supply ramp | at most 50 | 26 | us | ff_hot | 25 | 26 | met on the schematic |
-| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 60.57 | dB | ss_cold sample 1 | 60.57 | 92.128 | met on the schematic |
-| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | -0.83514 | mV | tt sample 7 | -0.83514 | 0.75498 | met on the schematic |
-| spread of the input-referred offset before trim (reported) | no limit | 5.2151 | mV | tt, sigma of 8 samples | 5.2151 | 5.2151 | measured on the schematic (stretch) |
-| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.32693 | mV | ss_cold sample 1 | -2.1713 | 1.3651 | measured on the schematic (stretch) |
-| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 142.44 | uVrms | ff_hot | 117.98 | 142.44 | met on the schematic |
-| real-number model against the transistors on corner frequency | at least -3, at most 3 | -0.80973 | % | ff_hot | -0.80973 | -0.6936 | met on the schematic |
-| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic (stretch) |
-| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 62.608 | dB | ff_hot | 62.608 | 64.245 | missed on the schematic (stretch) |
-| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 9.1129 | ns | ff_hot | 9.1129 | 17.86 | met on the schematic |
-| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.089 | deg | ff_hot sample 8 | 57.089 | 69.845 | met on the schematic |
-| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 94.745 | deg | tt sample 6 | 94.745 | 94.933 | met on the schematic |
-| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 95.974 | deg | ff_hot sample 5 | 95.974 | 96.852 | met on the schematic |
-| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 32.647 | uA | ff_hot sample 8 | 32.647 | 35.998 | met on the schematic |
-| switch on-resistance at VCM (0.9 V), the budget that the switch sizes were set to | at most 10 | 8.3693 | kohm | ss_cold | 0.2338 | 8.3693 | met on the schematic |
-| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.0632 | mV | tt | 2.0632 | 2.0632 | met on the schematic |
-| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 4.6009 | mV | tt stop=15u, sigma of 30 samples | 4.6009 | 4.6009 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -0.63553 | % | tt | -0.63553 | -0.63553 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 0.99771 | V/V | ss_cold | 0.99771 | 1.0011 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current without the bench bias current | at most 60 | 38.91 | uA | tt | 38.91 | 38.91 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin, phase 1 network | at least 55 | 77.213 | deg | ff_hot | 77.213 | 83.427 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin, phase 2 network | at least 55 | 57.808 | deg | ff_hot | 57.808 | 68.618 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| common-mode loop phase margin, phase 1 network | at least 45 | 94.764 | deg | tt | 94.764 | 94.882 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| common-mode loop phase margin, phase 2 network | at least 45 | 96.008 | deg | ff_hot | 96.008 | 96.691 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| bias currents and output common mode settled after the supply ramp | at most 50 | 26 | us | ff_hot | 25 | 26 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 60.57 | dB | ss_cold sample 1 | 60.57 | 92.128 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | -0.83514 | mV | tt sample 7 | -0.83514 | 0.75498 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| spread of the input-referred offset before trim (reported) | no limit | 5.2151 | mV | tt, sigma of 8 samples | 5.2151 | 5.2151 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.32693 | mV | ss_cold sample 1 | -2.1713 | 1.3651 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 142.44 | uVrms | ff_hot | 117.98 | 142.44 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| real-number model against the transistors on corner frequency | at least -3, at most 3 | -0.80973 | % | ff_hot | -0.80973 | -0.6936 | met on the schematic | model against the transistors |
+| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2016.2 | Hz | ff_hot | 2014.3 | 2016.2 | met on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 62.608 | dB | ff_hot | 62.608 | 64.245 | missed on the schematic (stretch) | model |
+| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 9.1129 | ns | ff_hot | 9.1129 | 17.86 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.089 | deg | ff_hot sample 8 | 57.089 | 69.845 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 94.745 | deg | tt sample 6 | 94.745 | 94.933 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 95.974 | deg | ff_hot sample 5 | 95.974 | 96.852 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 32.647 | uA | ff_hot sample 8 | 32.647 | 35.998 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| switch on-resistance at VCM (0.9 V), the budget that the switch sizes were set to | at most 10 | 8.3693 | kohm | ss_cold | 0.2338 | 8.3693 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.0632 | mV | tt | 2.0632 | 2.0632 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 4.6009 | mV | tt stop=15u, sigma of 30 samples | 4.6009 | 4.6009 | met on the schematic | transistors, OTA, CMFB and array extracted |
 <!-- end of results -->
 
 The figures above come from the extracted OTA, CMFB and capacitor array, with the bias block, the clock
