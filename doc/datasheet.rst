@@ -318,5 +318,5 @@ Results
 
 The figures, the model's table and the plots come from ``.ci/run`` on a clean clone of commit ddc156d on
 2026-12-25 (started 16:14 UTC), which ended SIGNOFF PASS on every configuration, with the planted faults
-caught: the split-phase fault moved the model's agreement to between -84.5% and -18.8%. The next run, of
-commit 3b66774, gave the same figures. The crossings come from ``make crossings`` on commit a4dae5e.
+caught: the split-phase fault moved the model's agreement to between -84.5% and -18.8%. The next runs, of
+commits 3b66774 and c676020, gave the same figures, and the tables were typed out again from the last. The crossings come from ``make crossings`` on commit a4dae5e.

@@ -52,7 +52,7 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit ddc156d, on 2026-12-25 16:36 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
+From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit c676020, on 2026-12-25 17:42 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -117,8 +117,8 @@ The datasheet is `doc/datasheet.rst`. The tools are ngspice, Magic, tclsh with t
 Verilog 13 or later for the model (Debian's Icarus 12 can't read a file line into a string, so `.ci/run`
 stops with a message when it finds an older one).
 
-`make bench BENCH=stb_phi2 CORNER=ss_cold` runs any bench at one corner, and `make results` rewrites the
-table above from the last whole run.
+`make bench BENCH=stb_phi2 CORNER=ss_cold` runs any bench at one corner, and `make results RUN="..."`
+rewrites the table above and the datasheet's tables from the last whole run, which RUN names.
 
 ## Benches
 
@@ -141,14 +141,16 @@ start-up begin from a pinned state near the settled one.
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
-times in the table and the results table above are those of `.ci/run` on a clean clone of commit ddc156d on
+times in the table are those of `.ci/run` on a clean clone of commit ddc156d on
 2026-12-25 (started 16:14 UTC), in which 8 simulations ran side by side on 8 cores, so a bench alone runs
 faster. That run ended SIGNOFF PASS on every configuration and took 27 minutes 41 seconds and 145
 CPU-minutes (8612 s user, 100 s system), within the 180 CPU-minutes that one CI run may take. The model
 bench's three runs took 14 of those minutes, and the planted fault reruns it at each corner. The next
 `.ci/run` on a clean clone, of commit 3b66774 (started 16:51 UTC), which adds the datasheet, gave the same
-figures and took 24 minutes 29 seconds and 136 CPU-minutes (8084 s user, 97 s system). The last run before
-the model, of commit 39aace1, took 109 CPU-minutes.
+figures and took 24 minutes 29 seconds and 136 CPU-minutes (8084 s user, 97 s system). The results table
+above comes from the last one, of commit c676020 (started 17:22 UTC), after a review that moved shared
+checks into `measure/`. It gave the same figures again and took 25 minutes 16 seconds and 139 CPU-minutes
+(8260 s user, 96 s system). The last run before the model, of commit 39aace1, took 109 CPU-minutes.
 
 The supply current at tt is 38.91 µA in that run, inside the specification's 60 µA and the project's
 own budget of 39 µA, which leaves 0.09 µA of that budget.
