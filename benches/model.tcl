@@ -4,6 +4,7 @@ lappend auto_path [file join [file dirname [info script]] .. measure]
 package require modisc_measure
 package require modisc_netlist
 package require modisc_spectrum
+package require modisc_bench
 
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
@@ -25,71 +26,15 @@ set sndr_settle 2048
 set sndr_amplitude 0.25
 set sndr_hz 200.0
 
-# Deck from a bench of the project: its includes made absolute, the given .param values set in place of the deck's
-# own, and .meas lines dropped where the shorter run leaves their window
-proc bench_deck {bench settings {conditions {}} {drop_measures 0}} {
-    set source [file join $::root benches $bench]
-    set handle [open $source]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [list "[lindex $lines 0] (model bench)" ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::netlist\""]
-    lappend deck {*}$conditions
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -inline -all {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".include"} {
-            set line ".include \"[file normalize [file join [file dirname $source] [string trim [lindex $words 1] {"'}]]]\""
-        } elseif {$keyword eq ".param"} {
-            dict for {name value} $settings {
-                if {[regsub -nocase "\\m$name\\s*=\\s*\\S+" $line "$name=$value" line]} {
-                    lappend found $name
-                }
-            }
-        } elseif {$drop_measures && $keyword eq ".meas"} {
-            continue
-        }
-        lappend deck $line
-    }
-    dict for {name value} $settings {
-        if {$name ni $found} {
-            error "$source has no .param $name to set"
-        }
-    }
-    return [join $deck \n]
-}
-
-# Runs a deck in its own folder under this run's and returns what it printed
-proc run_spice {name text} {
-    set place [file join $::folder $name]
-    file mkdir $place
-    set handle [open [file join $place run.sp] w]
-    puts $handle $text
-    close $handle
-    return [measure::ngspice $place run.sp run.log]
-}
-
-# Runs one of the project's bench scripts on a folder and returns the figures it printed
-proc run_post {script place} {
-    set log [file join $place post.log]
-    if {[catch {exec env SIGNOFF_DIR=$place tclsh [file join $::root benches $script] > $log 2>@1} message]} {
-        error "$script failed on $place: $message; see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # capacitors
 set edge [netlist::mim_edge_um $::env(SIGNOFF_CAP)]
 set ratio [netlist::filter_ratio $netlist P $edge]
 dict with ratio {}
 
 # transistor step, as the step bench but shorter
-run_spice step [bench_deck step.sp [dict create stop $step_stop] {} 1]
+bench::run_spice step [bench::deck step.sp [dict create stop $step_stop] {} 1]
 set step_place [file join $folder step]
-set text [run_post step.tcl $step_place]
+set text [bench::run_post step.tcl $step_place]
 set transistor_corner [measure::logged $text corner_hz "the transistor step"]
 set transistor_tau [expr {1.0 / (2.0 * acos(-1) * $transistor_corner * $period)}]
 
@@ -116,7 +61,7 @@ for {set point 0} {$point <= 52} {incr point} {
         "let sweep_out = v(vop) - v(von)" "let sweep_error = v(xa_ota) - v(xb_ota)" "print sweep_out sweep_error"
 }
 lappend deck "quit" ".endc" ".end"
-set text [run_spice gain [join $deck \n]]
+set text [bench::run_spice gain [join $deck \n]]
 measure::settled $text {op_cm_mv op_dm_mv} "the phase-2 network" "its operating point is not the settled one"
 set gain_re [measure::logged $text gain_re "the phase-2 network"]
 set gain_im [measure::logged $text gain_im "the phase-2 network"]
@@ -146,7 +91,7 @@ set deck [list "MODISC phase-2 settling" ".include \"$::env(SIGNOFF_HEADER)\"" "
     "meas tran late_w find vout at=4.022u" \
     "meas tran final_w find vout at=4.522u" \
     "print held_u held_w late_w final_w" "quit" ".endc" ".end"]
-set text [run_spice settle [join $deck \n]]
+set text [bench::run_spice settle [join $deck \n]]
 foreach name {held_u held_w late_w final_w} {
     set $name [measure::logged $text $name "the phase-2 step"]
 }
@@ -156,7 +101,7 @@ set settling_drift [measure::settling_error $held_u $late_w $final_w]
 # offset at code 16, fitted with the transistors' own a from the step
 set fit_a [expr {1.0 - exp(-1.0 / $transistor_tau)}]
 proc offset_at {name conditions} {
-    run_spice $name [bench_deck offset.sp [dict create code 16 stop 40u fit_from 6] $conditions]
+    bench::run_spice $name [bench::deck offset.sp [dict create code 16 stop 40u fit_from 6] $conditions]
     set place [file join $::folder $name]
     set deck [file join $place run.sp]
     set fit [measure::offset_fit [file join $place offset.data] [netlist::deck_param $deck fit_from] \
@@ -177,7 +122,7 @@ if {abs($trim_offset) * 1e3 > $half_step_mv} {
 
 # the noise estimate as state noise, referred through the capacitor ratio's a and gain
 file mkdir [file join $folder noise]
-set text [run_post noise.tcl [file join $folder noise]]
+set text [bench::run_post noise.tcl [file join $folder noise]]
 set noise [expr {[measure::logged $text noise_uvrms "the noise estimate"] * 1e-6}]
 set state_noise [measure::state_noise $noise $a $gain $period $band_low $band_high]
 

@@ -640,6 +640,40 @@ proc measure::settled_after {times values final band} {
     return $settled
 }
 
+# Time after which held samples, one a cycle from starts, stay within band of their final value, the mean of the
+# last five. A tail that still moves (the mean of the last five against that of the five from fifteen cycles
+# earlier by more than a quarter of band) has no final value yet, and is refused.
+proc measure::settle_time {starts values band} {
+    if {[llength $values] < 20 || [llength $starts] != [llength $values]} {
+        error "settling needs at least 20 held samples, one for each start, and has [llength $values]"
+    }
+    set final [mean [lrange $values end-4 end]]
+    set earlier [mean [lrange $values end-19 end-15]]
+    if {abs($final - $earlier) > $band / 4.0} {
+        error "still moving at the end: [format %.4g $earlier] then [format %.4g $final] fifteen cycles later, against a band of $band"
+    }
+    return [settled_after $starts $values $final $band]
+}
+
+# Trim code that nulls the offset, from offsets read at two codes; the offset falls as the code rises. The code is
+# rounded to the nearest and kept within lowest and highest.
+proc measure::nulling_code {code offset other_code other_offset lowest highest} {
+    foreach value [list $code $offset $other_code $other_offset] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$other_code == $code} {
+        error "the two offsets are both at code $code"
+    }
+    set step [expr {($offset - $other_offset) / double($other_code - $code)}]
+    if {$step <= 0} {
+        error "the offset does not fall from code $code to code $other_code ($offset then $other_offset)"
+    }
+    set nulling [expr {int(round($code + $offset / $step))}]
+    return [expr {min($highest, max($lowest, $nulling))}]
+}
+
 # Mean of a waveform over the time window from low to high
 proc measure::window_mean {times values low high} {
     expr {[integrate $times $values $low $high] / ($high - $low)}

@@ -297,6 +297,59 @@ test settled-never "a record still moving at its end fails" -body {
     measure::settled_after {0 1 2} {0 1 0} 1.0 0.01
 } -returnCodes error -match glob -result {*never*}
 
+# an exponential from 10 mV towards 1 mV with a 5-cycle time constant, held once a cycle
+proc decay {count tau} {
+    set values {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend values [expr {1e-3 + 9e-3 * exp(-$cycle / double($tau))}]
+    }
+    return $values
+}
+
+test settle-time-known "settles within 2 mV once 9 mV has decayed to 2 mV, after 5 ln 4.5 = 7.5 cycles" -body {
+    measure::settle_time [measure::lseq_upto 40] [decay 40 5] 0.002
+} -result 7
+
+test settle-time-sign "the same decay upside down settles at the same cycle" -body {
+    measure::settle_time [measure::lseq_upto 40] [lmap value [decay 40 5] {expr {-$value}}] 0.002
+} -result 7
+
+test settle-time-band "half the band takes ln 2 times the time constant longer" -body {
+    measure::settle_time [measure::lseq_upto 40] [decay 40 5] 0.001
+} -result 10
+
+test settle-time-moving "a tail still decaying with an 80-cycle time constant is refused" -body {
+    measure::settle_time [measure::lseq_upto 40] [decay 40 80] 0.002
+} -returnCodes error -match glob -result {*still moving*}
+
+test settle-time-short "fewer than 20 samples are refused" -body {
+    measure::settle_time [measure::lseq_upto 10] [decay 10 5] 0.002
+} -returnCodes error -match glob -result {*at least 20*}
+
+test nulling-code-known "+5 mV at code 16 with 2 mV a code is nulled at 18.5, rounded to 19" -body {
+    measure::nulling_code 16 5.0 20 -3.0 0 31
+} -result 19
+
+test nulling-code-sign "-5 mV at code 16 is nulled at code 13.5, rounded to 14" -body {
+    measure::nulling_code 16 -5.0 20 -13.0 0 31
+} -result 14
+
+test nulling-code-order "the two readings in either order give the same code" -body {
+    list [measure::nulling_code 16 4.1 20 -4.1 0 31] [measure::nulling_code 20 -4.1 16 4.1 0 31]
+} -result {18 18}
+
+test nulling-code-range "a code past the range is held at its end" -body {
+    list [measure::nulling_code 16 40.0 20 32.0 0 31] [measure::nulling_code 16 -40.0 20 -48.0 0 31]
+} -result {31 0}
+
+test nulling-code-rising "an offset that rises with the code is refused" -body {
+    measure::nulling_code 16 1.0 20 3.0 0 31
+} -returnCodes error -match glob -result {*does not fall*}
+
+test nulling-code-garbled "a reading that is not a number is refused" -body {
+    measure::nulling_code 16 nan 20 3.0 0 31
+} -returnCodes error -match glob -result {*not a number*}
+
 # data files
 
 test table-garbled "a non-number in a data file fails" -body {
