@@ -5,7 +5,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/modisc_cmfb.mag build/layout/modisc_caparray.mag build/layout/modisc_ota.mag
 
-.PHONY: all step bench netlists layout measure-test trim-test model-test test results crossings noise-check clean plots
+.PHONY: all step bench netlists layout measure-test trim-test model-test test results crossings modes noise-check clean plots
 
 all: netlists layout
 
@@ -27,11 +27,11 @@ build/layout/%.mag: layout/%.tcl
 build/layout/modisc_caparray.mag: circuits/modisc_caparray.spice
 
 # whole filter's step response at one corner
-step: netlists
+step: netlists layout
 	signoff sim signoff/modisc.toml step --corner $(CORNER)
 
 # any bench at one corner, for example make bench BENCH=stb_phi2 CORNER=ss_cold
-bench: netlists
+bench: netlists layout
 	signoff sim signoff/modisc.toml $(BENCH) --corner $(CORNER)
 
 measure-test:
@@ -96,6 +96,11 @@ clean:
 # crossings between the specification's corners, outside CI; doc/crossings.rst records the run
 crossings: netlists layout
 	signoff run signoff/crossings/modisc_crossings.toml
+
+# start-up and mode changes on mismatch samples 1 to 7, sample 7 having the largest offset of the 8 that CI's
+# startup_mismatch row runs, outside CI; doc/crossings.rst records the run
+modes: netlists layout
+	signoff run signoff/crossings/modisc_modes.toml
 
 # sampled-noise weights against the clocked filter at tt, outside CI; doc/failures.rst records the run
 noise-check: netlists

@@ -15,12 +15,12 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
 
-xbias ibias vbn vbpl vref1 vbpd rdy vdd 0 modisc_bias
+xbias ibias vbn vbpl vref1 vbpd rdy park 0 0 vcm vdd 0 modisc_bias
 * OTA supply through its own meter
 vota vdd vdd_ota 0
 xota xa_ota xb_ota vop von o1a o1b cmc cml_ota vbn vbpl vref1 vdd_ota 0 modisc_ota
 xcore inp inn outp outn xp xn o1a o1b cmc cml vcm vbn vbpl vref1 vbpd p1 p1b p1 p1b p2 p2b p2 p2b
-+ trim0 trim1 trim2 trim3 trim4 vdd 0 modisc_core
++ 0 vdd 0 vdd trim0 trim1 trim2 trim3 trim4 vdd 0 modisc_core
 
 * ADC replica, closed in phase 2
 xrepp outp repp p2 p2b vddb 0 modisc_tgate

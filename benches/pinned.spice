@@ -8,3 +8,6 @@
 .ic v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.xcore.sp)=0.9 v(xdut.xcore.sn)=0.9
 + v(xdut.xcore.yp)=0.9 v(xdut.xcore.yn)=0.9 v(outp)=0.9 v(outn)=0.9 v(repp)=0.9 v(repn)=0.9
 + v(xdut.cmc)={cmc_start} v(xdut.cml)={cml_start} v(xdut.o1a)={o1_start} v(xdut.o1b)={o1_start}
+* The hold timer starts full and both missing-clock nodes charged. In the operating point the clock stands still,
+* so the missing-clock detector would otherwise empty the timer and the run would begin with a 20 us hold.
+.ic v(xdut.xbias.tim)={vdd} v(xdut.xclk.miss_h)={vdd} v(xdut.xclk.miss_l)={vdd}

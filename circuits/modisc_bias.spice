@@ -1,6 +1,6 @@
 * modisc_bias: cascoded NMOS mirrors from the 2 uA bench reference
 
-.subckt modisc_bias IBIAS VBN ISNK1 ISNK2 ISNK3 RDY VDD VSS
+.subckt modisc_bias IBIAS VBN ISNK1 ISNK2 ISNK3 RDY PARK PD MISS VCM VDD VSS
 
 * reference
 * cascoded so the unit sits at Vds near 0.3 V like the OTA tail and the sinks
@@ -22,6 +22,8 @@ xref_d1 ref_mid VBN ref_d1 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0
 xref_d2 ref_d1 VBN ref_d2 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 xref_d3 ref_d2 VBN ref_d3 VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 xref_d4 ref_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+* power-down: the reference current is shunted to VSS, which turns every mirror off
+xpd_shunt IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 kOhm link from the reference to the VBN pin, carries no DC current
 xref_link IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=1
 * about 0.7 pF holds VBN against kickback from the OTA tail drains at the clock edges
@@ -120,6 +122,29 @@ xheld_n held tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 xheld_p held tim VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
 xrdy_n RDY held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdy_p RDY held VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PARK ends at a lower threshold than RDY, about 4 us earlier
+xpark_n parked tim VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpark_p parked tim VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkb_n parkb parked VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkb_p parkb parked VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_on PARK parkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpark_op PARK parkb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* timer re-arm
+* Power-down, a missing clock or a supply dip empties tim. Long channels keep their leakage far below the
+* timer's 70 nA at ff and 100 C.
+xrearm_pd tim PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrearm_miss tim MISS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrearm_dip tim dip VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply dip
+* A low-threshold PMOS with its gate on VCM outdrives the 90 nA sink only while VDD stands a threshold above VCM.
+* The trip follows the transistors' thresholds, about 1.38 V at tt, 1.52 V at ss and 0 C and 1.15 V at ff and
+* 100 C, which is where the OTA stops working.
+xdip_sense vok VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdip_sink vok VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdip_n dip vok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, vok moves slowly
+xdip_p dip vok VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
 
 * trim reference kick
 * The DAC's gates load ISNK3 with about 12 pF, which 125 nA slews in 80 us, and the first stage's common mode

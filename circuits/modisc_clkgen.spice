@@ -25,6 +25,24 @@ xc slow vss sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 xrecv slow out vdd vss modisc_clkgen_inv wn=0.42 wp=1.2 nlen=1 plen=1
 .ends modisc_clkgen_delay
 
+* two-input NOR
+.subckt modisc_clkgen_nor a b out vdd vss
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled for the series stack
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends modisc_clkgen_nor
+
+* level latch, transparent while en is high (enb its complement)
+.subckt modisc_clkgen_latch d en enb q qb vdd vss
+xpass_n d en node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_p d enb node vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqb node qb vdd vss modisc_clkgen_inv
+xq qb q vdd vss modisc_clkgen_inv
+xkeep_n q enb node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_p q en node vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends modisc_clkgen_latch
+
 * pass gate held on
 .subckt modisc_clkgen_pass in out vdd vss
 xn in vdd out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,18 +58,28 @@ xpass in passed vdd vss modisc_clkgen_pass
 xopposite passed opposite vdd vss modisc_clkgen_inv wn={wno} wp={wpo}
 .ends modisc_clkgen_pair
 
-.subckt modisc_clkgen CLK RDY P1E P1EB P1D P1DB P2E P2EB P2D P2DB SMP SMPB VDD VSS
+.subckt modisc_clkgen CLK PD RDY PARK VBN P1E P1EB P1D P1DB P2E P2EB P2D P2DB SMP SMPB HOLD HOLDB
++ PDI PDIB MISS VDD VSS
+
+* power-down input
+xpdb PD PDIB VDD VSS modisc_clkgen_inv
+xpdi PDIB PDI VDD VSS modisc_clkgen_inv
 
 * clock input
-xclkn CLK clkn VDD VSS modisc_clkgen_inv
+* Power-down holds clkn high, so the latch below parks in phase 2.
+xclkn CLK PDIB clkn VDD VSS modisc_clkgen_nand
 xclkp clkn clkp VDD VSS modisc_clkgen_inv
 
-* start-up hold
-* Until the bias is up, both early phases are held on, so X, S and Y sit on VCM while the outputs come up. The
-* delayed phases run on, because the CMFB refreshes from them. The latch and delays run free, so the release lands
-* in a legal phase.
-xhold RDY hold VDD VSS modisc_clkgen_inv
-xready hold ready VDD VSS modisc_clkgen_inv
+* missing clock
+* Each clock level recharges its own node, which a VBN sink drains in about 4 us. A clock stopped at either level
+* lets one node fall and raises MISS, which re-arms the hold timer in the bias block.
+xmiss_hp miss_h clkp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiss_lp miss_l clkn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiss_hn miss_h VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 50 nA
+xmiss_ln miss_l VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiss_hc miss_h VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmiss_lc miss_l VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmiss miss_h miss_l MISS VDD VSS modisc_clkgen_nand
 
 * non-overlap latch
 * Feedback is taken from the delayed complement outputs, so the other phase
@@ -62,22 +90,33 @@ xnand2 clkn P1DB n2 VDD VSS modisc_clkgen_nand
 * phase 1 delays
 xdelay1e n1 m1e VDD VSS modisc_clkgen_delay rlen=200 cside=5 $ about 9.5 ns gap at tt
 xe1 m1e e1 VDD VSS modisc_clkgen_inv
-xe1held m1e ready e1held VDD VSS modisc_clkgen_nand
 xdelay1d e1 m1d VDD VSS modisc_clkgen_delay rlen=100 cside=4 $ about 4 ns early to delayed lag at tt
 xd1 m1d d1n VDD VSS modisc_clkgen_inv
 
 * phase 2 delays
 xdelay2e n2 m2e VDD VSS modisc_clkgen_delay rlen=200 cside=5
 xe2 m2e e2 VDD VSS modisc_clkgen_inv
-xe2held m2e ready e2held VDD VSS modisc_clkgen_nand
 xdelay2d e2 m2d VDD VSS modisc_clkgen_delay rlen=100 cside=4
 xd2 m2d d2n VDD VSS modisc_clkgen_inv
 
+* start-up hold
+* The bias block's timer first parks X, S and Y on VCM with both early phases on (PARK), then holds the OTA in
+* unity feedback through Y with Cint shorted (HOLD), then releases. Both are taken only in phase 2, so each step
+* starts and ends there and phase 1 always begins at its own edge. The delayed phases run on, because the CMFB
+* refreshes from them.
+xsync_rdy RDY e2 m2e released holding VDD VSS modisc_clkgen_latch
+xsync_park PARK e2 m2e parking unparked VDD VSS modisc_clkgen_latch
+xe1ready m1e holding e1ready VDD VSS modisc_clkgen_nor
+xe1held e1ready parking e1heldb VDD VSS modisc_clkgen_nor
+xe2held m2e released e2held VDD VSS modisc_clkgen_nand
+xshort released parking short VDD VSS modisc_clkgen_nor
+
 * output drivers, sized to their tgate loads plus 20 fF
-xout1e e1held P1E P1EB VDD VSS modisc_clkgen_pair wns=0.64 wps=1.6 wno=0.55 wpo=1.4
+xout1e e1heldb P1EB P1E VDD VSS modisc_clkgen_pair wns=0.55 wps=1.4 wno=0.64 wpo=1.6
 xout1d d1n P1DB P1D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
 xout2e e2held P2E P2EB VDD VSS modisc_clkgen_pair wns=0.84 wps=2.1 wno=0.64 wpo=1.6
 xout2d d2n P2DB P2D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
+xouthold short HOLD HOLDB VDD VSS modisc_clkgen_pair
 
 * ADC sampling copy of phase 2 early, 50 fF load
 * The wider pre-inverter makes SMP fall about 60 ps ahead of P2E.

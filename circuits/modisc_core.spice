@@ -1,7 +1,7 @@
 * Switched-capacitor network of the split-integrating-capacitor integrator, with the CMFB and trim DAC around the OTA
 
 .subckt modisc_core INP INN OUTP OUTN XP XN O1A O1B CMC CML VCM VBN VBPL VREF1 VBPD
-+ P1E P1EB P1D P1DB P2E P2EB P2D P2DB T0 T1 T2 T3 T4 VDD VSS
++ P1E P1EB P1D P1DB P2E P2EB P2D P2DB HOLD HOLDB PD PDB T0 T1 T2 T3 T4 VDD VSS
 
 xcmfb OUTP OUTN CMC VCM VBN O1A O1B CML VREF1 VBPL P1D P1DB P2D P2DB VDD VSS modisc_cmfb
 xtrim T0 T1 T2 T3 T4 O1A O1B VBPD VDD VSS modisc_trimdac
@@ -35,6 +35,22 @@ xko_n KN OUTN P1D P1DB VDD VSS modisc_tgate
 xkv_n KN VCM P2D P2DB VDD VSS modisc_tgate
 xdo_n DN OUTN P1D P1DB VDD VSS modisc_tgate
 xdv_n DN VCM P2D P2DB VDD VSS modisc_tgate
+
+* start-up hold
+* Y is tied to its output, so the OTA settles in unity feedback through the phase-2 switches and Cint is left
+* empty. The gates are static except at the hold's ends.
+xyo_p YP OUTP HOLD HOLDB VDD VSS modisc_tgate
+xyo_n YN OUTN HOLD HOLDB VDD VSS modisc_tgate
+
+* power-down
+* With the bias off the outputs are tied to VCM, and the drivers, loads and sinks are turned off at their gates.
+* Long channels keep the pull-ups' leakage at O1A and O1B negligible at ff and 100 C.
+xpo_p OUTP VCM PD PDB VDD VSS modisc_tgate
+xpo_n OUTN VCM PD PDB VDD VSS modisc_tgate
+xpd_o1a O1A PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_o1b O1B PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_cml CML PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_cmc CMC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Estimated wiring between the blocks, which are drawn but not yet placed together. Every value below is an
 * estimate, not an extraction; the array, the OTA and the CMFB bring their own extracted wiring.
