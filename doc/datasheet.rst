@@ -55,6 +55,7 @@ Ports
    "VCM", "input", "0.9 V common-mode reference"
    "IBIAS", "input", "2 uA into the pin"
    "CLK", "input", "1 MHz, 50% duty, high for phase 1"
+   "PD", "input", "power-down, high active, CMOS levels"
    "TRIM4 to TRIM0", "input", "static trim code, offset binary (code 16 is the centre), CMOS levels"
    "SMP, SMPB", "output", "ADC sampling phase and its complement, high in phase 2, for two transmission gates (7 um LVT NMOS and 5 um PMOS each)"
 
@@ -79,12 +80,43 @@ the ADC must ignore.
    "Input sampled", "end of phase 2 (CLK rising)"
    "Output updated", "start of phase 2 (CLK falling), held to the end of phase 2"
    "ADC sample", "on SMP falling, at least 2 ns before phase 1"
-   "Start-up hold", "about 15 us after the supply, both early phases held on"
-   "Settled after a supply ramp", "26 us at worst (row startup, limit 50 us)"
+   "Start-up hold", "PARK until about 20 us after the supply starts, then HOLD for about 4 us"
+   "Settled after a supply ramp", "26 us at worst (rows startup and startup_mismatch, limit 50 us)"
+   "Power-down current", "about 3 nA at tt with CLK running (row pd_supply, limit 100 nA)"
+   "Wake-up from PD falling", "about 20 us (row pd_wake, limit 50 us)"
 
-At power-up the clock generator holds both early phases on until the bias is up and a timer in the bias
-block has run out. X, S and Y sit on VCM meanwhile, because X has no DC path and its common mode is set by
-charge alone. The delayed phases keep running through the hold, since the CMFB refreshes from them.
+Start-up hold
+~~~~~~~~~~~~~
+
+X has no DC path, so its common mode is set by charge alone, and the filter's state is the charge on Cint.
+At power-up a timer in the bias block holds the filter in two steps, and the clock generator takes each step
+only in phase 2, so that phase 1 always starts at its own edge. The timer is a 1 pF capacitor charged by
+about 70 nA from the VBPL replica, so it starts only once the bias works.
+
+In PARK both early phases are on, so X, S and Y sit on VCM while the outputs come up. In HOLD the S-to-X
+switch opens and Y is tied to its output, so the OTA settles in unity feedback through the phase-2 switches
+and Cint is emptied. The delayed phases keep running through both steps, because the CMFB refreshes from
+them. At the release the state is the OTA's own offset. The filter's settled offset is about 5.5 times that,
+because S brings the OTA's offset to the state every cycle through Cin, Cd and Cdump, so an untrimmed part
+creeps by the difference with the filter's 80 us time constant. A trimmed part starts within about a
+millivolt of its final output.
+
+The timer is emptied, and the hold starts again, by PD, by a clock that stands still at either level for
+about 4 us, and by a supply dip. The dip detector is a low-threshold PMOS with its gate on VCM against a
+90 nA sink, so it trips where VDD stands about a threshold above VCM: near 1.4 V at tt, 1.5 V at ss and 0 C
+and 1.15 V at ff and 100 C, which follows the supply at which the OTA itself stops working.
+
+Power-down
+~~~~~~~~~~
+
+PD high gates CLK at the clock generator's input, so the phases park in phase 2 and SMP stays high. It
+shunts IBIAS to VSS, which turns every mirror off, ties OUTP and OUTN to VCM through a switch each, and turns
+the drivers, the first-stage loads and the output sinks off at their gates. The timer is emptied, so the
+filter sits in PARK with X, S, Y and the outputs on VCM and no charge on X or Cint. IBIAS may stay driven.
+When PD falls the filter restarts as from a supply ramp.
+
+PD and TRIM4 to TRIM0 drive CMOS gates and have no pull resistor. They must be driven or tied, because a
+floating pin leaves the mode or the code undefined and can draw crossing current in its input gate.
 
 Figures
 -------

@@ -192,3 +192,60 @@ the landed benches. Two of them changed the capacitor array, so they were settle
        total with a conventional damped integrator of equal corner.
      - noise at every corner; the comparison is for the datasheet
 
+
+Fourth review
+-------------
+
+A review of the start-up hold found that the filter left the hold with a wrong state on mismatch samples and
+that nothing re-armed the hold, and asked for a power-down mode. The runs that showed the faults were decks
+apart from the project's benches, on the filter of the CI run of 2441027.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - With X, S and Y all on VCM the OTA has no DC feedback during the hold, its outputs run towards
+       its gain times its offset, and Cint stores that. On three mismatch samples at tt after a 1 us
+       ramp at code 16 the held output left the hold at about -200 mV and +80 mV and came within 2 mV
+       of its final value 214 to 233 us after the ramp. The start-up figure read only the supply
+       current and the two common modes.
+     - high
+     - The hold now has two steps. PARK holds both early phases on, as before, while the outputs come
+       up. HOLD then opens the S-to-X switch and ties Y to its output through a switch on each half,
+       so the OTA settles in unity feedback through the phase-2 switches and Cint is emptied. The
+       release leaves the state at the OTA's own offset. The start-up figure also reads the held
+       differential output, within 2 mV of its final value, and the bench runs at the trim code that
+       nulls the corner's offset, since at code 16 the state then creeps from the OTA's offset to the
+       filter's, 5.5 times larger, with the filter's own time constant.
+     - startup at every corner; own row startup_mismatch (8 samples at tt)
+   * - R15
+     - The hold timer started when the bias sinks worked, not when the clock ran, and its capacitor
+       had no discharge path, so a late clock or a supply dip got no hold.
+     - high
+     - Three long-channel devices empty the timer: one on PD, one on a missing-clock detector in the
+       clock generator (each clock level recharges a node that a VBN sink drains in about 4 us), and
+       one on a supply-dip detector (a low-threshold PMOS with its gate on VCM against a 90 nA sink,
+       which trips near 1.4 V at tt).
+     - make modes (outside CI): late clock, late bias current, dip, PD pulse and slow ramp, recorded in
+       doc/crossings.rst
+   * - R16
+     - Holding the early phases did not stop the clock generator, whose latch, delays and drivers
+       keep about 0.6 pF toggling at 1 MHz, about 1 uA.
+     - medium
+     - PD gates CLK at the clock generator's input, so the phases park in phase 2 and SMP stays
+       high. PD also shunts IBIAS to VSS, ties the outputs to VCM and turns the drivers, loads and
+       sinks off at their gates.
+     - own rows pd_supply (at most 100 nA at tt) and pd_wake (at most 50 us at every corner)
+   * - R17
+     - The supply budget of 39 uA had 0.09 uA left before the hold, power-down and the drawn phase
+       buses, and one CI run took 139 CPU-minutes in 25 minutes.
+     - medium
+     - The project's supply budget is 45 uA at tt, inside the specification's 60 uA. CI is budgeted at
+       30 minutes on 8 cores, about 165 CPU-minutes.
+     - idd at tt; the README gives each CI run's time

@@ -255,3 +255,32 @@ Simulator notes inside a printed line
   for errors, through one proc (measure::ngspice) that the model bench and the noise estimate share. The
   development run of the model bench on that run's ss_cold netlist then read all 53 points, with 112 gmin notes
   in the messages, and the figures of the earlier development run.
+
+Hold latch shorted to its own ports
+  The first clock generator with the two-step hold named its latch outputs ``hold`` and ``park``, and its ports
+  ``HOLD`` and ``PARK``. SPICE names are not case-sensitive, so the PARK latch's input and output were one net
+  and the RDY latch's complement fought the HOLD driver. The start-up bench at tt drew 216 uA and the filter
+  never left PARK. The latch nets are now ``released``, ``holding``, ``parking`` and ``unparked``.
+
+Dip detector with a standard PMOS
+  The supply-dip detector was first a standard pfet_01v8 (1 um by 1 um) with its gate on VCM. Its threshold is
+  near 0.95 V, so at 1.8 V it sourced 60 nA against the sink's 90 nA and held the timer empty for good. A DC
+  sweep of the detector alone against a 50 nA sink put the trip of the low-threshold pfet_01v8_lvt at 1.26 V,
+  1.41 V and 1.02 V (tt, ss at 0 C, ff at 100 C) for 1 um by 1 um, and at 1.47 V, 1.61 V and 1.24 V for
+  0.42 um by 4 um. The spread between ss and ff is about 0.37 V at every size, against the 0.42 V between the
+  1.2 V dip and the lowest supply, 1.62 V. The detector is now 0.42 um by 2 um, which keeps about 0.1 V from
+  1.62 V at ss and 0 C and trips near 1.15 V at ff and 100 C, where the OTA itself still works at 1.2 V.
+
+Pinned benches started in the hold
+  In the operating point the clock stands still, so the missing-clock detector emptied the timer and every
+  pinned bench began with 20 us of hold: the offset bench's recursion fit at tt left 260 uV rms against its
+  50 uV bound. The pinned start now also sets the timer full and both missing-clock nodes charged.
+
+Start-up at code 16 on mismatch samples
+  With the hold that empties Cint, the start-up bench on 8 mismatch samples at tt and code 16 released the held
+  output at 0.6 mV to 1.7 mV, and it then crept towards the filter's own offset, about 5.5 times the OTA's, with
+  the 80 us time constant: sample 7 read 1.7 mV at 22 us and 6.1 mV at 86 us, and settled within 2 mV of its
+  90 us value only at 51 us. That value was itself still moving, so the settling proc now refuses a tail that
+  moves by more than a quarter of the band in 15 cycles, and the start-up and power-down benches run at the
+  code that nulls the offset (two 15 us offset runs at codes 16 and 20). On the same 8 samples the held output
+  then settles at 20 us to 21 us and the whole start-up at 25 us to 26 us.

@@ -15,10 +15,20 @@ cap_mim_m3_1 units (about 249 fF), so the ratio holds at the kit's cap corners. 
 15.9 pF of filter capacitance, and the OTA adds 2 × 0.98 pF of Miller capacitors. The unit is the
 smallest that keeps the noise estimate within 160 µVrms at every corner.
 
-X has no DC path and no capacitor to VCM, so its common mode is set by charge. At power-up the clock
-generator holds both early phases on until the bias is up and a timer in the bias block has run out
-(about 15 µs), which parks X, S and Y on VCM while the outputs come up. The delayed phases keep running
-during the hold, because the CMFB refreshes from them.
+X has no DC path and no capacitor to VCM, so its common mode is set by charge. A timer in the bias block
+starts once the bias is up and runs a hold in two steps, each taken by the clock generator in phase 2. For
+about 15 µs PARK holds both early phases on, which puts X, S and Y on VCM while the outputs come up. For about
+4 µs more HOLD opens the S-to-X switch and ties Y to its output, so the OTA settles in unity feedback through
+the phase-2 switches and Cint is emptied. The release then leaves the state at the OTA's own offset. The
+delayed phases keep running through both steps, because the CMFB refreshes from them. The timer is re-armed by
+PD, by a clock that stops at either level for about 4 µs, and by a supply dip below about 1.4 V (the trip
+follows the transistors' thresholds, from about 1.15 V at ff and 100 C to 1.5 V at ss and 0 C).
+
+PD high powers the filter down. The clock generator gates CLK, so the phases park in phase 2 with SMP high, the
+bias block shunts IBIAS to VSS, the outputs are tied to VCM through a switch on each side, and the drivers,
+loads and sinks are turned off at their gates. The filter is then in PARK, with no charge on X or Cint, and
+draws about 3 nA at tt. When PD falls the filter restarts as from a supply ramp and has settled within about
+20 µs (rows pd_supply and pd_wake).
 
 ```
                  phi2d       phi1d
@@ -29,9 +39,10 @@ during the hold, because the CMFB refreshes from them.
   S --o/o-- X  (phi1e)        S --o/o-- VCM (phi2e)
   X --- Ckeep --- free plate: phi1d OUT, phi2d VCM               1 unit
   X --o/o-- Y (phi2e)    Y --- Cint --- OUT (wired)              20 units
+  Y --o/o-- OUT (HOLD)   OUT --o/o-- VCM (PD)
   X --> modisc_ota --> OUTP/OUTN --> ADC sampling switch (SMP)
         ^ modisc_cmfb (output and first-stage CM)   ^ modisc_trimdac <- TRIM[4:0]
- IBIAS --> modisc_bias --> every bias      CLK --> modisc_clkgen --> every switch, SMP/SMPB
+ IBIAS --> modisc_bias --> every bias, RDY/PARK     CLK, PD --> modisc_clkgen --> every switch, SMP/SMPB
 ```
 
 The OTA is a two-stage Miller amplifier with a 40 µm by 2 µm NMOS input pair. Its first stage has a
@@ -102,10 +113,13 @@ built yet are listed in `signoff/pending`.
 | VCM | input | 0.9 V common-mode reference |
 | IBIAS | input | 2 µA into the pin |
 | CLK | input | 1 MHz, 50% duty; high is phase 1 |
+| PD | input | power-down, high active, CMOS levels; outputs held at VCM while high |
 | TRIM0 to TRIM4 | input | static offset-binary trim code, CMOS levels |
 | SMP, SMPB | output | ADC sampling phase and its complement. SMP falls before phase 1 starts, at least 2 ns ahead with two transmission gates (7 µm LVT NMOS and 5 µm PMOS each) as its load |
 
 The ADC must open its sampling switch on SMP. After SMP falls the output returns towards VCM for phase 1.
+PD and TRIM4 to TRIM0 drive CMOS gates and have no pull resistor, so they must be driven or tied. A floating pin
+leaves the code or the mode undefined and can draw crossing current in its input gate.
 
 ## Use
 
@@ -131,7 +145,8 @@ start-up begin from a pinned state near the settled one.
 |---|---|---|---|
 | step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 6 min 52 s |
 | stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 4 to 5 s each |
-| startup | settle_us | every supply ramps from 0 in 10 µs with no .ic; latest of bias current, output CM and X CM to settle | 91 s |
+| startup | settle_us | command (`benches/settle.tcl startup.sp`): the offset bench at codes 16 and 20 for 15 µs, then the start-up deck at the code that nulls the offset; every supply ramps from 0 in 10 µs with no .ic; latest of supply current (2%), output CM and X CM (10 mV) and held differential output (2 mV) to settle | to be timed |
+| pd | pd_supply_na, settle_us | command (`benches/settle.tcl pd.sp`): as startup, on a pinned start with PD high from 4 µs to 24 µs; supply current from 14 µs to 24 µs, settling timed from PD falling | to be timed |
 | psrr | psrr_db | 100 mVpp 100 kHz on VDD, tone amplitude at the replica over 40 to 140 µs, 8 mismatch samples | 133 to 181 s a sample |
 | noise | noise_uvrms | command: .noise in both frozen phases, pumped to the input, plus weighted kT/C and the OTA's noise sampled on X (an estimate) | 3 s |
 | offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 12 to 16 s a sample at 15 µs |
