@@ -10,4 +10,7 @@
 + v(xdut.cmc)={cmc_start} v(xdut.cml)={cml_start} v(xdut.o1a)={o1_start} v(xdut.o1b)={o1_start}
 * The hold timer starts full and both missing-clock nodes charged. In the operating point the clock stands still,
 * so the missing-clock detector would otherwise empty the timer and the run would begin with a 20 us hold.
+* The two hold latches start released. CLK stands high in the operating point, so they are opaque and find a state
+* of their own: the RDY latch came up holding, and the first microsecond ran in HOLD.
 .ic v(xdut.xbias.tim)={vdd} v(xdut.xclk.miss_h)={vdd} v(xdut.xclk.miss_l)={vdd}
+.ic v(xdut.xclk.released)={vdd} v(xdut.xclk.holding)=0 v(xdut.xclk.parking)=0 v(xdut.xclk.unparked)={vdd}

@@ -19,10 +19,13 @@ if {![llength $argv]} {
 set deck [lindex $argv 0]
 set folder $::env(SIGNOFF_DIR)
 
-# offset at two codes, over the trim search's 15 us
+# offset at two codes, over the trim search's 15 us, fitted from cycle 7: away from 27 C and 1.8 V the pinned nodes
+# take five cycles or more to release. The fit from cycle 3 left 131 uV rms on mismatch sample 1 at ss_cold against
+# the offset bench's 50 uV, and the fit from cycle 6 left 64 and 104 uV on samples 4 and 6 at ff_hot, where the step
+# from cycle 6 to 7 still lay 0.35 mV off the recursion.
 set codes {16 20}
 foreach code $codes {
-    bench::run_spice offset_$code [bench::deck offset.sp [dict create code $code stop 15u]]
+    bench::run_spice offset_$code [bench::deck offset.sp [dict create code $code stop 15u fit_from 7]]
     set text [bench::run_post offset.tcl [file join $folder offset_$code]]
     dict set offsets $code [measure::logged $text offset_mv "the offset run at code $code"]
 }

@@ -115,6 +115,10 @@ the drivers, the first-stage loads and the output sinks off at their gates. The 
 filter sits in PARK with X, S, Y and the outputs on VCM and no charge on X or Cint. IBIAS may stay driven.
 When PD falls the filter restarts as from a supply ramp.
 
+A planted fault (``tests/faults/pd_no_shunt.patch``) ties the shunt's gate to VSS, so IBIAS keeps every mirror
+biased in power-down. In a ``signoff sim`` run of the pd bench at tt on a copy with the patch applied, the
+power-down current read 11.4 uA against the row's 100 nA; sign-off's fault check plants it in every CI run.
+
 PD and TRIM4 to TRIM0 drive CMOS gates and have no pull resistor. They must be driven or tied, because a
 floating pin leaves the mode or the code undefined and can draw crossing current in its input gate.
 

@@ -248,4 +248,4 @@ apart from the project's benches, on the filter of the CI run of 2441027.
      - medium
      - The project's supply budget is 45 uA at tt, inside the specification's 60 uA. CI is budgeted at
        30 minutes on 8 cores, about 165 CPU-minutes.
-     - idd at tt; the README gives each CI run's time
+     - own row idd_budget (at most 45 uA at tt); the README gives each CI run's time

@@ -284,3 +284,23 @@ Start-up at code 16 on mismatch samples
   moves by more than a quarter of the band in 15 cycles, and the start-up and power-down benches run at the
   code that nulls the offset (two 15 us offset runs at codes 16 and 20). On the same 8 samples the held output
   then settles at 20 us to 21 us and the whole start-up at 25 us to 26 us.
+
+make step on a fresh clone
+  The README's first command, ``make step``, stopped at once on a fresh clone: "layout of modisc_ota: there is
+  no file build/layout/modisc_ota.mag". The step and bench targets built only the netlists, while the filter's
+  configuration simulates the drawn OTA, CMFB and array. Both targets now depend on the layouts as well.
+
+Nulling code away from 27 C and 1.8 V
+  The first start-up bench at ss_cold and ff_hot stopped in its offset runs: the recursion fit from cycle 3 left
+  131 uV rms on mismatch sample 1 at ss_cold, and more than 50 uV on the nominal circuit at ff_hot, because away
+  from 27 C and 1.8 V the pinned nodes take five cycles or more to release. Fitted from cycle 6, as the trim
+  bench's drift runs are, samples 4 and 6 at ff_hot still left 64 and 104 uV: the step from cycle 6 to 7 lay
+  0.35 mV off the recursion, while X's common mode, kicked to 0.71 V in the first half cycle, came back towards
+  0.9 V. The settling bench's two 15 us offset runs now fit from cycle 7. The mode-change runs, whose corners are
+  all away from 27 C and 1.8 V, had failed on the same fit for samples 5 and 6 at ss_cold.
+
+Pinned start in HOLD
+  In the pinned benches CLK stands high in the operating point, so the two hold latches are opaque there and
+  find a state of their own. The RDY latch came up holding, and every pinned run spent its first microsecond in
+  HOLD, with X tied through Y to the outputs. The pinned start now sets both latches released, as the timer and
+  the missing-clock nodes already were.
