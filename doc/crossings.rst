@@ -141,3 +141,76 @@ The plan budgets 10 kOhm for a switch at 0.9 V at ss_cold. The switch bench give
 filter's own configuration now holds it as the project row tgate_ron at every corner. Over the signal
 range the resistance peaks at 17.1 kOhm near 0.96 V at ss_cold, where both devices are weak. Gain and
 corner are met at ss_cold with it, so the switch keeps its size.
+
+Start-up and mode changes
+-------------------------
+
+``make modes`` runs ``signoff/crossings/modisc_modes.toml``: the start-up deck (``benches/settle.tcl
+startup.sp``) with a late clock, a late bias current, a supply dip, a PD pulse and a slow supply ramp, at
+ss_cold, ff_hot and ss_cold_rc_low, with the OTA, CMFB and array extracted as in the filter's configuration.
+Each case runs mismatch samples 1 to 7 of the draw that the startup_mismatch row uses; sample 7 has the largest
+offset of that row's 8 (9.5 mV untrimmed at tt, and 10.0, 9.7 and 10.5 mV at these three corners). Each run
+first finds the trim code that nulls its own offset. The figure is the time from the last of supply, CLK,
+IBIAS and PD being good to the supply current (2%), the output and X common modes (10 mV) and the held
+differential output at zero input (2 mV) all settled, limit 50 us:
+
+- clk_late: CLK starts 30 us after the supply is up (at 40 us);
+- ibias_late: IBIAS starts 30 us after the supply is up;
+- dip: VDD falls to 1.2 V in 1 us from 50 us, stays 10 us, and is back at 62 us;
+- pd_pulse: PD is high from 60 us to 65 us;
+- ramp_slow: the supply ramps over 300 us, and VCM and the inputs follow at half of it.
+
+Results
+~~~~~~~
+
+From ``make modes`` on commit f9708b7 with each row's corner list, which the commit after it adds; it
+ran 32 minutes on 8 cores (14511 s user). The run ended SIGNOFF FAIL: ramp_slow gave no value at ff_hot on
+sample 1. Figures in us, least to greatest over samples 1 to 7, and sample 7's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc_low
+   * - clk_late
+     - 18 to 19 (19)
+     - 22 to 23 (22)
+     - 20 to 25 (20)
+   * - ibias_late
+     - 18 (18)
+     - 21 to 22 (22)
+     - 20 (20)
+   * - dip
+     - 15 to 16 (15)
+     - 20 to 21 (20)
+     - 12 to 13 (12)
+   * - pd_pulse
+     - 18 (18)
+     - 22 to 24 (22)
+     - 20 (20)
+   * - ramp_slow
+     - 1 to 8 (8)
+     - 1 to 26 (1); sample 1 not settled by 80 us
+     - 1 to 5 (5)
+
+In every case but the slow ramp the hold runs again in full: for the dip at ss_cold, sample 7, a rerun of its
+deck with the hold's nodes saved shows the timer emptied at 51 us, PARK from 51 us to 77 us, HOLD from 77 us to
+79 us, and the held output within 0.1 mV of its final value from 77 us on.
+
+The slow ramp at ff_hot misses on sample 1. Its deck, rerun to 500 us with the hold's nodes saved, settles the
+held output within 2 mV of its final value 82 us after the ramp ends, against 50 us, while the supply current
+and both common modes settle at once. The run shows why. In this deck VCM follows half the supply, and the dip
+detector compares VDD with VCM plus a low threshold, so at 100 C it lets the timer run from about 0.85 V. The
+hold ends near 1.0 V, where the OTA does not yet hold the outputs' common mode, and the state takes up about
+27 mV by 1.25 V, which then decays with the filter's own 80 us time constant (7.0 mV when the ramp ends at
+300 us). At ss_cold and ss_cold_rc_low the detector trips near 1.5 V, so the hold outlasts the part of the ramp
+where the OTA fails. Sample 3 at ff_hot took 26 us for the same reason.
+
+The mend is a supply-good condition that follows what the OTA needs rather than one threshold: for example a
+replica of the input pair and its tail on VCM, which keeps the timer empty while the tail would leave
+saturation. A single device threshold can't do it: in this run the outputs' common mode holds VCM only from
+about 1.4 V at ff and 100 C, so the trip must lie above that there and below 1.62 V at ss and 0 C, while the
+sweeps of the dip detector (doc/failures.rst) moved its trip by about 0.37 V between those corners. It is not built yet, and the case stands
+in signoff/pending.
