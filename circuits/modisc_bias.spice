@@ -138,10 +138,11 @@ xrearm_miss tim MISS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 xrearm_dip tim dip VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply dip
-* A low-threshold PMOS with its gate on VCM outdrives the 90 nA sink only while VDD stands a threshold above VCM.
-* The trip follows the transistors' thresholds, about 1.38 V at tt, 1.52 V at ss and 0 C and 1.15 V at ff and
-* 100 C, which is where the OTA stops working.
-xdip_sense vok VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A low-threshold PMOS with its gate on VCM outdrives the sink only while VDD stands a threshold above VCM.
+* The trip follows the transistors' thresholds: a DC sweep of this pair alone with VCM at 0.9 V puts it at 1.29 V
+* at tt, 1.43 V at ss and 0 C and 1.07 V at ff and 100 C. At ss and 0 C it must stay well below 1.62 V less the
+* supply's ripple; 0.42 um by 2 um tripped at 1.59 V there, and a 50 mV tone on VDD emptied the timer each cycle.
+xdip_sense vok VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdip_sink vok VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdip_n dip vok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, vok moves slowly
 xdip_p dip vok VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
