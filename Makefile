@@ -87,8 +87,16 @@ model-test:
 	done; \
 	exit $$status
 
+# The configurations run side by side, since the filter's planted faults leave most cores idle; each one's output
+# is printed once all have ended.
 test: netlists layout measure-test trim-test model-test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/test; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/test/$$name.status; \
+		{ signoff run $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status; } & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/test/$$name.log; \
+		if [ "$$(cat build/test/$$name.status 2>/dev/null)" != 0 ]; then echo "make test: $$config failed"; status=1; fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec
