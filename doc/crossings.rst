@@ -163,9 +163,10 @@ differential output at zero input (2 mV) all settled, limit 50 us:
 Results
 ~~~~~~~
 
-From ``make modes`` on commit f9708b7 with each row's corner list, which the commit after it adds; it
-ran 32 minutes on 8 cores (14511 s user). The run ended SIGNOFF FAIL: ramp_slow gave no value at ff_hot on
-sample 1. Figures in us, least to greatest over samples 1 to 7, and sample 7's:
+From ``make modes`` on commit a8a303c, after the dip detector was made smaller so that the psrr row's supply
+tone no longer trips it at ss_cold (doc/failures.rst). It ran 36 minutes on 8 cores (15928 s user) and ended
+SIGNOFF FAIL: dip gave no value at ff_hot on all 7 samples, and ramp_slow none on sample 1 at ff_hot and sample 6
+at ss_cold_rc_low. Figures in us, least to greatest over samples 1 to 7, and sample 7's:
 
 .. list-table::
    :header-rows: 1
@@ -183,34 +184,43 @@ sample 1. Figures in us, least to greatest over samples 1 to 7, and sample 7's:
      - 21 to 22 (22)
      - 20 (20)
    * - dip
-     - 15 to 16 (15)
-     - 20 to 21 (20)
-     - 12 to 13 (12)
+     - 14 to 15 (15)
+     - no value on any sample; 161 on sample 1 rerun to 360 us
+     - 11 to 12 (12)
    * - pd_pulse
      - 18 (18)
      - 22 to 24 (22)
      - 20 (20)
    * - ramp_slow
-     - 1 to 8 (8)
-     - 1 to 26 (1); sample 1 not settled by 80 us
-     - 1 to 5 (5)
+     - 1 to 14 (1)
+     - 1 to 26 (1); no value on sample 1
+     - 1 (1); no value on sample 6
 
-In every case but the slow ramp the hold runs again in full: for the dip at ss_cold, sample 7, a rerun of its
+The earlier run, on commit f9708b7 with the larger detector, gave the same figures to within 1 us for the late
+clock, the late bias current and the PD pulse, 12 to 21 us for the dip at the three corners, and the same miss
+on the slow ramp at ff_hot sample 1; its detector tripped on the psrr row's tone at ss_cold, so it was changed.
+
+Where the hold runs again, it runs in full: for the dip at ss_cold, sample 7, in the earlier run, a rerun of its
 deck with the hold's nodes saved shows the timer emptied at 51 us, PARK from 51 us to 77 us, HOLD from 77 us to
 79 us, and the held output within 0.1 mV of its final value from 77 us on.
 
-The slow ramp at ff_hot misses on sample 1. Its deck, rerun to 500 us with the hold's nodes saved, settles the
-held output within 2 mV of its final value 82 us after the ramp ends, against 50 us, while the supply current
-and both common modes settle at once. The run shows why. In this deck VCM follows half the supply, and the dip
-detector compares VDD with VCM plus a low threshold, so at 100 C it lets the timer run from about 0.85 V. The
-hold ends near 1.0 V, where the OTA does not yet hold the outputs' common mode, and the state takes up about
-27 mV by 1.25 V, which then decays with the filter's own 80 us time constant (7.0 mV when the ramp ends at
-300 us). At ss_cold and ss_cold_rc_low the detector trips near 1.5 V, so the hold outlasts the part of the ramp
-where the OTA fails. Sample 3 at ff_hot took 26 us for the same reason.
+The dip at ff_hot misses on every sample. The detector trips near 1.07 V at ff and 100 C, so a dip to 1.2 V does
+not re-arm the hold. In sample 1's deck, rerun to 360 us with the hold's nodes saved, the timer follows VDD down
+to 1.2 V and back, PARK and HOLD stay low, the held output comes out of the dip at about 18 mV, and it settles
+within 2 mV of its final value 161 us after the supply is back, against 50 us, while the supply current and both
+common modes settle within 7 us. The earlier detector re-armed at 1.2 V there, but tripped at ss_cold on the
+psrr row's 50 mV tone on 1.62 V, and the specification's row comes first.
 
-The mend is a supply-good condition that follows what the OTA needs rather than one threshold: for example a
-replica of the input pair and its tail on VCM, which keeps the timer empty while the tail would leave
-saturation. A single device threshold can't do it: in this run the outputs' common mode holds VCM only from
-about 1.4 V at ff and 100 C, so the trip must lie above that there and below 1.62 V at ss and 0 C, while the
-sweeps of the dip detector (doc/failures.rst) moved its trip by about 0.37 V between those corners. It is not built yet, and the case stands
+The slow ramp misses on two samples. At ff_hot, sample 1's held output ends the run 2.42 mV from zero and still
+moving; in the earlier run the same sample's deck, rerun to 500 us, settled 82 us after the ramp. At
+ss_cold_rc_low, sample 6 ends at 1.92 mV and still moving. The cause is the same in both. In this deck VCM follows
+half the supply, and the dip detector compares VDD with VCM plus a low threshold, so the timer runs from well
+below 1 V and the hold ends before the OTA holds the outputs' common mode; in sample 6 at ss_cold_rc_low the
+held output reaches 104 mV at 220 us, and the state then decays with the filter's own 80 us time constant.
+
+Both misses need a supply-good condition that follows what the OTA needs, and not one threshold: a comparator
+of VDD against VCM, whose trip is set by a ratio, for the dip, and for the ramp a replica of the input pair and
+its tail on VCM that keeps the timer empty while the tail would leave saturation. A single device threshold
+can't serve: it must lie above 1.2 V at ff and 100 C and below about 1.5 V at ss and 0 C, where a 50 mV tone
+rides on 1.62 V, while it moves by about 0.36 V between those corners. Neither is built yet; both cases stand
 in signoff/pending.

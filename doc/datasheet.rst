@@ -81,9 +81,9 @@ the ADC must ignore.
    "Output updated", "start of phase 2 (CLK falling), held to the end of phase 2"
    "ADC sample", "on SMP falling, at least 2 ns before phase 1"
    "Start-up hold", "PARK until about 20 us after the supply starts, then HOLD for about 4 us"
-   "Settled after a supply ramp", "26 us at worst (rows startup and startup_mismatch, limit 50 us)"
-   "Power-down current", "about 3 nA at tt with CLK running (row pd_supply, limit 100 nA)"
-   "Wake-up from PD falling", "about 20 us (row pd_wake, limit 50 us)"
+   "Settled after a supply ramp", "27 us at worst (rows startup and startup_mismatch, limit 50 us)"
+   "Power-down current", "2.67 nA at tt with CLK running (row pd_supply, limit 100 nA); 1.47 nA at ss_cold and 358 nA at ff_hot, where the limit does not apply"
+   "Wake-up from PD falling", "18 to 22 us (row pd_wake, limit 50 us)"
 
 Start-up hold
 ~~~~~~~~~~~~~
@@ -103,8 +103,17 @@ millivolt of its final output.
 
 The timer is emptied, and the hold starts again, by PD, by a clock that stands still at either level for
 about 4 us, and by a supply dip. The dip detector is a low-threshold PMOS with its gate on VCM against a
-90 nA sink, so it trips where VDD stands about a threshold above VCM: near 1.4 V at tt, 1.5 V at ss and 0 C
-and 1.15 V at ff and 100 C, which follows the supply at which the OTA itself stops working.
+sink on VBN, so it trips where VDD stands about a threshold above VCM: near 1.29 V at tt, 1.43 V at ss and 0 C
+and 1.07 V at ff and 100 C in a DC sweep of the detector alone. At ss and 0 C that keeps it clear of a 50 mV
+tone on the lowest supply (row psrr); at ff and 100 C a dip to 1.2 V then does not re-arm the hold.
+
+Where VCM follows half the supply while it ramps, the detector trips at about twice its threshold, well below
+1 V, and the hold can end before the OTA holds the outputs' common mode. After a 300 us ramp one of seven
+mismatch samples at ff_hot, and one at ss_cold_rc_low, had not settled their held output 80 us after the ramp.
+After a dip to 1.2 V at ff_hot, which does not trip the detector, the held output settled 161 us after the
+supply was back on one sample. The 10 us ramp of the startup row ends before the timer does, and settles within
+27 us at every corner. A VCM that is already up when the supply ramps was not run. Both cases are open
+(doc/crossings.rst).
 
 Power-down
 ~~~~~~~~~~
@@ -143,32 +152,36 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Unit", "Source"
 
-   "corner_hz", "1800 to 2200", "2014.8", "2014.3", "2016.2", "Hz", "transistors, OTA, CMFB and array extracted"
-   "tau_match", "-2 to 2", "-0.63553", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
-   "gain", "0.98 to 1.02", "0.99961", "0.99771", "1.0011", "V/V", "transistors, OTA, CMFB and array extracted"
-   "idd", "at most 60", "38.91", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi1", "at least 55", "83.427", "80.318", "77.213", "deg", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi2", "at least 55", "64.82", "68.618", "57.808", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi1", "at least 45", "94.764", "94.824", "94.882", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi2", "at least 45", "96.332", "96.691", "96.008", "deg", "transistors, OTA, CMFB and array extracted"
-   "startup", "at most 50", "25", "25", "26", "us", "transistors, OTA, CMFB and array extracted"
-   "psrr", "at least 40", "65.732 to 89.436 (8 samples)", "60.57 to 69.711 (8 samples)", "63.665 to 92.128 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
-   "offset_trimmed", "-1.5 to 1.5", "-0.83514 to 0.75498 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "offset_untrimmed", "reported", "σ 5.215 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
-   "offset_drift", "reported", "—", "-0.32693 to 1.3651 (4 samples)", "-2.1713 to -0.022322 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
-   "noise", "at most 200", "125.26", "117.98", "142.44", "uVrms", "transistors, OTA, CMFB and array extracted"
-   "model_agreement", "-3 to 3", "-0.74917", "-0.6936", "-0.80973", "%", "model against the transistors"
-   "corner_hz_tight", "1900 to 2100", "2014.8", "2014.3", "2016.2", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
-   "sndr", "at least 66", "63.725", "64.245", "62.608", "dB", "model (stretch)"
-   "adc_sample_lead", "at least 2", "10.146", "17.86", "9.1129", "ns", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi2_mismatch", "at least 55", "63.99 to 65.211 (8 samples)", "66.424 to 69.845 (8 samples)", "57.089 to 58.216 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi1_mismatch", "at least 45", "94.745 to 94.824 (8 samples)", "94.798 to 94.901 (8 samples)", "94.863 to 94.933 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi2_mismatch", "at least 45", "96.285 to 96.448 (8 samples)", "96.62 to 96.852 (8 samples)", "95.974 to 96.094 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "ota_current_mismatch", "16 to 55", "33.57 to 35.268 (8 samples)", "34.17 to 35.998 (8 samples)", "32.647 to 34.083 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
+   "corner_hz", "1800 to 2200", "2014.7", "2014.2", "2017.6", "Hz", "transistors, OTA, CMFB and array extracted"
+   "tau_match", "-2 to 2", "-0.63054", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
+   "gain", "0.98 to 1.02", "0.99963", "0.99773", "1.0009", "V/V", "transistors, OTA, CMFB and array extracted"
+   "idd", "at most 60", "39.249", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi1", "at least 55", "83.576", "80.181", "77.543", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2", "at least 55", "65.137", "69.084", "58.379", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1", "at least 45", "94.751", "94.806", "94.86", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2", "at least 45", "96.293", "96.645", "95.949", "deg", "transistors, OTA, CMFB and array extracted"
+   "startup", "at most 50", "25", "25", "27", "us", "transistors, OTA, CMFB and array extracted"
+   "psrr", "at least 40", "71.486 to 81.805 (8 samples)", "62.922 to 88.542 (8 samples)", "64.323 to 82.144 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
+   "offset_trimmed", "-1.5 to 1.5", "-0.78805 to 0.93459 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "offset_untrimmed", "reported", "σ 5.014 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "offset_drift", "reported", "—", "-0.66497 to 0.69409 (4 samples)", "-1.5406 to 1.2112 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "noise", "at most 200", "125.25", "118", "142.31", "uVrms", "transistors, OTA, CMFB and array extracted"
+   "model_agreement", "-3 to 3", "-0.75426", "-0.67964", "-0.83244", "%", "model against the transistors"
+   "corner_hz_tight", "1900 to 2100", "2014.7", "2014.2", "2017.6", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
+   "sndr", "at least 66", "63.725", "64.243", "62.616", "dB", "model (stretch)"
+   "adc_sample_lead", "at least 2", "10.369", "18.132", "9.6054", "ns", "transistors, OTA, CMFB and array extracted"
+   "idd_budget", "at most 45", "39.249", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "startup_mismatch", "at most 50", "25 to 26 (8 samples)", "—", "—", "us", "transistors, OTA, CMFB and array extracted"
+   "pd_supply", "at most 100", "2.6706", "—", "—", "nA", "transistors, OTA, CMFB and array extracted"
+   "pd_wake", "at most 50", "19", "18", "22", "us", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2_mismatch", "at least 55", "64.618 to 66.546 (8 samples)", "67.823 to 70.827 (8 samples)", "57.901 to 59.657 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1_mismatch", "at least 45", "94.696 to 94.794 (8 samples)", "94.748 to 94.862 (8 samples)", "94.816 to 94.897 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2_mismatch", "at least 45", "96.177 to 96.379 (8 samples)", "96.499 to 96.738 (8 samples)", "95.855 to 96.013 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_current_mismatch", "16 to 55", "34.796 to 36.876 (8 samples)", "35.533 to 37.786 (8 samples)", "33.945 to 35.696 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
    "tgate_ron", "at most 10", "0.43007", "8.3693", "0.2338", "kohm", "transistors, OTA, CMFB and array extracted"
-   "trim_lsb", "1.9 to 2.1", "2.0632", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "trim_range_sigma", "at most 7.5", "σ 4.601 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "corner_hz (modisc_schematic)", "1800 to 2200", "2021.2", "2020.6", "2025.4", "Hz", "schematic"
+   "trim_lsb", "1.9 to 2.1", "2.0629", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "trim_range_sigma", "at most 7.5", "σ 4.439 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "corner_hz (modisc_schematic)", "1800 to 2200", "2021.3", "2019.8", "2024.5", "Hz", "schematic"
    "ota_pm_unity (modisc_ota)", "at least 45", "63.128", "49.339", "67.212", "deg", "extracted layout"
    "cmfb_shift (modisc_cmfb)", "-10 to 10", "1.9614", "1.5896", "2.4841", "mV", "extracted layout"
    "x_net_coupling (modisc_caparray)", "at most 0.2", "0", "0", "0", "fF", "extracted layout"
@@ -215,20 +228,20 @@ step bench's own fit. model_agreement is the difference between the two corners.
    :header: "Parameter or figure", "Name", "tt", "ss_cold", "ff_hot", "Unit"
 
    "a from the capacitors", "capacitor_a", "0.0125", "0.0125", "0.0125", ""
-   "OTA DC gain, phase-2 load", "ota_gain", "14658", "11423", "14685", "V/V"
-   "X's own capacitance", "x_parasitic_ff", "512.94", "472.33", "557.84", "fF"
-   "phase-2 settling error", "settling_error", "1.0653e-05", "2.5309e-07", "-1.242e-06", ""
-   "offset at code 16, input-referred", "offset_mv", "0.030948", "0.14077", "-0.20412", "mV"
-   "state noise per cycle", "state_noise_uv", "24.762", "23.323", "28.159", "uV"
-   "virtual-ground error, square term", "vx_square", "5.1822e-11", "8.3168e-12", "3.7904e-11", "1/V"
-   "virtual-ground error, cube term", "vx_cube", "4.0468e-06", "6.4378e-06", "4.1894e-06", "1/V^2"
+   "OTA DC gain, phase-2 load", "ota_gain", "14653", "11384", "14726", "V/V"
+   "X's own capacitance", "x_parasitic_ff", "519.35", "478.62", "564.47", "fF"
+   "phase-2 settling error", "settling_error", "1.0611e-05", "1.2127e-06", "2.1261e-06", ""
+   "offset at code 16, input-referred", "offset_mv", "0.030709", "0.13894", "-0.21098", "mV"
+   "state noise per cycle", "state_noise_uv", "24.761", "23.327", "28.134", "uV"
+   "virtual-ground error, square term", "vx_square", "1.3067e-10", "3.1093e-12", "7.6605e-11", "1/V"
+   "virtual-ground error, cube term", "vx_cube", "4.0608e-06", "6.5107e-06", "4.1262e-06", "1/V^2"
    "model's a with the OTA's gain", "model_a", "0.012509", "0.012511", "0.01251", ""
-   "model's DC gain", "model_gain", "0.99927", "0.99912", "0.99922", "V/V"
+   "model's DC gain", "model_gain", "0.99926", "0.99911", "0.99921", "V/V"
    "model's step corner", "model_corner_hz", "1999.7", "2000.2", "1999.3", "Hz"
-   "transistors' step corner", "transistor_corner_hz", "2014.8", "2014.2", "2015.6", "Hz"
-   "model against transistors", "corner_error_pct", "-0.74917", "-0.6936", "-0.80973", "%"
-   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "63.725", "64.245", "62.608", "dB"
-   "SNR", "snr_db", "63.725", "64.245", "62.608", "dB"
+   "transistors' step corner", "transistor_corner_hz", "2014.9", "2013.9", "2016.1", "Hz"
+   "model against transistors", "corner_error_pct", "-0.75426", "-0.67964", "-0.83244", "%"
+   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "63.725", "64.243", "62.616", "dB"
+   "SNR", "snr_db", "63.725", "64.243", "62.616", "dB"
    "harmonics in the band", "harmonics_uvrms", "0", "0", "0", "uVrms"
 
 .. end of model
@@ -352,7 +365,8 @@ together as one core. The pictures come from ``scripts/plots.tcl`` through KLayo
 Results
 -------
 
-The figures, the model's table and the plots come from ``.ci/run`` on a clean clone of commit ddc156d on
-2026-12-25 (started 16:14 UTC), which ended SIGNOFF PASS on every configuration, with the planted faults
-caught: the split-phase fault moved the model's agreement to between -84.5% and -18.8%. The next runs, of
-commits 3b66774 and c676020, gave the same figures, and the tables were typed out again from the last. The crossings come from ``make crossings`` on commit a4dae5e.
+The figures and the model's table come from ``.ci/run`` on a clean clone of commit a8a303c (started
+2026-12-25 23:40 UTC), which ended SIGNOFF PASS on every configuration, with the planted faults caught: the
+split-phase fault moved the model's agreement to between -84.5% and -22.3%, and the power-down fault read
+11.4 uA. The plots come from the earlier run of commit ddc156d, before the start-up hold and power-down, and
+were not drawn again. The crossings come from ``make crossings`` on commit a4dae5e.

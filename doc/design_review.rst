@@ -230,10 +230,10 @@ apart from the project's benches, on the filter of the CI run of 2441027.
      - high
      - Three long-channel devices empty the timer: one on PD, one on a missing-clock detector in the
        clock generator (each clock level recharges a node that a VBN sink drains in about 4 us), and
-       one on a supply-dip detector (a low-threshold PMOS with its gate on VCM against a 90 nA sink,
-       which trips near 1.4 V at tt).
+       one on a supply-dip detector (a low-threshold PMOS with its gate on VCM against a sink on VBN,
+       which trips near 1.29 V at tt and 1.43 V at ss and 0 C, low enough to pass the psrr row's tone).
      - make modes (outside CI): late clock, late bias current, dip, PD pulse and slow ramp, recorded in
-       doc/crossings.rst
+       doc/crossings.rst; the dip at ff_hot and the slow ramp miss and stand in signoff/pending
    * - R16
      - Holding the early phases did not stop the clock generator, whose latch, delays and drivers
        keep about 0.6 pF toggling at 1 MHz, about 1 uA.

@@ -304,3 +304,17 @@ Pinned start in HOLD
   find a state of their own. The RDY latch came up holding, and every pinned run spent its first microsecond in
   HOLD, with X tied through Y to the outputs. The pinned start now sets both latches released, as the timer and
   the missing-clock nodes already were.
+
+Dip detector tripped by the supply tone at ss_cold
+  The first CI run with the hold (clean clone of commit 0ec9ac8) failed the psrr row at ss_cold on all 8 mismatch
+  samples, 10.4 dB to 35.0 dB against 40 dB, while tt and ff_hot read 62 dB and more. A rerun of sample 7's deck
+  with the hold's nodes saved showed the dip detector tripping each time the 50 mV tone took VDD below about
+  1.60 V, so the timer was emptied every 10 us and the filter spent most of the run in PARK. A DC sweep of the
+  detector alone with VCM at 0.9 V and its own VBN-biased sink put the 0.42 um by 2 um PMOS's trip at 1.59 V at
+  ss and 0 C, not the 0.1 V below 1.62 V that the note above expected. The PMOS is now 1 um by 1 um, which the
+  same sweep puts at 1.43 V at ss and 0 C, 1.29 V at tt and 1.07 V at ff and 100 C. On the same 8 samples at
+  ss_cold the psrr bench then read 62.9 dB to 88.6 dB. The price is the dip case of the mode-change runs at
+  ff_hot: 1.2 V lies above the detector's trip there, and on sample 1 the held output came out of the dip at
+  about 18 mV with no hold and decayed with the filter's 80 us time constant. A single threshold can't serve both: it must lie below about
+  1.5 V at ss and 0 C with the tone, and above 1.2 V at ff and 100 C, while it moves by about 0.36 V between those
+  corners. A comparator of VDD against VCM, whose trip is set by a ratio rather than a threshold, is the mend.
