@@ -315,6 +315,7 @@ Dip detector tripped by the supply tone at ss_cold
   same sweep puts at 1.43 V at ss and 0 C, 1.29 V at tt and 1.07 V at ff and 100 C. On the same 8 samples at
   ss_cold the psrr bench then read 62.9 dB to 88.6 dB. The price is the dip case of the mode-change runs at
   ff_hot: 1.2 V lies above the detector's trip there, and on sample 1 the held output came out of the dip at
-  about 18 mV with no hold and decayed with the filter's 80 us time constant. A single threshold can't serve both: it must lie below about
-  1.5 V at ss and 0 C with the tone, and above 1.2 V at ff and 100 C, while it moves by about 0.36 V between those
-  corners. A comparator of VDD against VCM, whose trip is set by a ratio rather than a threshold, is the mend.
+  about 18 mV with no hold and decayed with the filter's 80 us time constant. A single threshold can't serve
+  both: it must lie below about 1.5 V at ss and 0 C with the tone, and above 1.2 V at ff and 100 C, while it
+  moves by about 0.36 V between those corners. A comparator of VDD against VCM, whose trip is set by a ratio
+  rather than a threshold, is the mend.

@@ -173,7 +173,9 @@ from the run of commit ddc156d. The results table above comes from the run of co
 planted faults leave most cores idle for their last 9 minutes. The run before it, of commit 4bf5c43, ran them one
 after another and took 32 minutes 57 seconds and 165 CPU-minutes; the psrr window and the start-up and power-down
 decks were then shortened, each shown on that run's records to move its figure by less than a tenth of its
-margin (comments in the decks).
+margin (comments in the decks). The last run, of commit b180fda, which changes only documents and
+`signoff/pending`, also ended SIGNOFF PASS on every configuration and took 28 minutes 49 seconds and 165
+CPU-minutes (9756 s user, 119 s system), at the edge of that budget.
 
 The supply current at tt is 39.25 µA in that run, inside the specification's 60 µA and the project's own budget
 of 45 µA (row idd_budget). With PD high it is 2.67 nA at tt (row pd_supply, at most 100 nA).
