@@ -33,14 +33,16 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends modisc_clkgen_nor
 
-* level latch, transparent while en is high (enb its complement)
-.subckt modisc_clkgen_latch d en enb q qb vdd vss
-xpass_n d en node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpass_p d enb node vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqb node qb vdd vss modisc_clkgen_inv
-xq qb q vdd vss modisc_clkgen_inv
-xkeep_n q enb node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeep_p q en node vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* level latch, transparent while en is high
+* Static gates drive every node at every level of en, and with d steady only the gated NAND that d enables moves.
+* The pass-gate latch that this replaces left its storage node between two switching transmission gates at each
+* enable edge, and one 10 ns simulator step there flipped it with its input steady.
+.subckt modisc_clkgen_latch d en q qb vdd vss
+xdb d db vdd vss modisc_clkgen_inv
+xset d en setb vdd vss modisc_clkgen_nand
+xreset db en resetb vdd vss modisc_clkgen_nand
+xq setb qb q vdd vss modisc_clkgen_nand
+xqb resetb q qb vdd vss modisc_clkgen_nand
 .ends modisc_clkgen_latch
 
 * pass gate held on
@@ -104,8 +106,8 @@ xd2 m2d d2n VDD VSS modisc_clkgen_inv
 * unity feedback through Y with Cint shorted (HOLD), then releases. Both are taken only in phase 2, so each step
 * starts and ends there and phase 1 always begins at its own edge. The delayed phases run on, because the CMFB
 * refreshes from them.
-xsync_rdy RDY e2 m2e released holding VDD VSS modisc_clkgen_latch
-xsync_park PARK e2 m2e parking unparked VDD VSS modisc_clkgen_latch
+xsync_rdy RDY e2 released holding VDD VSS modisc_clkgen_latch
+xsync_park PARK e2 parking unparked VDD VSS modisc_clkgen_latch
 xe1ready m1e holding e1ready VDD VSS modisc_clkgen_nor
 xe1held e1ready parking e1heldb VDD VSS modisc_clkgen_nor
 xe2held m2e released e2held VDD VSS modisc_clkgen_nand
