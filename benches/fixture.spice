@@ -3,7 +3,9 @@
 .include ../circuits/modisc.spice
 
 * The deck supplies vdd, which feeds only the IP, so i(vdd) is the filter's own current. Bench parts use vddb.
-rcm vcmsrc vcm 100
+* VCM through vcm_ohms from the deck's vcmsrc
+.param vcm_ohms=100
+rcm vcmsrc vcm {vcm_ohms}
 ibias vddb ibias 2u
 
 * clock from a bench inverter with real edges, CLK high in the first half of each microsecond and held high

@@ -10,12 +10,12 @@ vsign sign 0 0.9
 
 * PD high from 4 us to 24 us with CLK and IBIAS running; wake-up is timed from PD falling
 .param code=16
-.param pd_rise=4u pd_fall=24u settle_from=24u stop=64u
+.param pd_rise=4u pd_fall=24u settle_from=24u stop=64u tmax=10n
 .save v(repp) v(repn) v(xdut.xp) v(xdut.xn) i(vdd)
 * KLU gives the same solution as the default sparse solver in about a fifth less time
 .options klu
 * stop: the 3 records of a CI run read to 64 us in place of 94 us gave the same settling figures
-.tran 10n {stop}
+.tran 10n {stop} 0 {tmax}
 
 * supply current in power-down, from 10 us after PD rises
 .meas tran pd_charge integ i(vdd) from={pd_rise + 10u} to={pd_fall}

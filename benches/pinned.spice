@@ -3,10 +3,12 @@
 * CMC 0.66 V, and CML and the first-stage outputs 1.12 V and 1.055 V below VDD. CML and O1 follow VDD because the
 * loads' current is steep in CML, and fixed values started the offset bench at ff_hot with a 170 mV kick.
 * Leaving O1A and O1B free gave them 1.6 V in the starting operating point, and 5 us of common-mode and
-* differential recovery followed.
-.param cmc_start=0.66 cml_start={vdd - 1.12} o1_start={vdd - 1.055}
+* differential recovery followed. A deck that starts at a DC input sets out_start to it, which charges Cint to the
+* settled state.
+.param cmc_start=0.66 cml_start={vdd - 1.12} o1_start={vdd - 1.055} out_start=0
 .ic v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.xcore.sp)=0.9 v(xdut.xcore.sn)=0.9
-+ v(xdut.xcore.yp)=0.9 v(xdut.xcore.yn)=0.9 v(outp)=0.9 v(outn)=0.9 v(repp)=0.9 v(repn)=0.9
++ v(xdut.xcore.yp)=0.9 v(xdut.xcore.yn)=0.9 v(outp)={0.9 + out_start / 2} v(outn)={0.9 - out_start / 2}
++ v(repp)={0.9 + out_start / 2} v(repn)={0.9 - out_start / 2}
 + v(xdut.cmc)={cmc_start} v(xdut.cml)={cml_start} v(xdut.o1a)={o1_start} v(xdut.o1b)={o1_start}
 * The hold timer starts full and both missing-clock nodes charged. In the operating point the clock stands still,
 * so the missing-clock detector would otherwise empty the timer and the run would begin with a 20 us hold.

@@ -12,11 +12,11 @@ vsign sign 0 0.9
 .param code=16
 * window: the 24 records of a CI run (8 samples at each corner) read over 40 to 100 us in place of 40 to 140 us
 * moved the least figure from 62.44 to 62.92 dB, against a margin of 22 dB
-.param ripple=0.05 tone=100k window_from=40u window_to=100u stop=101u tstep=10n
+.param ripple=0.05 tone=100k window_from=40u window_to=100u stop=101u tstep=10n tmax=10n
 .save v(repp) v(repn)
 * KLU gives the same solution as the default sparse solver in about a fifth less time
 .options klu
-.tran {tstep} {stop}
+.tran {tstep} {stop} 0 {tmax}
 
 .control
 set wr_singlescale

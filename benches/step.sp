@@ -7,7 +7,7 @@ vbench vddb 0 {vdd}
 vcmsrc vcmsrc 0 0.9
 
 .param code=16
-.param step_at=40.2u step_size=0.4 stop=400u tstep=10n
+.param step_at=40.2u step_size=0.4 stop=400u tstep=10n tmax=10n
 
 * differential step of step_size at step_at, common mode held at 0.9 V
 vsigp sigp 0 pwl(0 0.9 {step_at} 0.9 {step_at + 10n} {0.9 + step_size / 2})
@@ -16,7 +16,7 @@ vsign sign 0 pwl(0 0.9 {step_at} 0.9 {step_at + 10n} {0.9 - step_size / 2})
 .save v(repp) v(repn) i(vdd) v(smp) v(xdut.p1e)
 * KLU gives the same solution as the default sparse solver in about a fifth less time
 .options klu
-.tran {tstep} {stop}
+.tran {tstep} {stop} 0 {tmax}
 
 * supply current over whole cycles after the pre-settle
 .meas tran supply_charge integ i(vdd) from=20u to=400u

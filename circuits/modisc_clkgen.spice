@@ -25,6 +25,16 @@ xc slow vss sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 xrecv slow out vdd vss modisc_clkgen_inv wn=0.42 wp=1.2 nlen=1 plen=1
 .ends modisc_clkgen_delay
 
+* three-input NAND
+.subckt modisc_clkgen_nand3 a b c out vdd vss
+xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ tripled for the series stack
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends modisc_clkgen_nand3
+
 * two-input NOR
 .subckt modisc_clkgen_nor a b out vdd vss
 xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -34,13 +44,13 @@ xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4
 .ends modisc_clkgen_nor
 
 * level latch, transparent while en is high
-* Static gates drive every node at every level of en, and with d steady only the gated NAND that d enables moves.
-* The pass-gate latch that this replaces left its storage node between two switching transmission gates at each
-* enable edge, and one 10 ns simulator step there flipped it with its input steady.
+* The set and reset gates also take the opposite output, so once q equals d both stay high and an edge of en moves
+* no node of the latch's state. With set and reset gated by en alone, the simulator took the falling edge of en in
+* one 3 ns step at ff and 100 C, solved the cross-coupled pair afresh and flipped it with d steady.
 .subckt modisc_clkgen_latch d en q qb vdd vss
 xdb d db vdd vss modisc_clkgen_inv
-xset d en setb vdd vss modisc_clkgen_nand
-xreset db en resetb vdd vss modisc_clkgen_nand
+xset d en qb setb vdd vss modisc_clkgen_nand3
+xreset db en q resetb vdd vss modisc_clkgen_nand3
 xq setb qb q vdd vss modisc_clkgen_nand
 xqb resetb q qb vdd vss modisc_clkgen_nand
 .ends modisc_clkgen_latch

@@ -7,9 +7,15 @@ namespace eval bench {
 
 # Deck from a bench of the project: its includes made absolute, the given .param values set in place of the deck's
 # own, and .meas lines dropped where a shorter run leaves their window. Conditions are cards placed after the
-# header, such as a .temp of other than the corner's.
+# header, such as a .temp of other than the corner's. A largest step given to the run (SIGNOFF_TMAX, from signoff sim
+# --at tmax=...) is set in every deck that has a tmax of its own.
 proc bench::deck {bench settings {conditions {}} {drop_measures 0}} {
     variable root
+    set optional {}
+    if {[info exists ::env(SIGNOFF_TMAX)] && ![dict exists $settings tmax]} {
+        dict set settings tmax $::env(SIGNOFF_TMAX)
+        lappend optional tmax
+    }
     set source [file join $root benches $bench]
     set handle [open $source]
     set lines [split [read $handle] \n]
@@ -35,7 +41,7 @@ proc bench::deck {bench settings {conditions {}} {drop_measures 0}} {
         lappend deck $line
     }
     dict for {name value} $settings {
-        if {$name ni $found} {
+        if {$name ni $found && $name ni $optional} {
             error "$source has no .param $name to set"
         }
     }

@@ -479,6 +479,36 @@ test largest-garbled "a value that is not a number fails" -body {
     measure::largest_magnitude {0.001 x}
 } -returnCodes error -match glob -result {*not a number*}
 
+test held-shift-known "a 3 mV step from cycle 5 in a 20 mV record reads 3 mV against the undisturbed run" -body {
+    set times {}
+    set plain {}
+    set stepped {}
+    for {set n 0} {$n <= 400} {incr n} {
+        set time [expr {$n * 25e-9}]
+        lappend times $time
+        lappend plain 0.02
+        lappend stepped [expr {$time >= 5e-6 ? 0.023 : 0.02}]
+    }
+    list [near [measure::held_shift $times $stepped $times $plain 2 8] 0.003 1e-12] \
+        [near [measure::held_shift $times $plain $times $stepped 2 8] -0.003 1e-12] \
+        [near [measure::held_shift $times $stepped $times $plain 2 4] 0.0 1e-12]
+} -result {1 1 1}
+
+test held-shift-worst "the larger of two unequal excursions wins in either order" -body {
+    set times {0 1e-6 2e-6 3e-6 4e-6}
+    set reference {0 0 0 0 0}
+    list [measure::held_shift $times {0 0.001 -0.002 0 0} $times $reference 0 3 1e-6 0] \
+        [measure::held_shift $times {0 -0.002 0.001 0 0} $times $reference 0 3 1e-6 0]
+} -result {-0.002 -0.002}
+
+test held-shift-short "a reference that ends before the last cycle fails" -body {
+    measure::held_shift {0 1e-6 2e-6 3e-6} {0 0 0 0} {0 1e-6} {0 0} 0 2
+} -returnCodes error -match glob -result {*outside the data*}
+
+test held-shift-garbled "a value that is not a number fails" -body {
+    measure::held_shift {0 1e-6 2e-6 3e-6} {0 x 0 0} {0 1e-6 2e-6 3e-6} {0 0 0 0} 0 2 1e-6 0
+} -returnCodes error -match glob -result {*not a number*}
+
 test window-mean "a ramp from 0 to 2 over 2 s has a mean of 1.5 between 1 s and 2 s" -body {
     near [measure::window_mean {0 1 2} {0 1 2} 1 2] 1.5 1e-12
 } -result 1
