@@ -53,12 +53,12 @@ proc pin {name layer x y} {
 
 # kit devices, one generator call for each size
 set sizes {
-    tail {nfet 2.18 1} sink {nfet 1.8 1} pair {nfet 10 2}
-    load {pfet 17 2} repl {pfet 8.8 2} drv {pfet 8 1}
+    tail {nfet_01v8 2.18 1} sink {nfet_01v8 1.8 1} pair {nfet_01v8 10 2}
+    load {pfet_01v8 17 2} repl {pfet_01v8 8.8 2} drv {pfet_01v8_lvt 8 1} rep2 {pfet_01v8_lvt 9.6 1}
 }
 foreach {kind size} $sizes {
     lassign $size type width length
-    set cells($kind) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $width l $length]
+    set cells($kind) [magic::gencell_makecell sky130::sky130_fd_pr__$type w $width l $length]
     set shape($kind) $size
 }
 set rz [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 17]
@@ -97,7 +97,7 @@ proc row {y devices tracks supply} {
     foreach device $devices {
         set top [expr {max($top, [lindex $shape([lindex $device 0]) 1] / 2.0)}]
     }
-    set pmos [expr {[lindex $shape([lindex $devices 0 0]) 0] eq "pfet"}]
+    set pmos [string match pfet* [lindex $shape([lindex $devices 0 0]) 0]]
     set pad [expr {$pmos ? 0.205 : 0.16}]
     set gate_track [expr {$top + ($pmos ? 0.36 : 0.32)}]
     set vias [dict create]
@@ -258,14 +258,14 @@ set load_tracks {VDD 2.4 O1A 1.2 O1B 1.2 VBPL 0 local -1.2}
 set load_extent [row 38.7 [mirror $loads {repl_a repl_b loada loadb} $swap] $load_tracks VDD]
 
 set drive_tracks {VDD 2.4 VOP 1.2 VON 1.2 VREF1 0 local -1.2}
-foreach {y first stack twin} {53.4 1 a b 63.9 4 c d} {
+foreach {y first stack twin} {54.2 1 a b 66.3 4 c d} {
     set devices {}
     foreach k {0 1 2} {
         set nets [expr {$k % 2 ? {VDD VOP} : {VOP VDD}}]
         lappend devices [list drv xdrvp[expr {$first + $k}] {*}$nets top:O1A]
     }
-    lappend devices [list drv xrep2_${stack}2 VDD rep2_${stack}1 bar:VREF1] \
-        [list drv xrep2_${stack}1 rep2_${stack}1 VREF1 bar:VREF1]
+    lappend devices [list rep2 xrep2_${stack}2 VDD rep2_${stack}1 bar:VREF1] \
+        [list rep2 xrep2_${stack}1 rep2_${stack}1 VREF1 bar:VREF1]
     set drive_extent [row $y [mirror $devices [list drvp drvn rep2_$stack rep2_$twin] $swap] $drive_tracks VDD]
 }
 
