@@ -53,7 +53,7 @@ xloadb2 loadb_m CML VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=
 
 * second stage, 12 uA each
 * six fingers near weak inversion for gm, 8 um2 each for matching
-* Low-threshold, so the first stage sits about 0.65 V below VDD at ss and 0 C in place of 1.12 V. With standard
+* Low-threshold, so the first stage sits about 0.68 V below VDD at ss and 0 C in place of 1.12 V. With standard
 * drivers the input pair left saturation near 1.5 V, and the phase-2 loop gain fell to 35 dB at 1.40 V.
 xdrvp1 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrvp2 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -96,9 +96,9 @@ xrepl_a1 VBPL VBPL repl_a1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.5
 xrepl_a2 repl_a1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xrepl_b1 VBPL VBPL repl_b1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xrepl_b2 repl_b1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
-* eight driver-type fingers, two in series, for 4 uA with about 40% of a side's gate area
-* 9.6 um against the drivers' 8 um: the low-threshold driver at a 0.9 V drain carries about 20% more than half a
-* series pair at its own gate voltage, and 8 um fingers put the outputs' common-mode sinks 17 mV above VBN.
+* eight driver-length fingers, two in series, for 4 uA, a third of a side's current
+* 9.6 um against the drivers' 8 um, because drain-induced barrier lowering lets a low-threshold driver at a 0.9 V
+* drain carry 2.4 times an 8 um series pair's current, not 2. With 8 um fingers CMC sat 17 mV above VBN.
 xrep2_a1 VREF1 VREF1 rep2_a1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xrep2_a2 rep2_a1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xrep2_b1 VREF1 VREF1 rep2_b1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
