@@ -97,15 +97,16 @@ xrepl_a2 repl_a1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.55
 xrepl_b1 VBPL VBPL repl_b1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xrepl_b2 repl_b1 VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
 * eight driver-length fingers, two in series, for 4 uA, a third of a side's current
-* 9.6 um against the drivers' 8 um, because drain-induced barrier lowering lets a low-threshold driver at a 0.9 V
-* drain carry 2.4 times an 8 um series pair's current, not 2. With 8 um fingers CMC sat 17 mV above VBN.
-xrep2_a1 VREF1 VREF1 rep2_a1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_a2 rep2_a1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_b1 VREF1 VREF1 rep2_b1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_b2 rep2_b1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_c1 VREF1 VREF1 rep2_c1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_c2 rep2_c1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_d1 VREF1 VREF1 rep2_d1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xrep2_d2 rep2_d1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* 10 um against the drivers' 8 um, because drain-induced barrier lowering lets a low-threshold driver at a 0.9 V
+* drain carry 2.4 times an 8 um series pair's current, not 2. With 8 um fingers CMC sat 17 to 22 mV above VBN, and
+* at 9.6 um X's common mode still drifted by 2.6 mV at the end of the power-down bench at tt.
+xrep2_a1 VREF1 VREF1 rep2_a1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_a2 rep2_a1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_b1 VREF1 VREF1 rep2_b1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_b2 rep2_b1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_c1 VREF1 VREF1 rep2_c1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_c2 rep2_c1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_d1 VREF1 VREF1 rep2_d1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2_d2 rep2_d1 VREF1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends modisc_ota

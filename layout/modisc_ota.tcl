@@ -54,7 +54,7 @@ proc pin {name layer x y} {
 # kit devices, one generator call for each size
 set sizes {
     tail {nfet_01v8 2.18 1} sink {nfet_01v8 1.8 1} pair {nfet_01v8 10 2}
-    load {pfet_01v8 17 2} repl {pfet_01v8 8.8 2} drv {pfet_01v8_lvt 8 1} rep2 {pfet_01v8_lvt 9.6 1}
+    load {pfet_01v8 17 2} repl {pfet_01v8 8.8 2} drv {pfet_01v8_lvt 8 1} rep2 {pfet_01v8_lvt 10 1}
 }
 foreach {kind size} $sizes {
     lassign $size type width length
@@ -258,7 +258,7 @@ set load_tracks {VDD 2.4 O1A 1.2 O1B 1.2 VBPL 0 local -1.2}
 set load_extent [row 38.7 [mirror $loads {repl_a repl_b loada loadb} $swap] $load_tracks VDD]
 
 set drive_tracks {VDD 2.4 VOP 1.2 VON 1.2 VREF1 0 local -1.2}
-foreach {y first stack twin} {54.2 1 a b 66.3 4 c d} {
+foreach {y first stack twin} {54.4 1 a b 66.9 4 c d} {
     set devices {}
     foreach k {0 1 2} {
         set nets [expr {$k % 2 ? {VDD VOP} : {VOP VDD}}]
