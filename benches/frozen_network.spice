@@ -15,7 +15,7 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
 
-xbias ibias vbn vbpl vref1 vbpd rdy park 0 0 vcm vdd 0 modisc_bias
+xbias ibias vbn vbpl vref1 vbpd rdy park 0 0 0 vdd 0 modisc_bias
 * OTA supply through its own meter
 vota vdd vdd_ota 0
 xota xa_ota xb_ota vop von o1a o1b cmc cml_ota vbn vbpl vref1 vdd_ota 0 modisc_ota

@@ -1,7 +1,8 @@
-* MODISC filter: OTA, its switched-capacitor network, bias and clock generator
+* MODISC filter: OTA, its switched-capacitor network, bias, brown-out detector and clock generator
 
 .subckt modisc VDD VSS INP INN OUTP OUTN VCM IBIAS CLK PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SMP SMPB
-xbias IBIAS VBN VBPL VREF1 VBPD RDY PARK PDI MISS VCM VDD VSS modisc_bias
+xbias IBIAS VBN VBPL VREF1 VBPD RDY PARK PDI MISS BAD VDD VSS modisc_bias
+xbrownout VCM VBN PDI PDIB BAD VDD VSS modisc_brownout
 xclk CLK PD RDY PARK VBN P1E P1EB P1D P1DB P2E P2EB P2D P2DB SMP SMPB HOLD HOLDB PDI PDIB MISS VDD VSS
 + modisc_clkgen
 

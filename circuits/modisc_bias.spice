@@ -1,6 +1,6 @@
 * modisc_bias: cascoded NMOS mirrors from the 2 uA bench reference
 
-.subckt modisc_bias IBIAS VBN ISNK1 ISNK2 ISNK3 RDY PARK PD MISS VCM VDD VSS
+.subckt modisc_bias IBIAS VBN ISNK1 ISNK2 ISNK3 RDY PARK PD MISS BAD VDD VSS
 
 * reference
 * cascoded so the unit sits at Vds near 0.3 V like the OTA tail and the sinks
@@ -131,21 +131,11 @@ xpark_on PARK parkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xpark_op PARK parkb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timer re-arm
-* Power-down, a missing clock or a supply dip empties tim. Long channels keep their leakage far below the
-* timer's 70 nA at ff and 100 C.
+* Power-down, a missing clock or the brown-out detector's supply bad empties tim. Long channels keep their
+* leakage far below the timer's 70 nA at ff and 100 C.
 xrearm_pd tim PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrearm_miss tim MISS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrearm_dip tim dip VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* supply dip
-* A low-threshold PMOS with its gate on VCM outdrives the sink only while VDD stands a threshold above VCM.
-* The trip follows the transistors' thresholds: a DC sweep of this pair alone with VCM at 0.9 V puts it at 1.29 V
-* at tt, 1.43 V at ss and 0 C and 1.07 V at ff and 100 C. At ss and 0 C it must stay well below 1.62 V less the
-* supply's ripple; 0.42 um by 2 um tripped at 1.59 V there, and a 50 mV tone on VDD emptied the timer each cycle.
-xdip_sense vok VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdip_sink vok VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdip_n dip vok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, vok moves slowly
-xdip_p dip vok VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.0 ps=3.0
+xrearm_bad tim BAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim reference kick
 * The DAC's gates load ISNK3 with about 12 pF, which 125 nA slews in 80 us, and the first stage's common mode

@@ -21,12 +21,11 @@ about 15 µs PARK holds both early phases on, which puts X, S and Y on VCM while
 4 µs more HOLD opens the S-to-X switch and ties Y to its output, so the OTA settles in unity feedback through
 the phase-2 switches and Cint is emptied. The release then leaves the state at the OTA's own offset. The
 delayed phases keep running through both steps, because the CMFB refreshes from them. The timer is re-armed by
-PD, by a clock that stops at either level for about 4 µs, and by a supply dip below about 1.3 V (the trip
-follows the transistors' thresholds, from about 1.07 V at ff and 100 C to 1.43 V at ss and 0 C, which keeps it
-clear of a 50 mV supply tone at 1.62 V). So a dip to 1.2 V at ff and 100 C does not re-arm the hold, and the
-detector, which compares VDD with VCM, lets the hold end too early in a slow ramp where VCM follows half the
-supply. Both cases miss the 50 µs of the mode-change runs and are listed in `signoff/pending`
-(doc/crossings.rst).
+PD, by a clock that stops at either level for about 4 µs, and by the brown-out detector (modisc_brownout). It
+compares half of VDD with 9/11 of VCM, both taken from poly dividers, so with VCM at 0.9 V it asserts supply bad
+below about 1.47 V and releases it above about 1.53 V at every corner, and holds it asserted down to 0.7 V. A
+copy of one OTA input device on a tail of its own, under two driver fingers, asserts it as well when the tail
+loses its current, so a ramp or a dip that drags VCM along with VDD keeps the filter held until the OTA works.
 
 PD high powers the filter down. The clock generator gates CLK, so the phases park in phase 2 with SMP high, the
 bias block shunts IBIAS to VSS, the outputs are tied to VCM through a switch on each side, and the drivers,
@@ -47,6 +46,7 @@ draws about 3 nA at tt. When PD falls the filter restarts as from a supply ramp 
   X --> modisc_ota --> OUTP/OUTN --> ADC sampling switch (SMP)
         ^ modisc_cmfb (output and first-stage CM)   ^ modisc_trimdac <- TRIM[4:0]
  IBIAS --> modisc_bias --> every bias, RDY/PARK     CLK, PD --> modisc_clkgen --> every switch, SMP/SMPB
+ VDD, VCM --> modisc_brownout --> BAD (re-arms the timer in modisc_bias)
 ```
 
 The OTA is a two-stage Miller amplifier with a 40 µm by 2 µm NMOS input pair. Its first stage has a
@@ -160,6 +160,7 @@ start-up begin from a pinned state near the settled one.
 | offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 12 to 16 s a sample at 15 µs |
 | trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 90 to 108 s at tt, 111 to 130 s with the drift run |
 | model | corner_error_pct, sndr_db and the model's parameters | command: the model's parameters from the capacitors, an AC run and a DC sweep of the OTA in the frozen phase-2 network, a transient of one phase-2 step, the offset bench at code 16 and the noise estimate, then a 240 µs transistor step against the model's step in Icarus, and the model's SNDR over 2^17 cycles | 4 min 34 s, of which 3 min 13 s is the transistor step; 4 min 36 s and 4 min 51 s at ss_cold and ff_hot |
+| brownout | trip_fall_v, trip_rise_v, bad_floor_v | modisc_brownout alone with VCM at 0.9 V and VBN from one bench bias chain at 0.5 µA, VDD from the corner's supply down to 0.7 V and back at 5.5 mV/µs; supply bad counts as asserted above half of VDD | about 1 s |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
