@@ -102,18 +102,30 @@ creeps by the difference with the filter's 80 us time constant. A trimmed part s
 millivolt of its final output.
 
 The timer is emptied, and the hold starts again, by PD, by a clock that stands still at either level for
-about 4 us, and by a supply dip. The dip detector is a low-threshold PMOS with its gate on VCM against a
-sink on VBN, so it trips where VDD stands about a threshold above VCM: near 1.29 V at tt, 1.43 V at ss and 0 C
-and 1.07 V at ff and 100 C in a DC sweep of the detector alone. At ss and 0 C that keeps it clear of a 50 mV
-tone on the lowest supply (row psrr); at ff and 100 C a dip to 1.2 V then does not re-arm the hold.
+about 4 us, and by the brown-out detector's supply-bad output. The detector compares a tap near half of VDD
+with 9/11 of VCM, both from poly dividers, so its trips are ratios of VDD to VCM and don't move with the
+transistors' thresholds. While the supply is bad a switch shortens the VDD divider by 2.6%, which gives the
+hysteresis. With VCM at 0.9 V it trips at the supplies below (benches/brownout.sp, a ramp of 5.5 mV/us, on the
+schematic, nominal sample and 8 mismatch samples).
 
-Where VCM follows half the supply while it ramps, the detector trips at about twice its threshold, well below
-1 V, and the hold can end before the OTA holds the outputs' common mode. After a 300 us ramp one of seven
-mismatch samples at ff_hot, and one at ss_cold_rc_low, had not settled their held output 80 us after the ramp.
-After a dip to 1.2 V at ff_hot, which does not trip the detector, the held output settled 161 us after the
-supply was back on one sample. The 10 us ramp of the startup row ends before the timer does, and settles within
-27 us at every corner. A VCM that is already up when the supply ramps was not run. Both cases are open
-(doc/crossings.rst).
+.. csv-table::
+   :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot"
+
+   "falling trip (V)", "1.42 to 1.52", "1.475 (1.469 to 1.482)", "1.477 (1.471 to 1.484)", "1.469 (1.462 to 1.476)"
+   "rising trip (V)", "at most 1.58", "1.532 (1.525 to 1.539)", "1.533 (1.527 to 1.540)", "1.528 (1.521 to 1.537)"
+   "supply bad held down to (V)", "at most 0.8", "0.7", "0.7", "0.7"
+
+The first figure is the nominal sample's and the range in parentheses that of the 8 samples.
+
+A replica of one OTA input device on a VBN tail of its own, under two driver fingers, sits beside the
+comparator. Its current is compared with three quarters of the tail's, and supply bad is asserted as well
+while it falls short. That covers a ramp or a dip in which VCM follows VDD, where the ratio alone stays good:
+with VCM at half the supply the replica releases at 1.46 V at ss and 0 C, 1.41 V at tt and 1.30 V at ff and
+100 C, and with VCM at 0.9 V it reports headroom down to 1.22 V, 1.17 V and 1.06 V, below the ratio's trip.
+The replica's load device type is set in one line, so it follows the OTA's drivers.
+
+A brown-out therefore restarts the filter as from a supply ramp. The output goes to zero in the hold and then
+follows the input with the filter's own time constant.
 
 Power-down
 ~~~~~~~~~~

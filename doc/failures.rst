@@ -319,3 +319,18 @@ Dip detector tripped by the supply tone at ss_cold
   both: it must lie below about 1.5 V at ss and 0 C with the tone, and above 1.2 V at ff and 100 C, while it
   moves by about 0.36 V between those corners. A comparator of VDD against VCM, whose trip is set by a ratio
   rather than a threshold, is the mend.
+
+Brown-out comparator in power-down
+  The first brown-out detector turned its dividers off at their VSS ends in power-down and pulled the
+  comparator's output low. The pd bench at tt then read 16.3 uA with PD high against 100 nA. With the divider
+  open at the bottom the VDD tap rose to VDD, and the current ran from the low-threshold diode load through
+  both input devices into the pull-down, although the tail was off. The output is now pulled up in
+  power-down, which leaves that path no way to VSS. The detector alone then draws about 50 pA at tt with PD
+  high.
+
+Brown-out trip below the divider ratio
+  The first comparator tripped about 25 mV below the 1.473 V that the dividers' ratio gives, at every corner.
+  About 5 mV of that is the comparator's delay on the bench's 5.5 mV/us ramp, since a ten times slower ramp
+  moved the trip by that much. The rest is systematic offset, because the output inverter's standard PMOS
+  switched with the output near 0.5 V, far below the diode load's level. A low-threshold PMOS there took
+  7 mV back, and a top segment 35 um longer centres the falling trip near 1.47 V.
