@@ -114,10 +114,13 @@ xe2held m2e released e2held VDD VSS modisc_clkgen_nand
 xshort released parking short VDD VSS modisc_clkgen_nor
 
 * output drivers, sized to their tgate loads plus 20 fF
-xout1e e1heldb P1EB P1E VDD VSS modisc_clkgen_pair wns=0.55 wps=1.4 wno=0.64 wpo=1.6
-xout1d d1n P1DB P1D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
-xout2e e2held P2E P2EB VDD VSS modisc_clkgen_pair wns=0.84 wps=2.1 wno=0.64 wpo=1.6
-xout2d d2n P2DB P2D VDD VSS modisc_clkgen_pair wns=1.26 wps=3.2 wno=2 wpo=5
+* The low-threshold switch PMOS takes about 1.5 times the gate charge of the standard one, so the drivers of P1EB,
+* P1DB, P2EB and P2DB are widened to keep their ss and tt edges. HOLDB and SMPB keep their sizes, because there a
+* wider inverter is slowed by the pass gate that drives it and gave no faster edge.
+xout1e e1heldb P1EB P1E VDD VSS modisc_clkgen_pair wns=0.62 wps=1.55 wno=0.64 wpo=1.6
+xout1d d1n P1DB P1D VDD VSS modisc_clkgen_pair wns=1.42 wps=3.6 wno=2 wpo=5
+xout2e e2held P2E P2EB VDD VSS modisc_clkgen_pair wns=0.84 wps=2.1 wno=0.7 wpo=1.75
+xout2d d2n P2DB P2D VDD VSS modisc_clkgen_pair wns=1.42 wps=3.6 wno=2 wpo=5
 xouthold short HOLD HOLDB VDD VSS modisc_clkgen_pair
 
 * ADC sampling copy of phase 2 early, 50 fF load
