@@ -2,8 +2,9 @@
 
 * one finger of the OTA's drivers and VREF1 replica
 * The replica's load must carry the same device type as those, so a change of the drivers' type is made here.
+* 3.3 um carries the replica's 0.33 uA at the VREF1 replica's 10 um per microampere.
 .subckt modisc_brownout_driver d g s b
-xd d g s b sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xd d g s b sky130_fd_pr__pfet_01v8_lvt w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 .ends modisc_brownout_driver
 
 .subckt modisc_brownout VCM VBN PD PDB BAD VDD VSS

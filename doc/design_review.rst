@@ -249,3 +249,74 @@ apart from the project's benches, on the filter of the CI run of 2441027.
      - The project's supply budget is 45 uA at tt, inside the specification's 60 uA. CI is budgeted at
        30 minutes on 8 cores, about 165 CPU-minutes.
      - own row idd_budget (at most 45 uA at tt); the README gives each CI run's time
+
+
+Fifth review
+------------
+
+A review of the hold, power-down and mode changes ran the step, stability and switch benches below the
+specification's lowest supply, on the schematic of commit f9ed40b with only VDD changed. At ss and 0 C the filter
+kept its gain only down to between 1.50 and 1.55 V, the dip detector's trip moved with the transistors' thresholds,
+and one simulator step could flip a hold synchroniser. The rule since is that every supply disturbance either
+re-arms the hold, so that the filter restarts as from a supply ramp, or leaves the held output within 2 mV of its
+value before the disturbance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At ss and 0 C the gain was 1.049 at 1.50 V, and the switch had 29.9 kOhm at VCM at 1.55 V against
+       8.37 kOhm at 1.62 V, as both of its halves neared their thresholds. The OTA's first stage sat a driver's
+       source-gate voltage, about 1.19 V, below VDD over an input-pair source near 0.28 V, and the phase-2 loop
+       gain was 34.8 dB at 1.40 V. The psrr row's tone reaches 1.57 V.
+     - high
+     - FILL_R21_FIX
+     - own rows supply_floor and supply_floor_rearm at every corner (a 10 us dip to 20 mV above the corner's
+       own falling trip, found first on the detector alone); FILL_R21_RUNS
+   * - R22
+     - The dip detector tripped at a transistor threshold, from 1.07 V at ff and 100 C to 1.43 V at ss and
+       0 C, so a dip to 1.2 V re-armed the hold on a slow die and left the held output 18 mV off on a fast one.
+       After a 300 us ramp with VCM at half the supply the timer ran out before the OTA worked.
+     - high
+     - A brown-out detector (modisc_brownout) compares a tap near half of VDD with 9/11 of VCM, both from poly
+       dividers, with 2.6% of hysteresis, so its trip is a ratio of VDD to VCM. A replica of the OTA's tail and
+       first stage holds "supply bad" until the tail has headroom, which covers a ramp or a dip that drags VCM
+       along. Either one re-arms the timer in place of the dip detector. Both are switched off in power-down.
+     - own rows brownout_fall, brownout_rise and brownout_floor at every corner on 8 samples; make modes
+       (dip, dip with VCM, slow ramp, slow ramp with VCM up), recorded in doc/crossings.rst
+   * - R23
+     - Twelve switches have a terminal on VCM, and their PMOS halves put p+ on VCM in an n-well on VDD, so a
+       VCM that is up before VDD forward-biases about 17 um2 of junction.
+     - medium
+     - The datasheet's absolute maximum ratings hold every pin within VDD + 0.3 V. A VCM-first start was run
+       with VCM through 10 kOhm, 19 us before the supply at ff_hot: VCM drew 34.8 uA and sat at 0.55 V while VDD
+       was at 0, and the filter then settled 27 us after the supply started, as from an ordinary ramp.
+     - the vcm_first bench of the mode-change configuration, run alone (datasheet)
+   * - R24
+     - The crossings had not been run on the hold, and the last run put start-up at 49 of 50 us at
+       ss_cold_rc_low.
+     - medium
+     - FILL_R24
+     - make crossings on the final commit, recorded in doc/crossings.rst
+   * - R25
+     - One CI run took 28 min 7 s and 158 CPU-minutes, so there was no room for the new rows or the macro. The
+       split-phase fault reran model_agreement at three corners, two at a time, while the other cores idled.
+     - medium
+     - The split-phase fault now fails model_agreement_typical, the typical corner's part of that row, so it
+       runs the model bench once. FILL_R25
+     - the clean-clone CI run named in the README, with each bench's time in the datasheet
+   * - R26
+     - At ss and 0 C and 1.55 V the step deck raised HOLD for 27 ns with RDY steady, and the held output dropped
+       87 mV. The RDY synchroniser was a pass-gate latch, and one 10 ns simulator step across an enable edge
+       found its other state.
+     - high
+     - The synchronisers are static latches whose set and reset gates also take the opposite output, so
+       once the output equals the input no node of the latch's state moves at an enable edge (doc/failures.rst
+       has the intermediate latch that still flipped). FILL_R26
+     - the step deck at ss_cold and 1.55 V with nothing else changed; FILL_R26_RUNS
