@@ -3,7 +3,9 @@ MODISC brown-out detector alone on a slow supply ramp
 * VDD from the corner's supply down to 0.7 V and back, 5.5 mV/us at 1.8 V
 .param bottom=0.7 fall_at=20u fall_end=220u rise_at=240u rise_end=440u
 vdd vdd 0 pwl(0 {vdd} {fall_at} {vdd} {fall_end} {bottom} {rise_at} {bottom} {rise_end} {vdd} {rise_end + 20u} {vdd})
-vcm vcm 0 0.9
+* VCM at 0.9 V, or at half the supply with vcm_follow=1, where the ratio stays good and the replica alone trips
+.param vcm_follow=0
+bvcm vcm 0 v={vcm_follow > 0.5 ? v(vdd) / 2 : 0.9}
 vpd pd 0 0
 
 * VBN from one bias chain at the bias block's 0.5 uA a chain

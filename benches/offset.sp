@@ -9,7 +9,8 @@ vsigp sigp 0 0.9
 vsign sign 0 0.9
 
 .param code=16
-.param stop=63u tmax=10n
+.param stop=63u
+.param tmax=10n
 * first cycle of the fit: the pinned nodes settle within two cycles at 27 C and 1.8 V, but take five at
 * 1.98 V and 100 C, which the trim search's drift runs reach; the run keeps its output from one cycle before it
 .param fit_from=3

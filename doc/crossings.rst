@@ -158,7 +158,18 @@ differential output at zero input (2 mV) all settled, limit 50 us:
 - ibias_late: IBIAS starts 30 us after the supply is up;
 - dip: VDD falls to 1.2 V in 1 us from 50 us, stays 10 us, and is back at 62 us;
 - pd_pulse: PD is high from 60 us to 65 us;
-- ramp_slow: the supply ramps over 300 us, and VCM and the inputs follow at half of it.
+- ramp_slow: the supply ramps over 300 us, and VCM and the inputs follow at half of it;
+- dip_vcm: as dip, with VCM and the inputs falling to 0.6 V with VDD;
+- ramp_vcm: the 300 us ramp with VCM and the inputs already at 0.9 V.
+
+Two more cases must not re-arm the hold. They run ``benches/disturb.tcl``, which starts the filter settled at a
+0.25 V differential input from a pinned state and compares the held output with a run of the same deck
+undisturbed, from the cycle after the supply is back to the end. Each gives the held output's largest shift
+(limit 2 mV either way) and the highest level of PARK or HOLD from the disturbance on (limit 0.5 V):
+
+- dip_floor: VDD dips for 10 us to 20 mV above this corner's own falling brown-out trip, which the same command
+  first finds on the detector's bench;
+- supply_step: VDD steps from 1.98 V to 1.62 V in 1 us and back 20 us later, within the specification's range.
 
 Results
 ~~~~~~~

@@ -59,6 +59,32 @@ Ports
    "TRIM4 to TRIM0", "input", "static trim code, offset binary (code 16 is the centre), CMOS levels"
    "SMP, SMPB", "output", "ADC sampling phase and its complement, high in phase 2, for two transmission gates (7 um LVT NMOS and 5 um PMOS each)"
 
+Absolute maximum ratings
+------------------------
+
+Stresses beyond these can damage the macro or power the supply through its junctions. Every device is a
+1.8 V device of the kit, and every PMOS that touches an analog pin (the switches, the output drivers) has its
+n-well on VDD, so no pin may rise more than a diode drop short of forward bias above VDD.
+
+.. csv-table::
+   :header: "Pin", "Minimum", "Maximum"
+
+   "VDD to VSS", "-0.3 V", "1.98 V"
+   "INP, INN, OUTP, OUTN, VCM, IBIAS", "VSS - 0.3 V", "VDD + 0.3 V"
+   "CLK, PD, TRIM4 to TRIM0, SMP, SMPB", "VSS - 0.3 V", "VDD + 0.3 V"
+
+The supply's maximum is the specification's highest, since nothing was run above it, and the temperature
+range is the specification's 0 C to 100 C.
+
+A VCM that is up before VDD breaks the VCM row. Twelve switches in the core have a terminal on VCM, and
+their PMOS halves put p+ on VCM in the n-well on VDD, so with VDD at 0 and VCM at 0.9 V about 17 um2 of
+junction is forward-biased, and their gates at 0 V turn those PMOS halves on as well. A start with VCM
+through 10 kOhm, up 19 us before the supply ramps, at ff and 100 C (``signoff sim
+signoff/crossings/modisc_modes.toml vcm_first --corner ff_hot --schematic`` on the commit that the results
+name) drew 34.8 uA from VCM into the macro while VDD stood at 0, with the VCM pin held at 0.55 V, and the filter
+then settled 27 us after the supply started, as after an ordinary ramp. A VCM source must therefore either
+follow VDD or be limited to about 100 uA until VDD is up.
+
 Operation and timing
 --------------------
 
@@ -119,10 +145,10 @@ The first figure is the nominal sample's and the range in parentheses that of th
 
 A replica of one OTA input device on a VBN tail of its own, under two driver fingers, sits beside the
 comparator. Its current is compared with three quarters of the tail's, and supply bad is asserted as well
-while it falls short. That covers a ramp or a dip in which VCM follows VDD, where the ratio alone stays good:
-with VCM at half the supply the replica releases at 1.46 V at ss and 0 C, 1.41 V at tt and 1.30 V at ff and
-100 C, and with VCM at 0.9 V it reports headroom down to 1.22 V, 1.17 V and 1.06 V, below the ratio's trip.
-The replica's load device type is set in one line, so it follows the OTA's drivers.
+while it falls short. That covers a ramp or a dip in which VCM follows VDD, where the ratio alone stays good.
+With VCM at half the supply on the same bench (``--at vcm_follow=1``) supply bad is asserted below 1.43 V at
+ss and 0 C, 1.36 V at tt and 1.23 V at ff and 100 C, and released 6 mV higher. The replica's load is a
+low-threshold PMOS like the OTA's drivers and VREF1 replica, and its device type is set in one line.
 
 A brown-out therefore restarts the filter as from a supply ramp. The output goes to zero in the hold and then
 follows the input with the filter's own time constant.
@@ -311,9 +337,15 @@ both the pole and the unity DC gain as counts of one unit. For scale, the 17 um 
 OTA's nulling resistor give about 18 kOhm, so 100 MOhm would take about 94 mm of it, and its value would
 move with the resistor corner while the capacitor ratio does not.
 
-The switches are transmission gates of nfet_01v8_lvt and pfet_01v8. At 1.62 V and 0 C a standard-threshold
-NMOS has little overdrive left at a 0.9 V level, and the LVT device keeps the on-resistance at VCM to
-8.4 kOhm at ss_cold against the 10 kOhm that the switch sizes were set to (row tgate_ron).
+The switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt. At 1.62 V and 0 C standard-threshold
+devices have little overdrive left at a 0.9 V level, and near 1.5 V both halves neared their thresholds
+(29.9 kOhm at VCM at 1.55 V). The low-threshold pair keeps the on-resistance at VCM at 3.9 kOhm at ss_cold
+from 1.44 V to 1.62 V against the 10 kOhm that the switch sizes were set to (row tgate_ron).
+
+The OTA's second-stage drivers and the VREF1 replica are low-threshold PMOS too, so the first stage sits about
+0.68 V below VDD at ss and 0 C in place of 1.12 V, and the input pair stays in saturation well below 1.62 V.
+On the stability bench at ss_cold the phase-2 loop gain is 70.4 dB at 1.40 V and 71.2 dB at 1.62 V on the
+extracted OTA, where the standard drivers gave 34.7 dB at 1.40 V.
 
 Both common modes sit at 0.9 V, mid-supply. The headroom budget at ss_cold puts the input pair's tail about
 0.15 V above saturation and lets the outputs swing from 0.65 V to 1.15 V.
@@ -364,7 +396,7 @@ Drawn by ``scripts/plots.tcl`` (``make plots``) from the run named under Results
 Layout
 ------
 
-The OTA (52.3 um by 99.7 um), the CMFB and the capacitor array (209.75 um by 147.4 um) are drawn by short
+The OTA (52.3 um by 103.7 um), the CMFB and the capacitor array (209.75 um by 147.4 um) are drawn by short
 Magic scripts from the kit's device generators and extracted for every filter row. They are not yet placed
 together as one core. The pictures come from ``scripts/plots.tcl`` through KLayout.
 

@@ -276,9 +276,16 @@ value before the disturbance.
        source-gate voltage, about 1.19 V, below VDD over an input-pair source near 0.28 V, and the phase-2 loop
        gain was 34.8 dB at 1.40 V. The psrr row's tone reaches 1.57 V.
      - high
-     - FILL_R21_FIX
+     - Both halves of every switch are low-threshold, a 5 um by 0.35 um pfet_01v8_lvt beside the 7 um
+       nfet_01v8_lvt, and the clock generator's drivers of the PMOS gates are wider for its larger gate
+       charge. The OTA's drivers and VREF1 replica are pfet_01v8_lvt, so the first stage sits about 0.68 V
+       below VDD at ss and 0 C, and the OTA is drawn again (52.3 um by 103.7 um). On the extracted OTA at ss
+       and 0 C the phase-2 loop gain is 70.4 dB at 1.40 V, and the step at 1.44 V gave a gain of 0.998 and a
+       time constant 0.98% short of the formula (run on the OTA's own branch with the earlier dip detector,
+       because the brown-out detector now holds the filter below its 1.477 V trip there).
      - own rows supply_floor and supply_floor_rearm at every corner (a 10 us dip to 20 mV above the corner's
-       own falling trip, found first on the detector alone); FILL_R21_RUNS
+       own falling trip, found first on the detector alone, against the same run undisturbed); make modes
+       (dip_floor on samples 1 to 7, and a 1.98 V to 1.62 V supply step)
    * - R22
      - The dip detector tripped at a transistor threshold, from 1.07 V at ff and 100 C to 1.43 V at ss and
        0 C, so a dip to 1.2 V re-armed the hold on a slow die and left the held output 18 mV off on a fast one.
@@ -309,7 +316,10 @@ value before the disturbance.
        split-phase fault reran model_agreement at three corners, two at a time, while the other cores idled.
      - medium
      - The split-phase fault now fails model_agreement_typical, the typical corner's part of that row, so it
-       runs the model bench once. FILL_R25
+       runs the model bench once. The step bench's record is 250 us in place of 400 us: the step records of
+       commit d0965a6 at the three corners, read to 250 us, moved corner_hz by at most 0.33 Hz, tau_error_pct
+       by 0.016 and gain by 6e-5, and a 250 us run at tt moved idd_ua by 0.09 uA and smp_lead_ns by less than
+       0.01 ns, each under a tenth of its margin. FILL_R25_TIME
      - the clean-clone CI run named in the README, with each bench's time in the datasheet
    * - R26
      - At ss and 0 C and 1.55 V the step deck raised HOLD for 27 ns with RDY steady, and the held output dropped

@@ -334,3 +334,12 @@ Brown-out trip below the divider ratio
   moved the trip by that much. The rest is systematic offset, because the output inverter's standard PMOS
   switched with the output near 0.5 V, far below the diode load's level. A low-threshold PMOS there took
   7 mV back, and a top segment 35 um longer centres the falling trip near 1.47 V.
+
+VREF1 replica on the low-threshold drivers
+  With the drivers and the VREF1 replica both low-threshold at the drivers' 8 um fingers, the output
+  common-mode sinks' gate CMC settled 17 to 22 mV above VBN, and the stability bench at ff_hot stopped on its
+  20 mV check of the settled operating point. Drain-induced barrier lowering lets a low-threshold driver at a
+  0.9 V drain carry about 2.4 times the current of a diode-connected series pair of its fingers, not the 2 that
+  the replica's ratio assumed, so the second stage ran above its share and the CMFB pulled CMC away from VBN.
+  At 9.6 um X's common mode still drifted by 2.6 mV at the end of the power-down bench at tt. The replica's
+  fingers are now 10 um, which brings CMC within 6 mV of VBN at every corner.

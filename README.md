@@ -151,7 +151,7 @@ start-up begin from a pinned state near the settled one.
 
 | Bench | Figures | How | Run time at tt |
 |---|---|---|---|
-| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 380 whole cycles | 6 min 52 s |
+| step | corner_hz, tau_error_pct, gain, idd_ua, smp_lead_ns | 0.4 V differential step, exponential fit on both sides of the step, time constant against the formula computed from the simulated netlist's capacitors, supply current over 230 whole cycles | 6 min 52 s |
 | stb_phi1, stb_phi2 | pm_deg, cm_pm_deg | switches frozen in one phase, bench-only 1 GΩ DC paths, Tian injection at the outputs, at CML and at the OTA inputs | 4 to 5 s each |
 | startup | settle_us | command (`benches/settle.tcl startup.sp`): the offset bench at codes 16 and 20 for 15 µs (fitted from cycle 7), then the start-up deck to 60 µs at the code that nulls the offset; every supply ramps from 0 in 10 µs with no .ic; latest of supply current (2%), output CM and X CM (10 mV) and held differential output (2 mV) to settle | 71 to 105 s |
 | pd | pd_supply_na, settle_us | command (`benches/settle.tcl pd.sp`): as startup, on a pinned start to 64 µs with PD high from 4 µs to 24 µs; supply current from 14 µs to 24 µs, settling timed from PD falling | 66 s |
@@ -251,12 +251,12 @@ the array to zero DRC errors and an LVS match, and its two rows read the extract
 coupling of X to OUT and Y against the other half's nets, at most 0.2 fF, and that of S to Y, at most
 2 fF.
 
-The OTA is drawn by `layout/modisc_ota.tcl` from kit nfet_01v8, pfet_01v8, res_high_po_0p35 and
-cap_mim_m3_1 devices, 52.3 µm by 99.7 µm (5205 µm²), in rows mirrored about the cell's axis. From the
+The OTA is drawn by `layout/modisc_ota.tcl` from kit nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po_0p35 and
+cap_mim_m3_1 devices, 52.3 µm by 103.7 µm (5414 µm²), in rows mirrored about the cell's axis. From the
 bottom: four rows of tail units with the second-stage sinks beside the first two; the input pair as
 D ABBA ABBA D (four 10 µm fingers a side, dummies on VSS); the first-stage loads, each two 17 µm
-fingers in series, beside the VBPL replica's series pairs; two rows of drivers with the VREF1
-replica's series pairs between them; the nulling resistors; and the two Miller capacitors. Every net
+fingers in series, beside the VBPL replica's series pairs; two rows of low-threshold drivers with the VREF1
+replica's low-threshold series pairs between them; the nulling resistors; and the two Miller capacitors. Every net
 that leaves a row reaches a metal3 trunk at the side, and the right side's trunks mirror the left's.
 `signoff/modisc_ota.toml` holds it to zero DRC errors and an LVS match, runs the OTA alone in unity
 feedback with 1 pF loads (ota_pm_unity, at least 45 degrees at every corner), and plants a fault that
