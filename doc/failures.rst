@@ -343,3 +343,29 @@ VREF1 replica on the low-threshold drivers
   the replica's ratio assumed, so the second stage ran above its share and the CMFB pulled CMC away from VBN.
   At 9.6 um X's common mode still drifted by 2.6 mV at the end of the power-down bench at tt. The replica's
   fingers are now 10 um, which brings CMC within 6 mV of VBN at every corner.
+
+Hold latch flipped by a simulator step
+  The step deck at ss and 0 C with VDD at 1.55 V (``signoff sim signoff/modisc.toml step --corner ss_cold
+  --schematic --at vdd=1.55``, run on commit f9ed40b with HOLD saved) raised HOLD at 163.5 us with RDY
+  steady, and the fit read 1746.8 Hz, a time constant 14.6% long and a 12.2 mV residual. The RDY
+  synchroniser was a pass-gate latch whose storage node sits between two transmission gates that switch at
+  each enable edge, and one long simulator step there found the other state. A static latch of four NANDs,
+  with set and reset gated by the enable alone, read 2011.8 Hz, -0.49% and 137.5 uV on the same run with
+  nothing else changed. It flipped in turn in the supply-step case at ff_hot (1.98 V to 1.62 V and back):
+  HOLD rose for 0.5 us at the falling edge of phase 2's enable at 3.0 us and again at 56.0 us, and the held
+  output moved by 241 mV. A rerun of that deck with the latch's nodes saved showed one 3.3 ns step across the
+  enable's falling edge in which set, reset and both outputs all moved to the other state, because with both
+  gates releasing at once the cross-coupled pair was solved afresh. Set and reset now also take the opposite
+  output, so once the output equals the input neither gate moves at an enable edge. The supply step then
+  left the held output within 0.19 mV and HOLD low, and the ss_cold run at 1.55 V read -0.50% and 136.7 uV.
+  The same flips, at the falling edge of phase 2's enable, had also given the step at ff_hot a gain of 0.82
+  and a time constant 19% short, stopped the offset runs at ff_hot on their fit, and put a 0.445 mV jump into
+  one offset sample at tt. With the new latch the step at ff_hot reads 1.0034 and -1.07%, the pd bench at
+  ff_hot gets through its offset runs, and the 30 offset samples at tt all have a value.
+
+Trim step past 2.1 mV with the low-threshold drivers
+  With the OTA's drivers and VREF1 replica low-threshold, the trim bench at tt read a step of 2.154 mV between
+  the codes that bracket zero, against the row's 1.9 mV to 2.1 mV, where the same deck had read 2.077 mV
+  before. The DAC's cells lost about 1% of their current and the input pair's gm 0.6% in the operating point,
+  which does not account for all of it. The step is set by the DAC's reference, so its diode now has 122
+  fingers in place of 117, which scales the unit current by 117/122.
