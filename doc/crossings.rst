@@ -44,10 +44,9 @@ the specification's limits, and the plan's 10 kOhm budget for the switch.
 Results
 -------
 
-From ``make crossings`` on the tree of commit a4dae5e (2026-12-25), with every block on its schematic: the
-first-stage loads are two 17 um by 2 um fingers in series, and the offset bench fits from cycle 6 at every
-crossing, because away from 27 C and 1.8 V the pinned nodes take up to five cycles to release. The run
-ended SIGNOFF PASS: every row is met at every corner.
+From ``make crossings`` on commit bc20741 (2026-12-26), with every block on its schematic: the brown-out
+detector, the low-threshold switches and OTA drivers, and the start-up row held to 40 us in place of the
+specification's 50 us. The run ended SIGNOFF PASS: every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -60,87 +59,80 @@ ended SIGNOFF PASS: every row is met at every corner.
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - ota_pm_phi1 (deg)
-     - 88.8
-     - 87.5
-     - 81.7
-     - 86.2
-     - 75.2
-     - 91.5
+     - 87.2
+     - 87.1
+     - 80.6
+     - 84.9
+     - 79.5
+     - 90.7
    * - ota_pm_phi2 (deg)
-     - 68.7
-     - 69.6
-     - 61.5
-     - 65.0
-     - 61.2
-     - 71.3
+     - 67.5
+     - 69.3
+     - 60.6
+     - 64.4
+     - 62.1
+     - 71.2
    * - cmfb_pm_phi1 (deg)
-     - 93.3
-     - 93.6
-     - 93.2
-     - 93.2
-     - 93.0
-     - 93.8
-   * - cmfb_pm_phi2 (deg)
-     - 95.4
-     - 96.2
-     - 94.9
-     - 94.8
-     - 94.5
+     - 94.1
+     - 94.4
+     - 96.8
+     - 94.0
+     - 93.5
      - 96.5
+   * - cmfb_pm_phi2 (deg)
+     - 96.0
+     - 96.8
+     - 97.1
+     - 95.4
+     - 95.0
+     - 98.1
    * - startup (us)
-     - 25
-     - 25
-     - 45
-     - 42
-     - 49
-     - 31
+     - 26
+     - 26
+     - 24
+     - 27
+     - 26
+     - 34
    * - noise (uVrms)
-     - 126.9
-     - 140.1
-     - 146.0
-     - 123.8
-     - 122.2
-     - 140.0
+     - 125.8
+     - 146.7
+     - 154.2
+     - 122.6
+     - 121.9
+     - 146.8
    * - offset at code 16 (mV)
-     - 0.021
-     - 0.018
-     - 0.525
-     - 0.03
-     - 0.0
-     - 0.055
+     - 0.003
+     - -0.019
+     - 0.026
+     - 0.026
+     - -0.014
+     - 0.026
    * - tgate_ron at 0.9 V (kOhm)
-     - 0.43
-     - 2.44
-     - 0.83
-     - 0.18
-     - 8.37
+     - 0.38
+     - 1.77
+     - 0.76
+     - 0.17
+     - 2.92
      - 0.23
 
-No block failed, so no case was added as a row of the filter's configuration. Start-up is the row with
-the least margin: 49 us at ss_cold_rc_low against 50 us, and 45 and 42 us at the other two corners with
-low capacitors, against 38, 32 and 28 us in the earlier run on commit b3105fb with single-finger loads
-(the earlier table is in this file's history). In each of the three the latest figure is X's common mode.
-When the start-up hold ends (near 21 us), X's common mode steps by about 45 mV at ss_cold_rc_low (9 mV at
-tt) and decays into the 10 mV band only by 48 us. The step grew with the loads: their gate area on CML
-is now 136 um2 in place of 32 um2, so each refresh of the first-stage CMFB moves CML about four times less,
-and the first stage's common mode is still moving when the hold ends. The CMFB bench shows the same on
-its own: on the schematic its first-stage error before the reversal went from -1.5 to -4.2 mV at tt.
+No block failed, so no case was added as a row of the filter's configuration. Start-up is 24 to 34 us, the
+latest at ff_hot_rc_high. The run before the hold, on commit a4dae5e, had put it at 49 us at ss_cold_rc_low,
+where X's common mode stepped by about 45 mV when the first hold ended and took until 48 us to come within
+10 mV. The hold now parks X on VCM and then settles the OTA in unity feedback, so X's common mode starts
+within its band, and ss_cold_rc_low reads 26 us.
 
-A larger first-stage refresh cap was tried on a scratch copy and not kept. At 4 um by 12 um in place of
-4 um by 4 um (drawn, DRC and LVS clean, 1156 um2 against 956 um2), start-up came to 37 us at
-ss_cold_rc_low and 22 to 25 us at the specification's corners, and the extracted CMFB bench went back to
-1.24, 1.56 and 0.66 mV. But the refresh caps load the first-stage outputs in phase 2, and the extracted
-phase-2 margin at ff_hot fell from 57.8 to 56.1 degrees, and to 55.4 degrees on the worst of 8 mismatch
-samples, 0.4 degrees above the specification's 55. That trades a row the specification holds for a
-crossing that it does not, so the 4 um caps stay, and the start-up margin at the crossings is 1 us.
+A larger first-stage refresh cap had been tried on a scratch copy for that margin and not kept. At 4 um by
+12 um in place of 4 um by 4 um (drawn, DRC and LVS clean), start-up came to 37 us at ss_cold_rc_low, but the
+extracted phase-2 margin at ff_hot fell from 57.8 to 56.1 degrees, and to 55.4 degrees on the worst of 8
+mismatch samples, so the 4 um caps stayed.
 
 The switch
 ----------
 
-The plan budgets 10 kOhm for a switch at 0.9 V at ss_cold. The switch bench gives 8.37 kOhm there, and the
-filter's own configuration now holds it as the project row tgate_ron at every corner. Over the signal
-range the resistance peaks at 17.1 kOhm near 0.96 V at ss_cold, where both devices are weak. Gain and
-corner are met at ss_cold with it, so the switch keeps its size.
+The plan budgets 10 kOhm for a switch at 0.9 V at ss_cold, and the filter's own configuration holds it as
+the project row tgate_ron at every corner. With a standard-threshold PMOS half the switch bench gave
+8.37 kOhm there, and 29.9 kOhm at 1.55 V, because both halves neared their thresholds at VCM. With the
+low-threshold PMOS half it gives 2.92 kOhm at ss_cold and 1.62 V, and 3.86 kOhm at 1.44 V.
 
 Start-up and mode changes
 -------------------------

@@ -80,9 +80,10 @@ A VCM that is up before VDD breaks the VCM row. Twelve switches in the core have
 their PMOS halves put p+ on VCM in the n-well on VDD, so with VDD at 0 and VCM at 0.9 V about 17 um2 of
 junction is forward-biased, and their gates at 0 V turn those PMOS halves on as well. A start with VCM
 through 10 kOhm, up 19 us before the supply ramps, at ff and 100 C (``signoff sim
-signoff/crossings/modisc_modes.toml vcm_first --corner ff_hot --schematic`` on the commit that the results
-name) drew 34.8 uA from VCM into the macro while VDD stood at 0, with the VCM pin held at 0.55 V, and the filter
-then settled 27 us after the supply started, as after an ordinary ramp. A VCM source must therefore either
+signoff/crossings/modisc_modes.toml vcm_first --corner ff_hot --samples 0`` on commit bc20741) drew up to
+62.4 uA from VCM into the macro between VCM's rise and the end of the supply's ramp, which pulled the VCM pin
+down to 0.28 V, and the filter then settled 30 us after the supply started, as after an ordinary ramp
+(28 us at ff_hot in the startup row). A VCM source must therefore either
 follow VDD or be limited to about 100 uA until VDD is up.
 
 Operation and timing
@@ -108,7 +109,7 @@ the ADC must ignore.
    "ADC sample", "on SMP falling, at least 2 ns before phase 1"
    "Start-up hold", "PARK until about 20 us after the supply starts, then HOLD for about 4 us"
    "Settled after a supply ramp", "27 us at worst (rows startup and startup_mismatch, limit 50 us)"
-   "Power-down current", "2.67 nA at tt with CLK running (row pd_supply, limit 100 nA); 1.47 nA at ss_cold and 358 nA at ff_hot, where the limit does not apply"
+   "Power-down current", "FILL_PD"
    "Wake-up from PD falling", "18 to 22 us (row pd_wake, limit 50 us)"
 
 Start-up hold
@@ -150,8 +151,23 @@ With VCM at half the supply on the same bench (``--at vcm_follow=1``) supply bad
 ss and 0 C, 1.36 V at tt and 1.23 V at ff and 100 C, and released 6 mV higher. The replica's load is a
 low-threshold PMOS like the OTA's drivers and VREF1 replica, and its device type is set in one line.
 
-A brown-out therefore restarts the filter as from a supply ramp. The output goes to zero in the hold and then
-follows the input with the filter's own time constant.
+Every supply disturbance either re-arms the hold or leaves the held output within 2 mV of its value before the
+disturbance. A brown-out, a dip below the falling trip, restarts the filter as from a supply ramp: supply bad
+empties the timer, which asserts PARK at once. Once the supply is back above the rising trip the timer runs
+again, PARK for about 15 us and then HOLD for about 4 us, in which the output goes to zero (the OTA's own
+offset). The output then follows the input with the filter's own 80 us time constant. Above the trip the
+filter keeps its gain and holds its state. The supply_floor rows dip VDD for 10 us to 20 mV above each
+corner's own falling trip, with the filter settled at a 0.25 V differential input, and compare the held output
+with the same run undisturbed (``benches/disturb.tcl``):
+
+.. csv-table::
+   :header: "Corner", "Falling trip (V)", "Dip to (V)", "Held output's largest shift after the dip (mV)", "PARK or HOLD, highest (V)"
+
+FILL_FLOOR_TABLE
+
+The limits are 2 mV either way and 0.5 V, the latter well below the supply that a re-arm drives PARK and HOLD
+to. The same holds for a supply step within the specification's range, 1.98 V to 1.62 V in 1 us and back
+20 us later, and for the dip on mismatch samples 1 to 7 (doc/crossings.rst).
 
 Power-down
 ~~~~~~~~~~

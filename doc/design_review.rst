@@ -302,14 +302,16 @@ value before the disturbance.
        VCM that is up before VDD forward-biases about 17 um2 of junction.
      - medium
      - The datasheet's absolute maximum ratings hold every pin within VDD + 0.3 V. A VCM-first start was run
-       with VCM through 10 kOhm, 19 us before the supply at ff_hot: VCM drew 34.8 uA and sat at 0.55 V while VDD
-       was at 0, and the filter then settled 27 us after the supply started, as from an ordinary ramp.
+       with VCM through 10 kOhm, 19 us before the supply at ff_hot: VCM drew up to 62.4 uA and its pin fell to
+       0.28 V until the supply was up, and the filter then settled 30 us after the supply started, as from an
+       ordinary ramp.
      - the vcm_first bench of the mode-change configuration, run alone (datasheet)
    * - R24
      - The crossings had not been run on the hold, and the last run put start-up at 49 of 50 us at
        ss_cold_rc_low.
      - medium
-     - FILL_R24
+     - Crossings rerun on commit bc20741, with the crossings' start-up row held to 40 us: start-up 24 to 34 us,
+       the latest at ff_hot_rc_high, and every row met.
      - make crossings on the final commit, recorded in doc/crossings.rst
    * - R25
      - One CI run took 28 min 7 s and 158 CPU-minutes, so there was no room for the new rows or the macro. The
@@ -328,5 +330,13 @@ value before the disturbance.
      - high
      - The synchronisers are static latches whose set and reset gates also take the opposite output, so
        once the output equals the input no node of the latch's state moves at an enable edge (doc/failures.rst
-       has the intermediate latch that still flipped). FILL_R26
-     - the step deck at ss_cold and 1.55 V with nothing else changed; FILL_R26_RUNS
+       has the intermediate latch that still flipped). Every whole-filter deck takes a largest step tmax
+       (10 ns, ngspice's own choice there), which ``signoff sim ... --at tmax=2n`` sets. At 2 ns, on the
+       nominal sample at the three corners, the psrr, start-up and model figures and the step bench's
+       corner, time constant and supply current moved by less than a tenth of their margins. The step
+       bench's smp_lead_ns did not (12.1 ns against 9.8 ns at tt, 9.6 ns against 8.7 ns at ff_hot, where a
+       tenth of the margin is 0.8 and 0.7 ns), nor its gain at tt (1.0036 against 1.0012, a tenth of the
+       margin being 0.0016); both rows stay met at both steps, and the item stays open in signoff/pending.
+     - the step deck at ss_cold and 1.55 V with nothing else changed (gain 1.0033, -0.50%, fit residual
+       137 uV against 0.988, +14.6% and 12.2 mV with the pass-gate latch); the 2 ns runs on the tree of commit
+       bc20741 before its trim DAC change, recorded in doc/failures.rst

@@ -369,3 +369,31 @@ Trim step past 2.1 mV with the low-threshold drivers
   before. The DAC's cells lost about 1% of their current and the input pair's gm 0.6% in the operating point,
   which does not account for all of it. The step is set by the DAC's reference, so its diode now has 122
   fingers in place of 117, which scales the unit current by 117/122.
+
+Figures that move with the simulator's largest step
+  Every whole-filter deck takes a largest step, tmax, of 10 ns, and ``signoff sim signoff/modisc.toml BENCH
+  --corner C --samples 0 --at tmax=2n`` runs it at 2 ns. On the tree of commit bc20741 before its trim DAC
+  change, the nominal sample gave the figures below at 10 ns and at 2 ns. The step bench's 10 ns figures at
+  ss_cold and ff_hot are its 400 us records read to 250 us, and its supply current and lead there come from
+  the 400 us runs.
+
+  ========================  ==========================  ==========================  ==========================
+  Figure                    tt (10 ns, 2 ns)            ss_cold                     ff_hot
+  ========================  ==========================  ==========================  ==========================
+  step corner_hz            2022.8, 2022.4              2021.3, 2021.1              2023.4, 2024.5
+  step tau_error_pct        -1.027, -1.010              -0.955, -0.948              -1.061, -1.114
+  step gain                 1.0012, 1.0036              0.99891, 0.99900            1.00344, 1.00315
+  step idd_ua               39.90, 40.28                38.01, 38.03                42.59, 42.76
+  step smp_lead_ns          9.82, 12.10                 17.85, 18.41                8.72, 9.61
+  psrr psrr_db              79.72, 79.61                83.60, 81.08                78.42, 78.50
+  startup settle_us         26, 26                      24, 23                      28, 28
+  model corner_error_pct    -1.048, -1.032              -0.973, -0.989              -1.078, -1.132
+  ========================  ==========================  ==========================  ==========================
+
+  The lead of SMP ahead of phase 1 moves by 2.3 ns at tt and 0.9 ns at ff_hot, more than a tenth of its margin
+  over the row's 2 ns, because ``.meas`` finds each edge by interpolating between time points that are up to 10
+  ns apart; the 10 ns figure is the smaller, so the row reads low. The gain at tt moves by 0.0024, a seventh of
+  its margin: the held output at 2 ns runs 0.2% above the 10 ns one from the step on, while ss_cold and ff_hot
+  agree within 0.0003. Every row stays met at both steps. The step bench at tt took 682 s at 2 ns and 293 s at
+  10 ns, run side by side, so a 2 ns step in the step and model benches would add about 25 CPU-minutes to a CI
+  run that has less than 10 to spare. The step stays at 10 ns, and the item is open in signoff/pending.

@@ -53,9 +53,12 @@ proc spec_rows {path} {
     return $rows
 }
 
-# Where a row's figure comes from: the model's rows name the model, the others their configuration's netlist
+# Where a row's figure comes from: the model's rows name the model, the detector's its bench, the others their
+# configuration's netlist
 proc row_source {name source} {
-    set model {model_agreement "model against the transistors" sndr "model"}
+    set model {model_agreement "model against the transistors" model_agreement_typical "model against the transistors"
+        sndr "model" brownout_fall "brown-out detector alone, schematic" brownout_rise "brown-out detector alone, schematic"
+        brownout_floor "brown-out detector alone, schematic"}
     if {[dict exists $model $name]} {
         return [dict get $model $name]
     }

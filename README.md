@@ -160,6 +160,7 @@ start-up begin from a pinned state near the settled one.
 | offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 12 to 16 s a sample at 15 µs |
 | trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 90 to 108 s at tt, 111 to 130 s with the drift run |
 | model | corner_error_pct, sndr_db and the model's parameters | command: the model's parameters from the capacitors, an AC run and a DC sweep of the OTA in the frozen phase-2 network, a transient of one phase-2 step, the offset bench at code 16 and the noise estimate, then a 240 µs transistor step against the model's step in Icarus, and the model's SNDR over 2^17 cycles | 4 min 34 s, of which 3 min 13 s is the transistor step; 4 min 36 s and 4 min 51 s at ss_cold and ff_hot |
+| floor | shift_mv, rearm_v, trip_fall_v | command (`benches/disturb.tcl floor`): the brownout bench for this corner's falling trip, then the whole filter from a pinned state settled at a 0.25 V differential input, VDD dipping for 10 µs to the trip plus 20 mV, against the same deck undisturbed; the held output's largest shift from the cycle after the supply is back, and the highest level of PARK or HOLD from the dip on | FILL_FLOOR_TIME |
 | brownout | trip_fall_v, trip_rise_v, bad_floor_v | modisc_brownout alone with VCM at 0.9 V and VBN from one bench bias chain at 0.5 µA, VDD from the corner's supply down to 0.7 V and back at 5.5 mV/µs; supply bad counts as asserted above half of VDD | about 1 s |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
@@ -183,13 +184,14 @@ of 45 µA (row idd_budget). With PD high it is 2.67 nA at tt (row pd_supply, at 
 
 `make crossings` runs the shortest benches, on schematics and outside CI, at corners between the
 specification's own (ss at 100 C, ff at 1.62 V and 100 C, ff at 0 C, and capacitors and resistors
-opposite the transistors). doc/crossings.rst records the last run: every row is met, and the least
-margin is start-up, 49 µs against 50 µs at ss with low capacitors, 1.62 V and 0 C. That run predates the
-start-up hold and power-down, and was not repeated for them.
+opposite the transistors), with start-up held to 40 µs there. doc/crossings.rst records the last run, on
+commit bc20741: every row is met, and start-up takes 24 to 34 µs.
 
-`make modes` runs the start-up and mode-change cases (a late clock, a late bias current, a dip of VDD to 1.2 V,
-a PD pulse and a 300 µs supply ramp) at ss_cold, ff_hot and ss_cold_rc_low on mismatch samples 1 to 7, outside
-CI; doc/crossings.rst records the last run and its misses.
+`make modes` runs the start-up and mode-change cases at ss_cold, ff_hot and ss_cold_rc_low on mismatch
+samples 1 to 7, outside CI: a late clock, a late bias current, a dip of VDD to 1.2 V (with VCM at 0.9 V, and
+with VCM falling to 0.6 V), a PD pulse, a 300 µs supply ramp (with VCM following, and with VCM already up),
+a dip to 20 mV above the corner's brown-out trip and a supply step from 1.98 V to 1.62 V and back. The last
+two must leave the held output within 2 mV with no new hold. doc/crossings.rst records the last run.
 
 ## Layout
 
