@@ -1,8 +1,14 @@
 MODISC brown-out detector alone on a slow supply ramp
 
-* VDD from the corner's supply down to 0.7 V and back, 5.5 mV/us at 1.8 V
-.param bottom=0.7 fall_at=20u fall_end=220u rise_at=240u rise_end=440u
-vdd vdd 0 pwl(0 {vdd} {fall_at} {vdd} {fall_end} {bottom} {rise_at} {bottom} {rise_end} {vdd} {rise_end + 20u} {vdd})
+* VDD from the corner's supply down to 0.7 V and back, at 0.5 mV/us from 1.58 V to 1.2 V and back up to 1.62 V
+* The comparator runs on 60 nA and is slow near its trip: at 5.5 mV/us the falling trip read up to 20 mV low, and
+* a whole-filter dip held 20 mV above that reading re-armed the hold at ff_hot on mismatch sample 6.
+.param bottom=0.7 slow_top=1.58 slow_bottom=1.2 rise_top=1.62 slope=500
+.param fall_at=20u slow_from={fall_at + 10u} slow_to={slow_from + (slow_top - slow_bottom) / slope}
+.param fall_end={slow_to + 10u} rise_at={fall_end + 20u} rise_slow={rise_at + 10u}
+.param rise_top_at={rise_slow + (rise_top - slow_bottom) / slope} rise_end={rise_top_at + 10u}
+vdd vdd 0 pwl(0 {vdd} {fall_at} {vdd} {slow_from} {slow_top} {slow_to} {slow_bottom} {fall_end} {bottom}
++ {rise_at} {bottom} {rise_slow} {slow_bottom} {rise_top_at} {rise_top} {rise_end} {vdd} {rise_end + 20u} {vdd})
 * VCM at 0.9 V, or at half the supply with vcm_follow=1, where the ratio stays good and the replica alone trips
 .param vcm_follow=0
 bvcm vcm 0 v={vcm_follow > 0.5 ? v(vdd) / 2 : 0.9}

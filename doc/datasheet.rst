@@ -132,17 +132,15 @@ The timer is emptied, and the hold starts again, by PD, by a clock that stands s
 about 4 us, and by the brown-out detector's supply-bad output. The detector compares a tap near half of VDD
 with 9/11 of VCM, both from poly dividers, so its trips are ratios of VDD to VCM and don't move with the
 transistors' thresholds. While the supply is bad a switch shortens the VDD divider by 2.6%, which gives the
-hysteresis. With VCM at 0.9 V it trips at the supplies below (benches/brownout.sp, a ramp of 5.5 mV/us, on the
-schematic, nominal sample and 8 mismatch samples).
+hysteresis. With VCM at 0.9 V it trips at the supplies below (benches/brownout.sp, a ramp of 0.5 mV/us through
+the trips, on the schematic, in the CI run that the results name).
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot"
 
-   "falling trip (V)", "1.42 to 1.52", "1.475 (1.469 to 1.482)", "1.477 (1.471 to 1.484)", "1.469 (1.462 to 1.476)"
-   "rising trip (V)", "at most 1.58", "1.532 (1.525 to 1.539)", "1.533 (1.527 to 1.540)", "1.528 (1.521 to 1.537)"
-   "supply bad held down to (V)", "at most 0.8", "0.7", "0.7", "0.7"
+FILL_TRIP_TABLE
 
-The first figure is the nominal sample's and the range in parentheses that of the 8 samples.
+The first figure is the nominal sample's and the range in parentheses that of the 8 mismatch samples.
 
 A replica of one OTA input device on a VBN tail of its own, under two driver fingers, sits beside the
 comparator. Its current is compared with three quarters of the tail's, and supply bad is asserted as well
@@ -243,6 +241,11 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 
 .. end of figures
 
+CI run time
+~~~~~~~~~~~
+
+FILL_CI_TIME
+
 Model
 -----
 
@@ -337,9 +340,10 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench, on schematics and outside CI, at the corners between
 the specification's own: ss at 1.62 V and 100 C, ff at 1.62 V and 100 C, ff at 1.98 V and 0 C, and the
-resistors and capacitors at the corner opposite the transistors'. Its last run (commit a4dae5e) ended SIGNOFF
-PASS with every row met at every crossing. The least margin is start-up at ss with low capacitors, 1.62 V
-and 0 C, 49 us against 50 us. ``doc/crossings.rst`` has the whole table.
+resistors and capacitors at the corner opposite the transistors'. Its last run (commit bc20741) ended SIGNOFF
+PASS with every row met at every crossing, start-up held to 40 us there. Start-up took 24 to 34 us, the latest
+at ff with high resistors and capacitors, 1.98 V and 100 C. ``doc/crossings.rst`` has the whole table, and
+the mode-change runs of ``make modes``.
 
 Changes for 1.8 V
 -----------------

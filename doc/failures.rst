@@ -397,3 +397,14 @@ Figures that move with the simulator's largest step
   agree within 0.0003. Every row stays met at both steps. The step bench at tt took 682 s at 2 ns and 293 s at
   10 ns, run side by side, so a 2 ns step in the step and model benches would add about 25 CPU-minutes to a CI
   run that has less than 10 to spare. The step stays at 10 ns, and the item is open in signoff/pending.
+
+Floor dip below the detector's trip in the filter
+  In the mode-change run of commit a5c88b8 the dip to 20 mV above the corner's falling trip re-armed the hold at
+  ff_hot on mismatch sample 6: supply bad rose 5.4 us into the 10 us dip at 1.483 V, and the held output then
+  restarted from zero. The detector's bench had found that sample's trip at 1.463 V on a ramp of 5.5 mV/us,
+  but its comparator runs on 60 nA, and with VDD held 20 mV above that reading its output was still sliding
+  towards the trip, so the reading was the ramp's lag and not the trip. A rerun of the dip with nodes saved
+  tripped under sign-off's ngspice settings and stopped just short of it without them, so the trip lies within
+  a few millivolts of 1.483 V. The bench now ramps at 0.5 mV/us through both trips, which reads sample 6 at
+  1.472 V, and the dip, now to 1.492 V, leaves its held output within 0.58 mV with no hold (``signoff sim
+  signoff/crossings/modisc_modes.toml dip_floor --corner ff_hot``, samples 1 to 7).

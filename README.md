@@ -161,7 +161,7 @@ start-up begin from a pinned state near the settled one.
 | trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 90 to 108 s at tt, 111 to 130 s with the drift run |
 | model | corner_error_pct, sndr_db and the model's parameters | command: the model's parameters from the capacitors, an AC run and a DC sweep of the OTA in the frozen phase-2 network, a transient of one phase-2 step, the offset bench at code 16 and the noise estimate, then a 240 µs transistor step against the model's step in Icarus, and the model's SNDR over 2^17 cycles | 4 min 34 s, of which 3 min 13 s is the transistor step; 4 min 36 s and 4 min 51 s at ss_cold and ff_hot |
 | floor | shift_mv, rearm_v, trip_fall_v | command (`benches/disturb.tcl floor`): the brownout bench for this corner's falling trip, then the whole filter from a pinned state settled at a 0.25 V differential input, VDD dipping for 10 µs to the trip plus 20 mV, against the same deck undisturbed; the held output's largest shift from the cycle after the supply is back, and the highest level of PARK or HOLD from the dip on | FILL_FLOOR_TIME |
-| brownout | trip_fall_v, trip_rise_v, bad_floor_v | modisc_brownout alone with VCM at 0.9 V and VBN from one bench bias chain at 0.5 µA, VDD from the corner's supply down to 0.7 V and back at 5.5 mV/µs; supply bad counts as asserted above half of VDD | about 1 s |
+| brownout | trip_fall_v, trip_rise_v, bad_floor_v | modisc_brownout alone with VCM at 0.9 V and VBN from one bench bias chain at 0.5 µA, VDD from the corner's supply down to 0.7 V and back, at 0.5 mV/µs from 1.58 V down to 1.2 V and back up to 1.62 V; supply bad counts as asserted above half of VDD | about 1 s |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
