@@ -399,7 +399,7 @@ Figures that move with the simulator's largest step
   run that has less than 10 to spare. The step stays at 10 ns, and the item is open in signoff/pending.
 
 Floor dip below the detector's trip in the filter
-  In the mode-change run of commit a5c88b8 the dip to 20 mV above the corner's falling trip re-armed the hold at
+  In the mode-change run of commit 45fd691 the dip to 20 mV above the corner's falling trip re-armed the hold at
   ff_hot on mismatch sample 6: supply bad rose 5.4 us into the 10 us dip at 1.483 V, and the held output then
   restarted from zero. The detector's bench had found that sample's trip at 1.463 V on a ramp of 5.5 mV/us,
   but its comparator runs on 60 nA, and with VDD held 20 mV above that reading its output was still sliding
