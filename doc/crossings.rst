@@ -166,10 +166,12 @@ undisturbed, from the cycle after the supply is back to the end. Each gives the 
 Results
 ~~~~~~~
 
-From ``make modes`` on commit a8a303c, after the dip detector was made smaller so that the psrr row's supply
-tone no longer trips it at ss_cold (doc/failures.rst). It ran 36 minutes on 8 cores (15928 s user) and ended
-SIGNOFF FAIL: dip gave no value at ff_hot on all 7 samples, and ramp_slow none on sample 1 at ff_hot and sample 6
-at ss_cold_rc_low. Figures in us, least to greatest over samples 1 to 7, and sample 7's:
+From ``make modes`` on commit 45fd691, with the brown-out detector, the low-threshold switches and OTA drivers
+and the hold synchronisers that gate set and reset by the opposite output. It ran 78 minutes on 8 cores and
+ended SIGNOFF FAIL on one item: the floor dip at ff_hot re-armed the hold on sample 6. Every other case met its
+limit on every sample at every corner. Figures are least to greatest over samples 1 to 7, and sample 7's; the
+settling cases in us (limit 50), the shifts in mV (limit 2 either way) and the PARK or HOLD levels in V
+(limit 0.5).
 
 .. list-table::
    :header-rows: 1
@@ -179,51 +181,64 @@ at ss_cold_rc_low. Figures in us, least to greatest over samples 1 to 7, and sam
      - ff_hot
      - ss_cold_rc_low
    * - clk_late
-     - 18 to 19 (19)
-     - 22 to 23 (22)
-     - 20 to 25 (20)
+     - 16 to 17 (17)
+     - 21 to 23 (22)
+     - 18 to 19 (18)
    * - ibias_late
-     - 18 (18)
-     - 21 to 22 (22)
-     - 20 (20)
+     - 16 to 17 (17)
+     - 22 to 23 (22)
+     - 17 to 18 (18)
    * - dip
-     - 14 to 15 (15)
-     - no value on any sample; 161 on sample 1 rerun to 360 us
-     - 11 to 12 (12)
+     - 15 to 16 (15)
+     - 20 to 21 (21)
+     - 12 to 13 (12)
    * - pd_pulse
-     - 18 (18)
-     - 22 to 24 (22)
-     - 20 (20)
+     - 16 to 17 (16)
+     - 22 to 23 (22)
+     - 17 (17)
    * - ramp_slow
-     - 1 to 14 (1)
-     - 1 to 26 (1); no value on sample 1
-     - 1 (1); no value on sample 6
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
+   * - dip_floor_shift
+     - -0.052 to 0.115 (-0.049)
+     - -293 to 0.622 (0.429)
+     - -0.0719 to 0.477 (-0.0719)
+   * - dip_floor_rearm
+     - 0.000119 to 0.000157 (0.000131)
+     - 0.000419 to 2.03 (0.000486)
+     - 0.000192 to 0.000245 (0.000192)
+   * - dip_vcm
+     - 14 to 15 (14)
+     - 20 to 21 (20)
+     - 11 to 12 (11)
+   * - supply_step_shift
+     - -0.153 to 0.435 (-0.131)
+     - -0.182 to 0.0637 (-0.182)
+     - -0.213 to 0.47 (-0.213)
+   * - supply_step_rearm
+     - 0.000171 to 0.000256 (0.000184)
+     - 0.000368 to 0.000447 (0.000368)
+     - 0.000301 to 0.000348 (0.000328)
+   * - ramp_vcm
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
 
-The earlier run, on commit f9708b7 with the larger detector, gave the same figures to within 1 us for the late
-clock, the late bias current and the PD pulse, 12 to 21 us for the dip at the three corners, and the same miss
-on the slow ramp at ff_hot sample 1; its detector tripped on the psrr row's tone at ss_cold, so it was changed.
+The dip to 1.2 V now re-arms the hold at every corner, ff_hot included, where the earlier dip detector's 1.07 V
+trip let it through: the brown-out detector asserts supply bad below about 1.47 V, the timer is emptied, and the
+filter restarts as from a supply ramp within 21 us of the supply's return. With VCM falling to 0.6 V with VDD
+the ratio stays good, and the dip_vcm figures match the dip's, as a restart would; the first-stage replica is
+what can give it, since on the detector's bench at ff_hot with VCM at half the supply it asserts supply bad
+below 1.23 V. Both slow ramps are settled 1 us after the ramp ends, on every sample.
 
-Where the hold runs again, it runs in full: for the dip at ss_cold, sample 7, in the earlier run, a rerun of its
-deck with the hold's nodes saved shows the timer emptied at 51 us, PARK from 51 us to 77 us, HOLD from 77 us to
-79 us, and the held output within 0.1 mV of its final value from 77 us on.
+The floor dip at ff_hot re-armed on sample 6, because the detector's bench then ramped at 5.5 mV/us and read that
+sample's trip about 20 mV low (doc/failures.rst). The bench now ramps at 0.5 mV/us through the trips. A rerun of
+the floor dip at ff_hot on samples 1 to 7 with it (``signoff sim signoff/crossings/modisc_modes.toml dip_floor
+--corner ff_hot`` on commit e8793b9) moved the held outputs by 0.29 mV to 0.58 mV, with PARK and HOLD at
+most 0.47 mV. The ss_cold and ss_cold_rc_low figures above come from the faster ramp, whose lower trip reading
+put the dip lower, and were not rerun.
 
-The dip at ff_hot misses on every sample. The detector trips near 1.07 V at ff and 100 C, so a dip to 1.2 V does
-not re-arm the hold. In sample 1's deck, rerun to 360 us with the hold's nodes saved, the timer follows VDD down
-to 1.2 V and back, PARK and HOLD stay low, the held output comes out of the dip at about 18 mV, and it settles
-within 2 mV of its final value 161 us after the supply is back, against 50 us, while the supply current and both
-common modes settle within 7 us. The earlier detector re-armed at 1.2 V there, but tripped at ss_cold on the
-psrr row's 50 mV tone on 1.62 V, and the specification's row comes first.
+The start with VCM up 19 us before the supply, through 10 kOhm (bench vcm_first, which has no row and runs
+alone with ``signoff sim``), is recorded under the datasheet's absolute maximum ratings.
 
-The slow ramp misses on two samples. At ff_hot, sample 1's held output ends the run 2.42 mV from zero and still
-moving; in the earlier run the same sample's deck, rerun to 500 us, settled 82 us after the ramp. At
-ss_cold_rc_low, sample 6 ends at 1.92 mV and still moving. The cause is the same in both. In this deck VCM follows
-half the supply, and the dip detector compares VDD with VCM plus a low threshold, so the timer runs from well
-below 1 V and the hold ends before the OTA holds the outputs' common mode; in sample 6 at ss_cold_rc_low the
-held output reaches 104 mV at 220 us, and the state then decays with the filter's own 80 us time constant.
-
-Both misses need a supply-good condition that follows what the OTA needs, and not one threshold: a comparator
-of VDD against VCM, whose trip is set by a ratio, for the dip, and for the ramp a replica of the input pair and
-its tail on VCM that keeps the timer empty while the tail would leave saturation. A single device threshold
-can't serve: it must lie above 1.2 V at ff and 100 C and below about 1.5 V at ss and 0 C, where a 50 mV tone
-rides on 1.62 V, while it moves by about 0.36 V between those corners. Neither is built yet; both cases stand
-in signoff/pending.
