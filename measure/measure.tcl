@@ -709,13 +709,15 @@ proc measure::largest_magnitude {values} {
 # Held output of a disturbed run against its undisturbed reference: the difference of largest magnitude, with its
 # sign (disturbed less reference), over the cycles from first to last of both records
 proc measure::held_shift {times values reference_times reference_values first last {period 1e-6} {phase 0.25}} {
+    foreach value [concat $values $reference_values] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
     set disturbed [held_samples $times $values $first $last $period $phase]
     set reference [held_samples $reference_times $reference_values $first $last $period $phase]
     set differences {}
     foreach value $disturbed other $reference {
-        if {![string is double -strict $value] || ![string is double -strict $other]} {
-            error "'$value' or '$other' is not a number"
-        }
         lappend differences [expr {$value - $other}]
     }
     return [largest_magnitude $differences]
