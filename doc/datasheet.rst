@@ -3,7 +3,7 @@ MODISC datasheet
 
 MODISC is a fully differential first-order switched-capacitor low-pass filter on SKY130. It averages a
 rail's current-sense voltage ahead of a telemetry ADC, with a 2.0 kHz corner from a 1 MHz clock and unity
-DC gain. It runs from 1.62 V to 1.98 V and from 0 C to 100 C, and takes 39 uA at the typical corner.
+DC gain. It runs from 1.62 V to 1.98 V and from 0 C to 100 C, and takes 40 uA at the typical corner.
 
 The integrator uses the split-integrating-capacitor technique (K. Nagaraj, "A parasitic-insensitive
 area-efficient approach for realizing very large time constants in switched-capacitor circuits", IEEE
@@ -108,9 +108,9 @@ the ADC must ignore.
    "Output updated", "start of phase 2 (CLK falling), held to the end of phase 2"
    "ADC sample", "on SMP falling, at least 2 ns before phase 1"
    "Start-up hold", "PARK until about 20 us after the supply starts, then HOLD for about 4 us"
-   "Settled after a supply ramp", "27 us at worst (rows startup and startup_mismatch, limit 50 us)"
-   "Power-down current", "FILL_PD"
-   "Wake-up from PD falling", "18 to 22 us (row pd_wake, limit 50 us)"
+   "Settled after a supply ramp", "28 us at worst (rows startup and startup_mismatch, limit 50 us)"
+   "Power-down current", "3.38 nA at tt with CLK running (row pd_supply, limit 100 nA); 1.80 nA at ss_cold and 543 nA at ff_hot, where the limit does not apply"
+   "Wake-up from PD falling", "16 to 22 us (row pd_wake, limit 50 us)"
 
 Start-up hold
 ~~~~~~~~~~~~~
@@ -138,15 +138,19 @@ the trips, on the schematic, in the CI run that the results name).
 .. csv-table::
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot"
 
-FILL_TRIP_TABLE
+   "falling trip (V)", "1.42 to 1.52", "1.483 (1.477 to 1.490)", "1.484 (1.478 to 1.491)", "1.478 (1.472 to 1.486)"
+   "rising trip (V)", "at most 1.58", "1.517 to 1.531", "1.519 to 1.533", "1.511 to 1.526"
+   "supply bad held down to (V)", "at most 0.8", "0.7", "0.7", "0.7"
 
-The first figure is the nominal sample's and the range in parentheses that of the 8 mismatch samples.
+The falling trip's first figure is the nominal sample's, from the supply_floor bench, and the ranges are those
+of the 8 mismatch samples.
 
 A replica of one OTA input device on a VBN tail of its own, under two driver fingers, sits beside the
 comparator. Its current is compared with three quarters of the tail's, and supply bad is asserted as well
 while it falls short. That covers a ramp or a dip in which VCM follows VDD, where the ratio alone stays good.
-With VCM at half the supply on the same bench (``--at vcm_follow=1``) supply bad is asserted below 1.43 V at
-ss and 0 C, 1.36 V at tt and 1.23 V at ff and 100 C, and released 6 mV higher. The replica's load is a
+With VCM at half the supply on the same bench (``--at vcm_follow=1``, run on the tree of commit d0965a6 when the bench
+still ramped at 5.5 mV/us) supply bad was asserted below 1.43 V at ss and 0 C, 1.36 V at tt and 1.23 V at ff and
+100 C, and released 6 mV higher. The replica's load is a
 low-threshold PMOS like the OTA's drivers and VREF1 replica, and its device type is set in one line.
 
 Every supply disturbance either re-arms the hold or leaves the held output within 2 mV of its value before the
@@ -161,7 +165,9 @@ with the same run undisturbed (``benches/disturb.tcl``):
 .. csv-table::
    :header: "Corner", "Falling trip (V)", "Dip to (V)", "Held output's largest shift after the dip (mV)", "PARK or HOLD, highest (V)"
 
-FILL_FLOOR_TABLE
+   "tt", "1.483", "1.503", "0.13", "0.0002"
+   "ss_cold", "1.484", "1.504", "0.09", "0.0001"
+   "ff_hot", "1.478", "1.498", "0.51", "0.0004"
 
 The limits are 2 mV either way and 0.5 V, the latter well below the supply that a re-arm drives PARK and HOLD
 to. The same holds for a supply step within the specification's range, 1.98 V to 1.62 V in 1 us and back
@@ -204,37 +210,43 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Unit", "Source"
 
-   "corner_hz", "1800 to 2200", "2014.7", "2014.2", "2017.6", "Hz", "transistors, OTA, CMFB and array extracted"
-   "tau_match", "-2 to 2", "-0.63054", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
-   "gain", "0.98 to 1.02", "0.99963", "0.99773", "1.0009", "V/V", "transistors, OTA, CMFB and array extracted"
-   "idd", "at most 60", "39.249", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi1", "at least 55", "83.576", "80.181", "77.543", "deg", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi2", "at least 55", "65.137", "69.084", "58.379", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi1", "at least 45", "94.751", "94.806", "94.86", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi2", "at least 45", "96.293", "96.645", "95.949", "deg", "transistors, OTA, CMFB and array extracted"
-   "startup", "at most 50", "25", "25", "27", "us", "transistors, OTA, CMFB and array extracted"
-   "psrr", "at least 40", "71.486 to 81.805 (8 samples)", "62.922 to 88.542 (8 samples)", "64.323 to 82.144 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
-   "offset_trimmed", "-1.5 to 1.5", "-0.78805 to 0.93459 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "offset_untrimmed", "reported", "σ 5.014 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
-   "offset_drift", "reported", "—", "-0.66497 to 0.69409 (4 samples)", "-1.5406 to 1.2112 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
-   "noise", "at most 200", "125.25", "118", "142.31", "uVrms", "transistors, OTA, CMFB and array extracted"
-   "model_agreement", "-3 to 3", "-0.75426", "-0.67964", "-0.83244", "%", "model against the transistors"
-   "corner_hz_tight", "1900 to 2100", "2014.7", "2014.2", "2017.6", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
-   "sndr", "at least 66", "63.725", "64.243", "62.616", "dB", "model (stretch)"
-   "adc_sample_lead", "at least 2", "10.369", "18.132", "9.6054", "ns", "transistors, OTA, CMFB and array extracted"
-   "idd_budget", "at most 45", "39.249", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
-   "startup_mismatch", "at most 50", "25 to 26 (8 samples)", "—", "—", "us", "transistors, OTA, CMFB and array extracted"
-   "pd_supply", "at most 100", "2.6706", "—", "—", "nA", "transistors, OTA, CMFB and array extracted"
-   "pd_wake", "at most 50", "19", "18", "22", "us", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi2_mismatch", "at least 55", "64.618 to 66.546 (8 samples)", "67.823 to 70.827 (8 samples)", "57.901 to 59.657 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi1_mismatch", "at least 45", "94.696 to 94.794 (8 samples)", "94.748 to 94.862 (8 samples)", "94.816 to 94.897 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi2_mismatch", "at least 45", "96.177 to 96.379 (8 samples)", "96.499 to 96.738 (8 samples)", "95.855 to 96.013 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "ota_current_mismatch", "16 to 55", "34.796 to 36.876 (8 samples)", "35.533 to 37.786 (8 samples)", "33.945 to 35.696 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
-   "tgate_ron", "at most 10", "0.43007", "8.3693", "0.2338", "kohm", "transistors, OTA, CMFB and array extracted"
-   "trim_lsb", "1.9 to 2.1", "2.0629", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "trim_range_sigma", "at most 7.5", "σ 4.439 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "corner_hz (modisc_schematic)", "1800 to 2200", "2021.3", "2019.8", "2024.5", "Hz", "schematic"
-   "ota_pm_unity (modisc_ota)", "at least 45", "63.128", "49.339", "67.212", "deg", "extracted layout"
+   "corner_hz", "1800 to 2200", "2022.7", "2021.3", "2023.4", "Hz", "transistors, OTA, CMFB and array extracted"
+   "tau_match", "-2 to 2", "-1.022", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
+   "gain", "0.98 to 1.02", "1.0012", "0.99891", "1.0034", "V/V", "transistors, OTA, CMFB and array extracted"
+   "idd", "at most 60", "39.99", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi1", "at least 55", "81.868", "83.947", "76.821", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2", "at least 55", "63.559", "68.697", "57.887", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1", "at least 45", "95.437", "95.371", "98.224", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2", "at least 45", "96.886", "97.133", "98.021", "deg", "transistors, OTA, CMFB and array extracted"
+   "startup", "at most 50", "26", "23", "28", "us", "transistors, OTA, CMFB and array extracted"
+   "psrr", "at least 40", "62.692 to 84.998 (8 samples)", "67.279 to 87.79 (8 samples)", "69.227 to 84.507 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
+   "offset_trimmed", "-1.5 to 1.5", "-1.3894 to 0.78856 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "offset_untrimmed", "reported", "σ 5.357 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "offset_drift", "reported", "—", "-0.84226 to 0.59028 (4 samples)", "-3.0047 to -0.12632 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "noise", "at most 200", "124.45", "117.56", "150.57", "uVrms", "transistors, OTA, CMFB and array extracted"
+   "model_agreement", "-3 to 3", "-1.0429", "-0.97245", "-1.0752", "%", "model against the transistors"
+   "corner_hz_tight", "1900 to 2100", "2022.7", "2021.3", "2023.4", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
+   "sndr", "at least 66", "63.78", "64.274", "62.124", "dB", "model (stretch)"
+   "adc_sample_lead", "at least 2", "9.8198", "17.846", "8.7171", "ns", "transistors, OTA, CMFB and array extracted"
+   "idd_budget", "at most 45", "39.99", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "startup_mismatch", "at most 50", "26 to 27 (8 samples)", "—", "—", "us", "transistors, OTA, CMFB and array extracted"
+   "pd_supply", "at most 100", "3.3763", "—", "—", "nA", "transistors, OTA, CMFB and array extracted"
+   "pd_wake", "at most 50", "19", "16", "22", "us", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2_mismatch", "at least 55", "62.468 to 64.559 (8 samples)", "67.458 to 69.738 (8 samples)", "57.056 to 58.725 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1_mismatch", "at least 45", "95.371 to 95.463 (8 samples)", "95.295 to 95.39 (8 samples)", "98.138 to 98.298 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2_mismatch", "at least 45", "96.746 to 96.924 (8 samples)", "97.018 to 97.237 (8 samples)", "97.907 to 98.082 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_current_mismatch", "16 to 55", "33.414 to 35.565 (8 samples)", "32.647 to 34.936 (8 samples)", "34.084 to 35.965 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
+   "tgate_ron", "at most 10", "0.38373", "2.9207", "0.22694", "kohm", "transistors, OTA, CMFB and array extracted"
+   "trim_lsb", "1.9 to 2.1", "2.069", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "trim_range_sigma", "at most 7.5", "σ 4.764 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "supply_floor", "-2 to 2", "0.12679", "0.091916", "0.51309", "mV", "transistors, OTA, CMFB and array extracted"
+   "supply_floor_rearm", "at most 0.5", "0.00017128", "0.00014508", "0.00041742", "V", "transistors, OTA, CMFB and array extracted"
+   "model_agreement_typical", "-3 to 3", "-1.0429", "—", "—", "%", "model against the transistors"
+   "brownout_fall", "1.42 to 1.52", "1.4766 to 1.4897 (8 samples)", "1.4784 to 1.4913 (8 samples)", "1.4713 to 1.4859 (8 samples)", "V", "brown-out detector alone, schematic"
+   "brownout_rise", "at most 1.58", "1.5171 to 1.5307 (8 samples)", "1.5192 to 1.5326 (8 samples)", "1.5114 to 1.5265 (8 samples)", "V", "brown-out detector alone, schematic"
+   "brownout_floor", "at most 0.8", "0.7 to 0.7 (8 samples)", "0.7 to 0.7 (8 samples)", "0.7 to 0.7 (8 samples)", "V", "brown-out detector alone, schematic"
+   "corner_hz (modisc_schematic)", "1800 to 2200", "2027.8", "2026", "2032", "Hz", "schematic"
+   "ota_pm_unity (modisc_ota)", "at least 45", "74.536", "69.68", "69.77", "deg", "extracted layout"
    "cmfb_shift (modisc_cmfb)", "-10 to 10", "1.9614", "1.5896", "2.4841", "mV", "extracted layout"
    "x_net_coupling (modisc_caparray)", "at most 0.2", "0", "0", "0", "fF", "extracted layout"
    "s_y_coupling (modisc_caparray)", "at most 2", "0.75827", "0.75827", "0.75827", "fF", "extracted layout"
@@ -244,7 +256,47 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 CI run time
 ~~~~~~~~~~~
 
-FILL_CI_TIME
+The clean-clone ``.ci/run`` of commit d722db4 took 25 minutes 8 seconds and 162 CPU-minutes (9598 s user, 107 s
+system) on 8 cores, within the 30 minutes and about 165 CPU-minutes that one run may take. The configurations run
+side by side. Each check's time is its wall time; each bench's is the sum over its runs, from each run's first
+command line to its last file (``scripts/ci_times.tcl``). The filter's fault phase took 256 s.
+
+.. csv-table::
+   :header: "Configuration", "Check or bench", "Runs", "Seconds in all", "Longest run (s)"
+
+   "modisc", "spec check", "", "1233", ""
+   "modisc", "faults check", "", "256", ""
+   "modisc", "brownout", "24", "55", "3"
+   "modisc", "floor", "3", "335", "118"
+   "modisc", "model", "3", "962", "346"
+   "modisc", "noise", "3", "12", "4"
+   "modisc", "offset", "30", "485", "22"
+   "modisc", "pd", "3", "232", "84"
+   "modisc", "psrr", "24", "2486", "159"
+   "modisc", "startup", "11", "1170", "163"
+   "modisc", "stb_phi1", "27", "96", "10"
+   "modisc", "stb_phi2", "27", "96", "9"
+   "modisc", "step", "3", "1019", "351"
+   "modisc", "tgate", "3", "1", "1"
+   "modisc", "trim", "17", "2377", "175"
+   "modisc_caparray", "drc check", "", "17", ""
+   "modisc_caparray", "lvs check", "", "2", ""
+   "modisc_caparray", "pex check", "", "2", ""
+   "modisc_caparray", "spec check", "", "2", ""
+   "modisc_caparray", "coupling", "3", "0", "0"
+   "modisc_cmfb", "drc check", "", "8", ""
+   "modisc_cmfb", "lvs check", "", "1", ""
+   "modisc_cmfb", "pex check", "", "1", ""
+   "modisc_cmfb", "spec check", "", "10", ""
+   "modisc_cmfb", "cmfb", "3", "25", "9"
+   "modisc_ota", "drc check", "", "10", ""
+   "modisc_ota", "lvs check", "", "3", ""
+   "modisc_ota", "pex check", "", "2", ""
+   "modisc_ota", "spec check", "", "3", ""
+   "modisc_ota", "faults check", "", "6", ""
+   "modisc_ota", "ota", "3", "3", "1"
+   "modisc_schematic", "spec check", "", "327", ""
+   "modisc_schematic", "step", "3", "893", "327"
 
 Model
 -----
@@ -285,20 +337,20 @@ step bench's own fit. model_agreement is the difference between the two corners.
    :header: "Parameter or figure", "Name", "tt", "ss_cold", "ff_hot", "Unit"
 
    "a from the capacitors", "capacitor_a", "0.0125", "0.0125", "0.0125", ""
-   "OTA DC gain, phase-2 load", "ota_gain", "14653", "11384", "14726", "V/V"
-   "X's own capacitance", "x_parasitic_ff", "519.35", "478.62", "564.47", "fF"
-   "phase-2 settling error", "settling_error", "1.0611e-05", "1.2127e-06", "2.1261e-06", ""
-   "offset at code 16, input-referred", "offset_mv", "0.030709", "0.13894", "-0.21098", "mV"
-   "state noise per cycle", "state_noise_uv", "24.761", "23.327", "28.134", "uV"
-   "virtual-ground error, square term", "vx_square", "1.3067e-10", "3.1093e-12", "7.6605e-11", "1/V"
-   "virtual-ground error, cube term", "vx_cube", "4.0608e-06", "6.5107e-06", "4.1262e-06", "1/V^2"
-   "model's a with the OTA's gain", "model_a", "0.012509", "0.012511", "0.01251", ""
-   "model's DC gain", "model_gain", "0.99926", "0.99911", "0.99921", "V/V"
-   "model's step corner", "model_corner_hz", "1999.7", "2000.2", "1999.3", "Hz"
-   "transistors' step corner", "transistor_corner_hz", "2014.9", "2013.9", "2016.1", "Hz"
-   "model against transistors", "corner_error_pct", "-0.75426", "-0.67964", "-0.83244", "%"
-   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "63.725", "64.243", "62.616", "dB"
-   "SNR", "snr_db", "63.725", "64.243", "62.616", "dB"
+   "OTA DC gain, phase-2 load", "ota_gain", "6639.3", "6347", "5840.4", "V/V"
+   "X's own capacitance", "x_parasitic_ff", "526.45", "479.93", "572.64", "fF"
+   "phase-2 settling error", "settling_error", "5.1694e-06", "7.9802e-06", "9.2837e-06", ""
+   "offset at code 16, input-referred", "offset_mv", "0.23708", "0.27149", "-0.054219", "mV"
+   "state noise per cycle", "state_noise_uv", "24.602", "23.241", "29.767", "uV"
+   "virtual-ground error, square term", "vx_square", "-7.0116e-11", "-6.5425e-09", "-1.8536e-10", "1/V"
+   "virtual-ground error, cube term", "vx_cube", "4.3359e-06", "7.4568e-06", "4.9563e-06", "1/V^2"
+   "model's a with the OTA's gain", "model_a", "0.012521", "0.01252", "0.012526", ""
+   "model's DC gain", "model_gain", "0.99836", "0.9984", "0.998", "V/V"
+   "model's step corner", "model_corner_hz", "2001.6", "2001.7", "2001.6", "Hz"
+   "transistors' step corner", "transistor_corner_hz", "2022.7", "2021.3", "2023.3", "Hz"
+   "model against transistors", "corner_error_pct", "-1.0429", "-0.97245", "-1.0752", "%"
+   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "63.78", "64.274", "62.124", "dB"
+   "SNR", "snr_db", "63.78", "64.274", "62.124", "dB"
    "harmonics in the band", "harmonics_uvrms", "0", "0", "0", "uVrms"
 
 .. end of model
@@ -429,8 +481,9 @@ together as one core. The pictures come from ``scripts/plots.tcl`` through KLayo
 Results
 -------
 
-The figures and the model's table come from ``.ci/run`` on a clean clone of commit a8a303c (started
-2026-12-25 23:40 UTC), which ended SIGNOFF PASS on every configuration, with the planted faults caught: the
-split-phase fault moved the model's agreement to between -84.5% and -22.3%, and the power-down fault read
-11.4 uA. The plots come from the earlier run of commit ddc156d, before the start-up hold and power-down, and
-were not drawn again. The crossings come from ``make crossings`` on commit a4dae5e.
+The figures, the model's table and the CI times come from ``.ci/run`` on a clean clone of commit d722db4, which
+ended SIGNOFF PASS on every configuration, with the planted faults caught. The plots come from the earlier run
+of commit ddc156d, before the start-up hold, power-down, the brown-out detector and the low-threshold OTA, and
+were not drawn again, because ``make plots`` needs gnuplot, which this machine lacks; the OTA's layout picture
+therefore shows its earlier rows. The crossings come from ``make crossings`` on commit bc20741 and the
+mode-change runs from ``make modes`` on commit 45fd691.

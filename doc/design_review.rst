@@ -321,7 +321,8 @@ value before the disturbance.
        runs the model bench once. The step bench's record is 250 us in place of 400 us: the step records of
        commit d0965a6 at the three corners, read to 250 us, moved corner_hz by at most 0.33 Hz, tau_error_pct
        by 0.016 and gain by 6e-5, and a 250 us run at tt moved idd_ua by 0.09 uA and smp_lead_ns by less than
-       0.01 ns, each under a tenth of its margin. FILL_R25_TIME
+       0.01 ns, each under a tenth of its margin. The clean-clone CI run of commit d722db4 took 25 min 8 s and
+       162 CPU-minutes, its fault phase 256 s.
      - the clean-clone CI run named in the README, with each bench's time in the datasheet
    * - R26
      - At ss and 0 C and 1.55 V the step deck raised HOLD for 27 ns with RDY steady, and the held output dropped

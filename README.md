@@ -67,39 +67,45 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit a8a303c, on 2026-12-26 00:07 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
+From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit d722db4, on 2026-12-26 10:26 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2017.6 | Hz | ff_hot | 2014.2 | 2017.6 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -0.63054 | % | tt | -0.63054 | -0.63054 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 0.99773 | V/V | ss_cold | 0.99773 | 1.0009 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current without the bench bias current | at most 60 | 39.249 | uA | tt | 39.249 | 39.249 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA differential phase margin, phase 1 network | at least 55 | 77.543 | deg | ff_hot | 77.543 | 83.576 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA differential phase margin, phase 2 network | at least 55 | 58.379 | deg | ff_hot | 58.379 | 69.084 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| common-mode loop phase margin, phase 1 network | at least 45 | 94.751 | deg | tt | 94.751 | 94.86 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| common-mode loop phase margin, phase 2 network | at least 45 | 95.949 | deg | ff_hot | 95.949 | 96.645 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| bias currents and output common mode settled after the supply ramp | at most 50 | 27 | us | ff_hot | 25 | 27 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 62.922 | dB | ss_cold sample 1 | 62.922 | 88.542 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | 0.93459 | mV | tt sample 5 | -0.78805 | 0.93459 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| spread of the input-referred offset before trim (reported) | no limit | 5.0135 | mV | tt, sigma of 8 samples | 5.0135 | 5.0135 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
-| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | 0.64685 | mV | ss_cold sample 1 | -1.5406 | 1.2112 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
-| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 142.31 | uVrms | ff_hot | 118 | 142.31 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| real-number model against the transistors on corner frequency | at least -3, at most 3 | -0.83244 | % | ff_hot | -0.83244 | -0.67964 | met on the schematic | model against the transistors |
-| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2017.6 | Hz | ff_hot | 2014.2 | 2017.6 | met on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
-| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 62.616 | dB | ff_hot | 62.616 | 64.243 | missed on the schematic (stretch) | model |
-| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 9.6054 | ns | ff_hot | 9.6054 | 18.132 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current without the bench bias current, against the project's budget | at most 45 | 39.249 | uA | tt | 39.249 | 39.249 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current, output and X common mode, and the held differential output at zero input settled after the supply ramp, on mismatch samples at the trim code that nulls each sample's offset | at most 50 | 26 | us | tt sample 1 | 25 | 26 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current from VDD with PD high, CLK running and IBIAS driven | at most 100 | 2.6706 | nA | tt | 2.6706 | 2.6706 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| wake-up from PD falling to supply current, output and X common mode and held differential output settled | at most 50 | 22 | us | ff_hot | 18 | 22 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.901 | deg | ff_hot sample 2 | 57.901 | 70.827 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 94.696 | deg | tt sample 6 | 94.696 | 94.897 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 95.855 | deg | ff_hot sample 6 | 95.855 | 96.738 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 37.786 | uA | ss_cold sample 7 | 33.945 | 37.786 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| switch on-resistance at VCM (0.9 V), the budget that the switch sizes were set to | at most 10 | 8.3693 | kohm | ss_cold | 0.2338 | 8.3693 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.0629 | mV | tt | 2.0629 | 2.0629 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 4.4387 | mV | tt stop=15u, sigma of 30 samples | 4.4387 | 4.4387 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2023.4 | Hz | ff_hot | 2021.3 | 2023.4 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -1.022 | % | tt | -1.022 | -1.022 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 1.0034 | V/V | ff_hot | 0.99891 | 1.0034 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current without the bench bias current | at most 60 | 39.99 | uA | tt | 39.99 | 39.99 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin, phase 1 network | at least 55 | 76.821 | deg | ff_hot | 76.821 | 83.947 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin, phase 2 network | at least 55 | 57.887 | deg | ff_hot | 57.887 | 68.697 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| common-mode loop phase margin, phase 1 network | at least 45 | 95.371 | deg | ss_cold | 95.371 | 98.224 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| common-mode loop phase margin, phase 2 network | at least 45 | 96.886 | deg | tt | 96.886 | 98.021 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| bias currents and output common mode settled after the supply ramp | at most 50 | 28 | us | ff_hot | 23 | 28 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 62.692 | dB | tt sample 7 | 62.692 | 87.79 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | -1.3894 | mV | tt sample 5 | -1.3894 | 0.78856 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| spread of the input-referred offset before trim (reported) | no limit | 5.3574 | mV | tt, sigma of 8 samples | 5.3574 | 5.3574 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.84226 | mV | ss_cold sample 1 | -3.0047 | 0.59028 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 150.57 | uVrms | ff_hot | 117.56 | 150.57 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| real-number model against the transistors on corner frequency | at least -3, at most 3 | -1.0752 | % | ff_hot | -1.0752 | -0.97245 | met on the schematic | model against the transistors |
+| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2023.4 | Hz | ff_hot | 2021.3 | 2023.4 | met on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 62.124 | dB | ff_hot | 62.124 | 64.274 | missed on the schematic (stretch) | model |
+| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 8.7171 | ns | ff_hot | 8.7171 | 17.846 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current without the bench bias current, against the project's budget | at most 45 | 39.99 | uA | tt | 39.99 | 39.99 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current, output and X common mode, and the held differential output at zero input settled after the supply ramp, on mismatch samples at the trim code that nulls each sample's offset | at most 50 | 27 | us | tt sample 8 | 26 | 27 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current from VDD with PD high, CLK running and IBIAS driven | at most 100 | 3.3763 | nA | tt | 3.3763 | 3.3763 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| wake-up from PD falling to supply current, output and X common mode and held differential output settled | at most 50 | 22 | us | ff_hot | 16 | 22 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.056 | deg | ff_hot sample 4 | 57.056 | 69.738 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 95.295 | deg | ss_cold sample 6 | 95.295 | 98.298 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 96.746 | deg | tt sample 6 | 96.746 | 98.082 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 32.647 | uA | ss_cold sample 4 | 32.647 | 35.965 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| switch on-resistance at VCM (0.9 V), the budget that the switch sizes were set to | at most 10 | 2.9207 | kohm | ss_cold | 0.22694 | 2.9207 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.069 | mV | tt | 2.069 | 2.069 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 4.7645 | mV | tt stop=15u, sigma of 30 samples | 4.7645 | 4.7645 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| held output after VDD dips for 10 us to 20 mV above this corner's falling brown-out trip, settled at a 0.25 V differential input, against the same run undisturbed | at least -2, at most 2 | 0.51309 | mV | ff_hot | 0.091916 | 0.51309 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| highest level of PARK or HOLD from that dip on, which a re-arm of the hold takes to the supply | at most 0.5 | 0.00041742 | V | ff_hot | 0.00014508 | 0.00041742 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| real-number model against the transistors on corner frequency, at the typical corner | at least -3, at most 3 | -1.0429 | % | tt | -1.0429 | -1.0429 | met on the schematic | model against the transistors |
+| supply at which the brown-out detector asserts supply bad on a falling ramp, VCM at 0.9 V | at least 1.42, at most 1.52 | 1.4913 | V | ss_cold sample 3 | 1.4713 | 1.4913 | met on the schematic | brown-out detector alone, schematic |
+| supply at which the brown-out detector releases supply bad on a rising ramp, VCM at 0.9 V | at most 1.58 | 1.5326 | V | ss_cold sample 3 | 1.5114 | 1.5326 | met on the schematic | brown-out detector alone, schematic |
+| highest supply below the falling trip at which supply bad is released, or the ramp's 0.7 V bottom if it holds | at most 0.8 | 0.7 | V | tt sample 1 | 0.7 | 0.7 | met on the schematic | brown-out detector alone, schematic |
 <!-- end of results -->
 
 The figures above come from the extracted OTA, CMFB and capacitor array, with the bias block, the clock
@@ -160,27 +166,23 @@ start-up begin from a pinned state near the settled one.
 | offset | offset_mv | the whole filter at one trim code for `stop` (63 µs by default, 15 µs for trim_range_sigma), recursion fit from cycle `fit_from` with a from the capacitors | 12 to 16 s a sample at 15 µs |
 | trim | residual_mv, untrimmed_mv, lsb_mv, code, drift_mv | command: bisection on the offset bench at 15 µs, 27 C and 1.8 V, a 40 µs run at the chosen code, and at ss_cold and ff_hot a 40 µs run at the corner's own supply and temperature fitted from cycle 6 | 90 to 108 s at tt, 111 to 130 s with the drift run |
 | model | corner_error_pct, sndr_db and the model's parameters | command: the model's parameters from the capacitors, an AC run and a DC sweep of the OTA in the frozen phase-2 network, a transient of one phase-2 step, the offset bench at code 16 and the noise estimate, then a 240 µs transistor step against the model's step in Icarus, and the model's SNDR over 2^17 cycles | 4 min 34 s, of which 3 min 13 s is the transistor step; 4 min 36 s and 4 min 51 s at ss_cold and ff_hot |
-| floor | shift_mv, rearm_v, trip_fall_v | command (`benches/disturb.tcl floor`): the brownout bench for this corner's falling trip, then the whole filter from a pinned state settled at a 0.25 V differential input, VDD dipping for 10 µs to the trip plus 20 mV, against the same deck undisturbed; the held output's largest shift from the cycle after the supply is back, and the highest level of PARK or HOLD from the dip on | FILL_FLOOR_TIME |
+| floor | shift_mv, rearm_v, trip_fall_v | command (`benches/disturb.tcl floor`): the brownout bench for this corner's falling trip, then the whole filter from a pinned state settled at a 0.25 V differential input, VDD dipping for 10 µs to the trip plus 20 mV, against the same deck undisturbed; the held output's largest shift from the cycle after the supply is back, and the highest level of PARK or HOLD from the dip on | about 90 s a corner |
 | brownout | trip_fall_v, trip_rise_v, bad_floor_v | modisc_brownout alone with VCM at 0.9 V and VBN from one bench bias chain at 0.5 µA, VDD from the corner's supply down to 0.7 V and back, at 0.5 mV/µs from 1.58 V down to 1.2 V and back up to 1.62 V; supply bad counts as asserted above half of VDD | about 1 s |
 | tgate | ron_vcm_kohm, ron_max_kohm | the switch alone, 1 mV across it, its level swept from 0.4 V to 1.4 V | under 1 s |
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
 times in the table are those of `.ci/run` on a clean clone, in which several simulations ran side by side on 8
-cores, so a bench alone runs faster: the startup, pd and psrr rows from the run of commit a8a303c, and the others
-from the run of commit ddc156d. The results table above comes from the run of commit a8a303c (started
-2026-12-25 23:40 UTC). It ended SIGNOFF PASS on every configuration, with the planted faults caught, and took
-26 minutes 55 seconds and 152 CPU-minutes (8983 s user, 112 s system), within the 30 minutes on 8 cores, about
-165 CPU-minutes, that one CI run may take. `make test` runs the configurations side by side, because the filter's
-planted faults leave most cores idle for their last 9 minutes. The run before it, of commit 4bf5c43, ran them one
-after another and took 32 minutes 57 seconds and 165 CPU-minutes; the psrr window and the start-up and power-down
-decks were then shortened, each shown on that run's records to move its figure by less than a tenth of its
-margin (comments in the decks). The last run, of commit b180fda, which changes only documents and
-`signoff/pending`, also ended SIGNOFF PASS on every configuration and took 28 minutes 49 seconds and 165
-CPU-minutes (9756 s user, 119 s system), at the edge of that budget.
+cores, so a bench alone runs faster; doc/datasheet.rst gives the time of every bench and check in the last run.
+The results table above comes from the clean-clone run of commit d722db4. It ended SIGNOFF PASS on every
+configuration, with the planted faults caught, and took 25 minutes 8 seconds and 162 CPU-minutes (9598 s user, 107 s system), within the 30 minutes on 8 cores, about
+165 CPU-minutes, that one CI run may take. The run before it, of commit c38dc8f, which ran the brown-out rows'
+8 samples at tt alone, took 24 minutes 27 seconds and 159 CPU-minutes (9429 s user, 110 s system). The step
+bench's record is 250 µs in place of 400 µs and the split-phase fault runs the model bench at tt alone, which
+made room for the brown-out and supply-floor rows.
 
-The supply current at tt is 39.25 µA in that run, inside the specification's 60 µA and the project's own budget
-of 45 µA (row idd_budget). With PD high it is 2.67 nA at tt (row pd_supply, at most 100 nA).
+The supply current at tt is 39.99 µA in that run, inside the specification's 60 µA and the project's own budget
+of 45 µA (row idd_budget). With PD high it is 3.38 nA at tt (row pd_supply, at most 100 nA).
 
 `make crossings` runs the shortest benches, on schematics and outside CI, at corners between the
 specification's own (ss at 100 C, ff at 1.62 V and 100 C, ff at 0 C, and capacitors and resistors
