@@ -50,13 +50,19 @@ iinjc 0 cml_ota dc 0 ac 0
 * X follows its own output differentially and sits at VCM in common mode, where charge sharing with S holds it
 * in the clocked circuit. A path from X to its output alone also admits a second solution with X and the
 * outputs low and the input pair off.
+* The paths act at the operating point alone (time 0), as noiseless 1 Gohm conductances in .ac and .noise. In a
+* transient from it they carry nothing: as resistors they fed 100 pA into X in phase 1, which ramped a 0.2 V step
+* by 0.35 mV/us at ff_hot and read as a 0.2% settling error.
 exp xp_rest 0 vol='v(vcm) + (v(outp) - v(outn)) / 2'
 exn xn_rest 0 vol='v(vcm) - (v(outp) - v(outn)) / 2'
-rdcp xp xp_rest 1g noisy=0
-rdcn xn xn_rest 1g noisy=0
+bdcp xp xp_rest i='time > 0 ? 0 : (v(xp) - v(xp_rest)) * 1n'
+bdcn xn xn_rest i='time > 0 ? 0 : (v(xn) - v(xn_rest)) * 1n'
+* X's hold, which the stability benches close (1 ohm) to read the first-stage loop with X's common mode at VCM
+rholdp xp xp_rest 1t noisy=0
+rholdn xn xn_rest 1t noisy=0
 * output CMFB at rest: out_cm - CMC = VCM - VBN
 ecmc cmc_rest 0 vol='(v(outp) + v(outn)) / 2 - v(vcm) + v(vbn)'
-rdcc cmc cmc_rest 1g noisy=0
+bdcc cmc cmc_rest i='time > 0 ? 0 : (v(cmc) - v(cmc_rest)) * 1n'
 * first-stage CMFB at rest: o1_cm - CML = VREF1 - VBPL
 ecml cml_rest 0 vol='(v(o1a) + v(o1b)) / 2 - v(vref1) + v(vbpl)'
-rdcl cml cml_rest 1g noisy=0
+bdcl cml cml_rest i='time > 0 ? 0 : (v(cml) - v(cml_rest)) * 1n'

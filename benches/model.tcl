@@ -15,8 +15,6 @@ set band_high 2000.0
 
 # the transistor step runs 200 us past the step, 2.5 time constants, to keep CI's time down
 set step_stop 240u
-# phase 2 of the clocked filter, from its gates closing to SMP falling
-set phase2_hold 470e-9
 # trim conditions and the half step within which code 16 is the search's own choice
 set trim_temp 27
 set trim_vdd 1.8
@@ -81,22 +79,15 @@ if {[llength $outputs] != 106 || [llength $errors] != 106} {
 lassign [measure::error_polynomial [lmap {- value} $outputs {set value}] [lmap {- value} $errors {set value}] 0.5] \
     - sweep_slope vx_square vx_cube
 
-# one phase-2 step, long enough to see where it ends
-set deck [list "MODISC phase-2 settling" ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$netlist\"" \
-    ".include \"[file join $root circuits modisc_core.spice]\"" ".include \"[file join $root benches phase2_step.spice]\"" \
-    ".options reltol=1e-6 vntol=1e-10 abstol=1e-15" ".tran 0.5n 4.6u" ".control" "run" \
-    "let vout = v(outp) - v(outn)" \
-    "meas tran held_u find vout at=3u" \
-    "meas tran held_w find vout at=[expr {3.022e-6 + $phase2_hold}]" \
-    "meas tran late_w find vout at=4.022u" \
-    "meas tran final_w find vout at=4.522u" \
-    "print held_u held_w late_w final_w" "quit" ".endc" ".end"]
-set text [bench::run_spice settle [join $deck \n]]
-foreach name {held_u held_w late_w final_w} {
-    set $name [measure::logged $text $name "the phase-2 step"]
+# one phase-1 and one phase-2 step of the network, each long enough to see where it ends, read at the clocked
+# filter's 450 ns and 470 ns
+set text [bench::run_spice settle [bench::deck phase_steps.sp {}]]
+foreach name {p1_start p1_held p1_final p2_held p2_late p2_final} {
+    set $name [measure::logged $text $name "the phase steps"]
 }
-set settling_error [measure::settling_error $held_u $held_w $final_w]
-set settling_drift [measure::settling_error $held_u $late_w $final_w]
+set phase1_settling_error [measure::settling_error $p1_start $p1_held $p1_final]
+set settling_error [measure::settling_error $p1_final $p2_held $p2_final]
+set settling_drift [measure::settling_error $p1_final $p2_late $p2_final]
 
 # offset at code 16, fitted with the transistors' own a from the step
 set fit_a [expr {1.0 - exp(-1.0 / $transistor_tau)}]
@@ -132,7 +123,8 @@ set handle [open $parameters w]
 puts $handle "# MODISC model parameters at $::env(SIGNOFF_CORNER), written by benches/model.tcl"
 foreach {name value unit} [list cin $cin fF cd $cd fF ckeep $ckeep fF cdump $cdump fF cint $cint fF \
     x_parasitic $x_parasitic fF ota_gain $ota_gain V/V settling_error $settling_error V/V offset $offset V \
-    state_noise $state_noise V vx_square $vx_square 1/V vx_cube $vx_cube 1/V^2] {
+    state_noise $state_noise V vx_square $vx_square 1/V vx_cube $vx_cube 1/V^2 \
+    phase1_settling_error $phase1_settling_error V/V] {
     puts $handle [format "%s = %.9g %s" $name $value $unit]
 }
 close $handle
@@ -190,6 +182,7 @@ measure::figure sweep_gain [expr {1.0 / $sweep_slope}]
 measure::figure x_parasitic_ff $x_parasitic
 measure::figure settling_error $settling_error
 measure::figure settling_drift $settling_drift
+measure::figure phase1_settling_error $phase1_settling_error
 measure::figure offset_mv [expr {$offset * 1e3}]
 measure::figure state_noise_uv [expr {$state_noise * 1e6}]
 measure::figure vx_square $vx_square

@@ -83,9 +83,11 @@ xsinkn5 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4
 xsinkn6 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * Miller compensation
-* about 18 kohm, left-half-plane zero near the second pole, which the drivers' gate area lowered
-xrzp O1A ZA VSS sky130_fd_pr__res_high_po_0p35 l=17
-xrzn O1B ZB VSS sky130_fd_pr__res_high_po_0p35 l=17
+* about 22 kohm, left-half-plane zero near the second pole, which the drivers' gate area lowered
+* 21 um against the earlier 17 um: with the 3/1/5/40 split the phase-2 margin at ff_hot rose from 64.4 to 68.6
+* degrees on schematics, and from 17 to 25 um each 4 um added 2 to 4 degrees at every corner
+xrzp O1A ZA VSS sky130_fd_pr__res_high_po_0p35 l=21
+xrzn O1B ZB VSS sky130_fd_pr__res_high_po_0p35 l=21
 * 0.98 pF for a GBW near 7 MHz, bottom plates on the outputs
 xccp ZA VOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccn ZB VON sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -61,7 +61,9 @@ foreach {kind size} $sizes {
     set cells($kind) [magic::gencell_makecell sky130::sky130_fd_pr__$type w $width l $length]
     set shape($kind) $size
 }
-set rz [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 17]
+# nulling resistors as in the schematic; their contacts sit 1 um past each end of the body
+set rz_length 21
+set rz [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $rz_length]
 set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 
 # The generators draw in the default units, so microns are set only after them.
@@ -278,10 +280,11 @@ rect nwell -$well [expr {[lindex $load_extent 1] - 0.5}] $well [expr {[lindex $d
 set res_y [expr {[lindex $drive_extent 2] + 3}]
 set cap_y [expr {$res_y + 14.5}]
 foreach side {-1 1} name {xrzp xrzn} cap {xccp xccn} orient {h 0} {
-    set xr [expr {$side * 12}]
+    set half [expr {$rz_length / 2.0 + 1}]
+    set xr [expr {$side * ($half + 2)}]
     place $rz $name $xr $res_y 90
-    set outer [expr {$xr + $side * 9.5}]
-    set inner [expr {$xr - $side * 9.5}]
+    set outer [expr {$xr + $side * $half}]
+    set inner [expr {$xr - $side * $half}]
     via1 $outer $res_y
     set trunk [expr {$side * [dict get $trunk_x O1A]}]
     rect m2 [expr {min($outer, $trunk) - 0.13}] [expr {$res_y - 0.16}] [expr {max($outer, $trunk) + 0.13}] \
@@ -292,7 +295,7 @@ foreach side {-1 1} name {xrzp xrzn} cap {xccp xccn} orient {h 0} {
     via23 $inner $res_y
     rect m4 [expr {$inner - 0.2}] [expr {$res_y - 0.2}] [expr {$inner + 0.2}] [expr {$cap_y - 8}]
 
-    set guard [expr {$xr + $side * 10}]
+    set guard [expr {$outer + $side * 0.5}]
     set vss [expr {$side * [dict get $trunk_x VSS]}]
     rect li [expr {$guard - 0.1}] [expr {$res_y + 0.7}] [expr {$guard + 0.1}] [expr {$res_y + 1.5}]
     tap $guard [expr {$res_y + 1.5}]

@@ -2,7 +2,8 @@
 
 // Real-number model of the MODISC filter, tracking the differential voltages.
 // Each clock the state steps by V[n+1] = (1 - a)*V[n] + a*g*(Vin[n] + Vos) at the start of phase 2,
-// with a and g worked out once from the two phases' charge balances at the OTA's finite gain.
+// with a and g worked out once from the two phases' charge balances at the OTA's finite gain and phase 1's
+// settling error.
 // The input is sampled on the rising edge of CLK, and vout holds the state less the OTA's
 // virtual-ground error referred to the output. Reset is asynchronous and clears the state.
 module modisc_model (
@@ -13,12 +14,12 @@ module modisc_model (
   output logic smp
 );
 
-  localparam int PARAMETER_COUNT = 12;
+  localparam int PARAMETER_COUNT = 13;
   localparam real SMALLEST_MU = 1.0e-7;
 
   // parameters, capacitors in fF
   real cin, cd, ckeep, cdump, cint, x_parasitic;
-  real ota_gain, settling_error, offset, state_noise, vx_square, vx_cube;
+  real ota_gain, settling_error, offset, state_noise, vx_square, vx_cube, phase1_settling_error;
 
   // recursion and output coefficients
   real a, g, gain_error_factor;
@@ -46,6 +47,7 @@ module modisc_model (
       9: return "state_noise";
       10: return "vx_square";
       11: return "vx_cube";
+      12: return "phase1_settling_error";
       default: return "";
     endcase
   endfunction
@@ -59,7 +61,7 @@ module modisc_model (
   function automatic string parameter_unit(input int index);
     case (index)
       0, 1, 2, 3, 4, 5: return "fF";
-      6, 7: return "V/V";
+      6, 7, 12: return "V/V";
       8, 9: return "V";
       10: return "1/V";
       11: return "1/V^2";
@@ -72,7 +74,7 @@ module modisc_model (
       0, 1, 2, 3, 4: return value > 0.0 && value <= 1.0e6;
       5: return value >= 0.0 && value <= 1.0e6;
       6: return value >= 10.0 && value <= 1.0e9;
-      7: return value > -0.5 && value < 0.5;
+      7, 12: return value > -0.5 && value < 0.5;
       8: return value >= -0.1 && value <= 0.1;
       9: return value >= 0.0 && value <= 0.01;
       10: return value >= -10.0 && value <= 10.0;
@@ -86,7 +88,7 @@ module modisc_model (
       0, 1, 2, 3, 4: return "above 0 and at most 1e6 fF";
       5: return "0 to 1e6 fF";
       6: return "10 to 1e9 V/V";
-      7: return "between -0.5 and 0.5 V/V";
+      7, 12: return "between -0.5 and 0.5 V/V";
       8: return "-0.1 to 0.1 V";
       9: return "0 to 0.01 V";
       10: return "-10 to 10 1/V";
@@ -143,10 +145,12 @@ module modisc_model (
     if (position > first) word = text.substr(first, position - 1);
   endtask
 
-  // a and g from the phase 1 and phase 2 charge balances at mu = 1/A
-  task automatic recursion_coefficients(input real mu, output real rate, output real dc_gain);
+  // a and g from the phase 1 and phase 2 charge balances at mu = 1/A, with phase 1 left short of its end by the
+  // fraction e1 of its step, U + e1*(V - U). X and S share one charge in phase 1, so an output error d there leaves
+  // X off by d*Cf1/C1, and X takes (Cc*Cf1/C1 - Ckeep)*d more charge away when S opens, which phase 2 hands to Cint.
+  task automatic recursion_coefficients(input real mu, input real e1, output real rate, output real dc_gain);
     real cf1, c1, cc, c2;
-    real u_state, u_input, w_state, w_held;
+    real u_state, u_input, w_state, w_held, w_short;
     real p, q;
 
     cf1 = cdump + ckeep;
@@ -158,12 +162,13 @@ module modisc_model (
     u_state = (cc*mu - cd) / (cf1 + c1*mu);
     u_input = cin / (cf1 + c1*mu);
 
-    // phase 2, W = w_state*V + w_held*U
+    // phase 2, W = w_state*V + w_held*U + w_short*e1*(V - U)
     w_state = cint*(1.0 + mu) / (cint + c2*mu);
     w_held = (ckeep + cc*mu) / (cint + c2*mu);
+    w_short = (ckeep - cc*cf1/c1) / (cint + c2*mu);
 
-    p = w_state + w_held*u_state;
-    q = w_held*u_input;
+    p = w_state + w_held*u_state + w_short*e1*(1.0 - u_state);
+    q = (w_held - w_short*e1)*u_input;
     rate = 1.0 - p;
     dc_gain = q / rate;
   endtask
@@ -256,14 +261,15 @@ module modisc_model (
     state_noise = parameter_value[9];
     vx_square = parameter_value[10];
     vx_cube = parameter_value[11];
+    phase1_settling_error = parameter_value[12];
 
     mu = 1.0 / ota_gain;
-    recursion_coefficients(mu, a, g);
+    recursion_coefficients(mu, phase1_settling_error, a, g);
 
     // K = (1 - g*Cd/Cin)*A. Near mu = 0 the difference keeps too few digits, so we take it at
     // mu = 1e-7 at least, which moves K by about mu*K from its limit.
     mu_for_error = (mu > SMALLEST_MU) ? mu : SMALLEST_MU;
-    recursion_coefficients(mu_for_error, rate_for_error, gain_for_error);
+    recursion_coefficients(mu_for_error, 0.0, rate_for_error, gain_for_error);
     gain_error_factor = (1.0 - gain_for_error * cd / cin) / mu_for_error;
 
     noise_seed = seed;

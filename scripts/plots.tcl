@@ -349,6 +349,80 @@ plot [join $plot {, }]
 "
 }
 
+# Split sweep
+
+# Filter capacitance against the worst corner's full noise estimate, from the sweep's record doc/split_sweep.csv:
+# the points that passed, those that each constraint stopped, and the chosen point, which scripts/caparray.tcl
+# types out by default
+proc plot_sweep {} {
+    global mu
+    set rows [lsearch -all -inline -not -glob [split [string trim [slurp [file join $::root doc split_sweep.csv]]] \n] #*]
+    set header [split [lindex $rows 0] ,]
+    foreach column {point filter_pf noise_tt noise_ss_cold noise_ff_hot passes stopped_by} {
+        set at($column) [lsearch -exact $header $column]
+        if {$at($column) < 0} {
+            error "doc/split_sweep.csv has no column $column"
+        }
+    }
+    set caparray [slurp [file join $::root scripts caparray.tcl]]
+    if {![regexp -line {^set split \{(\d+) (\d+) (\d+) (\d+)\}$} $caparray - cin ckeep cdump cint]
+            || ![regexp -line {^set unit_um (\S+)$} $caparray - unit]} {
+        error "scripts/caparray.tcl sets no default split and unit"
+    }
+    set chosen $cin/$ckeep/$cdump/$cint@$unit
+    set groups [dict create passed {} noise {} phase {} startup {} chosen {}]
+    foreach row [lrange $rows 1 end] {
+        set fields [split $row ,]
+        set worst [tcl::mathfunc::max {*}[lmap column {noise_tt noise_ss_cold noise_ff_hot} {lindex $fields $at($column)}]]
+        set line "[lindex $fields $at(filter_pf)] $worst"
+        set stopped [lindex $fields $at(stopped_by)]
+        if {[lindex $fields $at(point)] eq $chosen} {
+            if {![lindex $fields $at(passes)]} {
+                error "the chosen point $chosen did not pass the sweep: $stopped"
+            }
+            dict lappend groups chosen $line
+        } elseif {[lindex $fields $at(passes)]} {
+            dict lappend groups passed $line
+        } elseif {[string match noise* $stopped]} {
+            dict lappend groups noise $line
+        } elseif {[string match phase-1* $stopped]} {
+            dict lappend groups phase $line
+        } elseif {[string match start-up* $stopped]} {
+            dict lappend groups startup $line
+        } else {
+            error "doc/split_sweep.csv: [lindex $fields $at(point)] was stopped by '$stopped', which no group takes"
+        }
+    }
+    if {![llength [dict get $groups chosen]]} {
+        error "doc/split_sweep.csv holds no row of the chosen point $chosen"
+    }
+    set plot {}
+    foreach {group style title} {
+        noise "pt 2 ps 0.9 lc rgb '#9a9a9a'" "stopped by noise above 150 ${mu}Vrms"
+        phase "pt 8 ps 0.9 lc rgb '#d0402a'" "stopped by the phase-1 step"
+        startup "pt 4 ps 0.9 lc rgb '#7b4fa0'" "stopped by start-up"
+        passed "pt 7 ps 0.9 lc rgb '#1f5fa8'" "passed"
+        chosen "pt 5 ps 1.8 lc rgb '#2e8b57'" "chosen, $chosen um"
+    } {
+        if {[llength [dict get $groups $group]]} {
+            lappend plot "'[table sweep_$group [dict get $groups $group]]' using 1:2 with points $style title '$title'"
+        }
+    }
+    draw split_sweep "
+set title 'Split sweep on schematics: worst of tt, ss\\_cold and ff\\_hot'
+set logscale xy
+set xrange \[2:50\]
+set yrange \[40:500\]
+set xlabel 'filter capacitance of both halves (pF)'
+set ylabel 'full noise estimate, 1 Hz to 2 kHz (${mu}Vrms)'
+set grid
+set key top right
+set arrow from 2,150 to 50,150 nohead dt 2 lc rgb '#444444'
+set arrow from 15.9,40 to 15.9,500 nohead dt 2 lc rgb '#444444'
+plot [join $plot {, }]
+"
+}
+
 # Trim
 
 proc search_runs {folder} {
@@ -459,6 +533,7 @@ proc main {} {
     render loop_gain.png plot_loop_gain
     render noise.png plot_noise
     render trim.png plot_trim
+    render split_sweep.png plot_sweep
     foreach cell {modisc_ota modisc_cmfb modisc_caparray} {
         render layout_$cell.png plot_layout $cell
     }
