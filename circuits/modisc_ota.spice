@@ -51,43 +51,47 @@ xloada2 loada_m CML VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=
 xloadb1 O1B CML loadb_m VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xloadb2 loadb_m CML VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
-* second stage, 12 uA each
-* six fingers near weak inversion for gm, 8 um2 each for matching
+* second stage, 14 uA each
+* six fingers near weak inversion for gm, 9.4 um2 each for matching
+* 9.4 um against the earlier 8 um: 17% more current and gm moved the second pole out, for 4.3 degrees more phase-2
+* margin at ff_hot on schematics (64.6 to 68.9) at 4.3 uA more supply current
 * Low-threshold, so the first stage sits about 0.68 V below VDD at ss and 0 C in place of 1.12 V. With standard
 * drivers the input pair left saturation near 1.5 V, and the phase-2 loop gain fell to 35 dB at 1.40 V.
-xdrvp1 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvp2 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvp3 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvp4 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvp5 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvp6 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn1 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn2 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn3 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn4 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn5 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrvn6 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* six sinks, 12 uA at CMC = VBN
-* 10% narrower than a bias finger, because at a 0.9 V drain a finger carries about 8% more than the 0.3 V units
-xsinkp1 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkp2 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkp3 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkp4 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkp5 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkp6 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkn1 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkn2 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkn3 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkn4 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkn5 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsinkn6 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xdrvp1 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvp2 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvp3 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvp4 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvp5 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvp6 VOP O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvn1 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvn2 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvn3 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvn4 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvn5 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+xdrvn6 VON O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+* six sinks, 14 uA at CMC = VBN
+* 1.8 um for 12 uA, because at a 0.9 V drain a finger carries about 8% more than the 0.3 V bias units, scaled with
+* the drivers to 2.1 um
+xsinkp1 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkp2 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkp3 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkp4 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkp5 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkp6 VOP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkn1 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkn2 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkn3 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkn4 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkn5 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsinkn6 VON CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * Miller compensation
-* about 22 kohm, left-half-plane zero near the second pole, which the drivers' gate area lowered
-* 21 um against the earlier 17 um: with the 3/1/5/40 split the phase-2 margin at ff_hot rose from 64.4 to 68.6
-* degrees on schematics, and from 17 to 25 um each 4 um added 2 to 4 degrees at every corner
-xrzp O1A ZA VSS sky130_fd_pr__res_high_po_0p35 l=21
-xrzn O1B ZB VSS sky130_fd_pr__res_high_po_0p35 l=21
+* about 20 kohm, left-half-plane zero near the second pole, which the drivers' gate area lowered
+* 19 um against the earlier 17 um: from 17 to 25 um each 4 um added 2 to 4 degrees of phase-2 margin at every corner
+* on schematics, but slowed phase 1's step; at 21 um with the 14 uA second stage, phase 1 at ss_cold was left 0.087%
+* short after 450 ns, against 0.068% at 19 um, on schematics
+xrzp O1A ZA VSS sky130_fd_pr__res_high_po_0p35 l=19
+xrzn O1B ZB VSS sky130_fd_pr__res_high_po_0p35 l=19
 * 0.98 pF for a GBW near 7 MHz, bottom plates on the outputs
 xccp ZA VOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccn ZB VON sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -3,9 +3,9 @@
 .subckt modisc_trimdac T0 T1 T2 T3 T4 IA IB IREF VDD VSS
 
 * reference diode
-* fingers of 0.7 um by 20 um like the cells; 125 nA into 122 fingers sets I_unit near 8.2 nA (8 fingers), for a
-* 2.07 mV step at tt. Retune the step with the finger count.
-.param ref_fingers=122
+* fingers of 0.7 um by 20 um like the cells; 125 nA into 88 fingers sets I_unit near 11.4 nA (8 fingers), for a
+* 2.0 mV step at tt with the 4/1/7/40 split. Retune the step with the finger count.
+.param ref_fingers=88
 xref IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w={0.7*ref_fingers} l=20 nf={ref_fingers}
 + ad={0.203*floor((ref_fingers+1)/2)} as={0.203*floor((ref_fingers+2)/2)}
 + pd={1.98*floor((ref_fingers+1)/2)} ps={1.98*floor((ref_fingers+2)/2)}

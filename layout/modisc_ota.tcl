@@ -53,8 +53,8 @@ proc pin {name layer x y} {
 
 # kit devices, one generator call for each size
 set sizes {
-    tail {nfet_01v8 2.18 1} sink {nfet_01v8 1.8 1} pair {nfet_01v8 10 2}
-    load {pfet_01v8 17 2} repl {pfet_01v8 8.8 2} drv {pfet_01v8_lvt 8 1} rep2 {pfet_01v8_lvt 10 1}
+    tail {nfet_01v8 2.18 1} sink {nfet_01v8 2.1 1} pair {nfet_01v8 10 2}
+    load {pfet_01v8 17 2} repl {pfet_01v8 8.8 2} drv {pfet_01v8_lvt 9.4 1} rep2 {pfet_01v8_lvt 10 1}
 }
 foreach {kind size} $sizes {
     lassign $size type width length
@@ -62,7 +62,7 @@ foreach {kind size} $sizes {
     set shape($kind) $size
 }
 # nulling resistors as in the schematic; their contacts sit 1 um past each end of the body
-set rz_length 21
+set rz_length 19
 set rz [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $rz_length]
 set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 

@@ -193,9 +193,8 @@ while {[llength $pending] || $running} {
 }
 
 set commit [exec git -C $root rev-parse --short HEAD]
-set changed [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] eq "" ? "" : " with uncommitted changes"}]
 set handle [open [file join $sweep sweep.csv] w]
-puts $handle "# written by scripts/split_sweep.tcl on the tree of commit $commit$changed"
+puts $handle "# written by scripts/split_sweep.tcl, every point on a copy of commit $commit"
 puts $handle [join $columns ,]
 foreach point $points {
     set row [dict get $rows $point]
