@@ -15,17 +15,18 @@ times the damping capacitor does the job.
 Design
 ------
 
-Each half of the filter holds five capacitors, all counts of one 11 um cap_mim_m3_1 unit (248.6 fF at the
-typical corner), so every ratio holds at the kit's capacitor corners.
+Each half of the filter holds five capacitors, all counts of one 8 um cap_mim_m3_1 unit (132.8 fF at the
+typical corner), so every ratio holds at the kit's capacitor corners. The split and the unit come from the
+sweep under "Split and unit".
 
 .. csv-table::
    :header: "Capacitor", "Units", "Connection"
 
-   "Cin", "2", "samples the input in phase 2, gives it up to S in phase 1"
-   "Cd", "2", "samples the opposite output in phase 2, the damping branch"
+   "Cin", "4", "samples the input in phase 2, gives it up to S in phase 1"
+   "Cd", "4", "samples the opposite output in phase 2, the damping branch"
    "Cdump", "7", "S to a free plate on the output in phase 1, on VCM in phase 2"
    "Ckeep", "1", "X to a free plate on the output in phase 1, on VCM in phase 2"
-   "Cint", "20", "Y to the output, joined to X in phase 2"
+   "Cint", "40", "Y to the output, joined to X in phase 2"
 
 In phase 1, S joins the OTA's virtual ground X and the charge of Cin and Cd divides between Cdump and Ckeep.
 In phase 2, Cdump is emptied to VCM while Ckeep hands its share to Cint through the Y-to-X switch. The held
@@ -34,14 +35,14 @@ output then follows
     V[n+1] = (1 - a)·V[n] + a·(Cin/Cd)·Vin[n],   a = Cd·Ckeep / (Cint·(Ckeep + Cdump)) = 1/80
 
 which is a time constant of 79.5 periods and a 2.00 kHz corner. Cd is fed from the opposite output, so the
-damping is negative feedback and the DC gain is Cin/Cd = 1. The 64 units make 15.9 pF, and the OTA adds
+damping is negative feedback and the DC gain is Cin/Cd = 1. The 112 units make 14.9 pF, and the OTA adds
 2 × 0.98 pF of Miller capacitors.
 
 The OTA is a two-stage Miller amplifier with a 40 um by 2 um NMOS input pair. A switched-capacitor CMFB of
 its own holds the first stage at the gate voltage of a replica of the second-stage drivers, and a second one
 holds the outputs at VCM. A cascoded mirror biases everything from the 2 uA at IBIAS. A transistor clock
 generator makes the early and delayed phases of both phases and the ADC's sampling phase SMP. A 5-bit current
-DAC steers 32 units of about 8.6 nA between the first-stage outputs to trim the offset.
+DAC steers 32 units of about 11.4 nA between the first-stage outputs to trim the offset.
 
 Ports
 -----
@@ -123,7 +124,7 @@ about 70 nA from the VBPL replica, so it starts only once the bias works.
 In PARK both early phases are on, so X, S and Y sit on VCM while the outputs come up. In HOLD the S-to-X
 switch opens and Y is tied to its output, so the OTA settles in unity feedback through the phase-2 switches
 and Cint is emptied. The delayed phases keep running through both steps, because the CMFB refreshes from
-them. At the release the state is the OTA's own offset. The filter's settled offset is about 5.5 times that,
+them. At the release the state is the OTA's own offset. The filter's settled offset is about 3.75 times that,
 because S brings the OTA's offset to the state every cycle through Cin, Cd and Cdump, so an untrimmed part
 creeps by the difference with the filter's 80 us time constant. A trimmed part starts within about a
 millivolt of its final output.
@@ -405,8 +406,8 @@ The published design ("Power Aware Switched Capacitor Integrator Design", sectio
 
 A switched-capacitor damping branch replaces the 100 MOhm resistor across the integrating capacitor. The
 resistor bled the integrated offset charge away. Here Cd samples the opposite output each cycle, which sets
-both the pole and the unity DC gain as counts of one unit. For scale, the 17 um of res_high_po_0p35 in the
-OTA's nulling resistor give about 18 kOhm, so 100 MOhm would take about 94 mm of it, and its value would
+both the pole and the unity DC gain as counts of one unit. For scale, the 19 um of res_high_po_0p35 in the
+OTA's nulling resistor give about 20 kOhm, so 100 MOhm would take about 94 mm of it, and its value would
 move with the resistor corner while the capacitor ratio does not.
 
 The switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt. At 1.62 V and 0 C standard-threshold
@@ -468,7 +469,7 @@ Drawn by ``scripts/plots.tcl`` (``make plots``) from the run named under Results
 Layout
 ------
 
-The OTA (52.3 um by 103.7 um), the CMFB and the capacitor array (209.75 um by 147.4 um) are drawn by short
+The OTA (52.26 um by 103.66 um), the CMFB and the capacitor array (188.75 um by 175 um) are drawn by short
 Magic scripts from the kit's device generators and extracted for every filter row. They are not yet placed
 together as one core. The pictures come from ``scripts/plots.tcl`` through KLayout.
 

@@ -341,3 +341,58 @@ value before the disturbance.
      - the step deck at ss_cold and 1.55 V with nothing else changed (gain 1.0033, -0.50%, fit residual
        137 uV against 0.988, +14.6% and 12.2 mV with the pass-gate latch); the 2 ns runs on the tree of commit
        bc20741 before its trim DAC change, recorded in doc/failures.rst
+
+Sixth review
+------------
+
+A review of the noise estimate's terms, checked with the noise bench, found that the split as chosen put the
+capacitance where the noise is not set, and that two margins had grown thin. The split and unit were swept
+again on the OTA as it then stood (``scripts/split_sweep.tcl``, record in ``doc/split_sweep.csv``, datasheet
+section "Split and unit").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The kT/C charge of the noise estimate is kT·(Cs·share² + Cs·Cx/(Cs + Cx) + Cx·Cint/(Cx + Cint)),
+       referred to the input through a·Cint = Cin·share with share = Ckeep/(Ckeep + Cdump). With the 2/1/7/20
+       split of 11 um units (Cs = 2735 fF, Cx = 612 fF of which Ckeep 249 fF, Cint = 4972 fF, share 1/8) the
+       three terms are about 43, 500 and 545 fF: the charge left on X when S or Y leaves it is 96% of the term
+       and reaches the state undivided, and the OTA's noise is pumped to the input by (Cin + Cd + Cdump)/Cd =
+       5.5. On the OTA with low-threshold drivers the full estimate was 125.8 / 118.5 / 153.2 uVrms at tt /
+       ss_cold / ff_hot, and the model's SNDR missed the 66 dB stretch by 1.7 to 3.9 dB.
+     - medium
+     - The split and unit were swept with the noise bench at the three corners on schematics. A point passed
+       if its full estimate was at most 150 uVrms at each, Cdump was larger than Ckeep, its phase-1 step with
+       the gates driven by the bench was within 0.1% 450 ns after they rose at each of the three corners (the
+       review asked for ff_hot; ss_cold was the slowest at every point), and it started within 40 us at
+       ss_cold_rc_low. No passing point of 15.9 pF or less reached the 66 dB stretch: the least noise among
+       them was 97.9 / 92.2 / 119.8 uVrms (4/1/7/40 of 8 um units), where about 95 uVrms at ff_hot would be
+       needed, because the input pair's flicker noise sets most of the OTA's part at ff_hot. The least
+       capacitance that passed, 2/1/4/32 of 8 um units (10.9 pF), has Cdump even, and the array script pairs
+       X's single Ckeep unit with an odd Cdump unit at the point reflection, so it can't be drawn common-centroid
+       as the array is now. The filter takes 4/1/7/40 of 8 um units: 14.9 pF, pump 3.75. The model bench now
+       reads the phase-1 step too (row phase1_settling), and the model takes that settling error into a and g.
+       The bench's DC paths on X and the CMFB nodes act only at the operating point, because as 1 Gohm
+       resistors they ramped the phase-1 output by 0.35 mV/us at ff_hot and read as a 0.2% settling error.
+     - the sweep on commit b9a209e (doc/split_sweep.csv); rows noise, phase1_settling, sndr and
+       model_agreement in the clean-clone CI run named in the README
+   * - R19
+     - The phase-2 margin was 57.8 degrees nominal at ff_hot on the extracted blocks and 57.1 degrees on the
+       worst of the 8 samples; the start-up at ss_cold_rc_low was 49 us against 50 us in the crossings.
+     - medium
+     - The OTA's second stage carries 14 uA a side in place of 12 uA (drivers of 9.4 um, sinks of 2.1 um),
+       which moved the second pole out, and the nulling resistor is 19 um in place of 17 um. A longer resistor
+       raised the phase-2 margin by 2 to 4 degrees per 4 um but slowed the phase-1 step; 21 um with the 14 uA
+       stage left phase 1 0.087% short at ss_cold on schematics, 19 um 0.068%. On the extracted blocks at
+       ff_hot the phase-2 margin is 62.1 degrees nominal and 60.6 to 62.6 degrees on the 8 samples; the supply
+       current at tt is 43.6 uA, inside the project's 45 uA. The start-up at ss_cold_rc_low is 26 us for every
+       point of the sweep that reached it.
+     - rows ota_pm_phi2, ota_pm_phi2_mismatch and idd_budget in the clean-clone CI run named in the README;
+       make crossings (doc/crossings.rst)

@@ -408,3 +408,29 @@ Floor dip below the detector's trip in the filter
   a few millivolts of 1.483 V. The bench now ramps at 0.5 mV/us through both trips, which reads sample 6 at
   1.472 V, and the dip, now to 1.492 V, leaves its held output within 0.58 mV with no hold (``signoff sim
   signoff/crossings/modisc_modes.toml dip_floor --corner ff_hot``, samples 1 to 7).
+
+Phase-1 step misread by the bench's own DC paths
+  The split sweep's first run, on the working tree after commit 5994746, read the phase-1 step of 2/1/3/40 at 9 um
+  as 0.20% past its end at ff_hot, and larger units as further past, with the sign opposite to a slow step. The
+  output settled within 0.5 us and then ramped by 0.35 mV/us to the 3 us reading: the frozen network's 1 Gohm
+  paths pull X towards VCM plus half the output, which in phase 1, with X at virtual ground, fed 100 pA into X's
+  0.67 pF of feedback capacitance. The paths now act only at the operating point (time 0) as noiseless 1 nS
+  conductances, so .ac and .noise see the same network; the stability benches' 1 ohm hold on X moved to a 1 Tohm
+  resistor of its own. The same point then read 0.061% short of its end, and the stability figures did not move
+  (phase-2 margin 61.453 degrees at ff_hot before and after).
+
+Phase-step operating point in the wrong state at tt
+  On the extracted blocks of the tree that became commit b9a209e, with the 14 uA second stage, the phase-step deck
+  at tt read a phase-1 step of 0.8 uV: gmin stepping had failed at reltol 1e-6, vntol 1e-10 and abstol 1e-15 in
+  ngspice's HSPICE-compatible mode, and the operating point ended with the first stage at VSS and both outputs at
+  1.57 V. An ``op`` alone found the right point, and so did the transient with .nodeset hints, but hints at tt's
+  first-stage level put ss_cold in the wrong state. At reltol 1e-5, vntol 1e-9 and abstol 1e-14 the deck reads
+  0.046%, 0.085% and 0.042% at tt, ss_cold and ff_hot, and the phase-2 step's error moves only at the 1e-6 level,
+  far below anything the model uses.
+
+Longer nulling resistor slowed phase 1
+  To restore the phase-2 margin the nulling resistor went from 17 um to 21 um, which raised it from 64.4 to
+  68.6 degrees at ff_hot on schematics with the 3/1/5/40 split of 7 um units. The same change took that point's
+  phase-1 step from 0.075% to 0.105% short at ff_hot and to 0.151% at ss_cold, which the sweep's phase-1 bound
+  then excluded. The margin now comes mostly from a 17% larger second-stage current, and the resistor is 19 um
+  (doc/design_review.rst, R19).

@@ -2,7 +2,8 @@
 # Split and unit sweep of the filter capacitors, on schematics: for each point a copy of the committed tree (HEAD)
 # in build/sweep/POINT/ with the array typed out by scripts/caparray.tcl, the noise bench at the three corners, and,
 # where the full estimate is at most 150 uVrms at each and Cdump is larger than Ckeep, the phase-1 step at the three
-# corners (0.1% within 450 ns) and the start-up at ss_cold_rc_low (40 us). Writes build/sweep/sweep.csv and prints it.
+# corners (0.1% within 450 ns) and the start-up at ss_cold_rc_low (40 us). A point passes only if the array script
+# also draws it. Writes build/sweep/sweep.csv and prints it.
 #   tclsh scripts/split_sweep.tcl ?-jobs N? ?POINT ...?      POINT is CIN/CKEEP/CDUMP/CINT@UNIT, for example 3/1/3/60@7
 # With no points it runs the grid below. Cd equals Cin at every point, and each split keeps a = 1/80.
 
@@ -63,26 +64,20 @@ proc sim_figure {text bench corner name} {
     return $value
 }
 
-# Empty when layout/modisc_caparray.tcl can draw the split, else why not. It pairs each unit of a half with a twin at
-# the point reflection; X's single Ckeep unit takes an odd Cdump unit as its twin, other odd roles pair among
-# themselves, and both halves together fill columns in groups of four (P N N P).
-proc drawable {cin ckeep cdump cint} {
-    if {$ckeep != 1} {
-        return "it wants exactly one Ckeep unit a half"
+# Empty when layout/modisc_caparray.tcl draws the point's array in its tree, else the script's own error. It pairs
+# each unit of a half with a twin at the point reflection, X's single Ckeep unit with an odd Cdump unit, and keeps
+# every net's band in a column unbroken. Magic stops at a script's first error and still exits 0, so the written
+# cell is what counts.
+proc drawable {} {
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $magicrc layout/modisc_caparray.tcl </dev/null} log
+    if {[file isfile build/layout/modisc_caparray.mag] && [file size build/layout/modisc_caparray.mag] > 0} {
+        return ""
     }
-    if {$cdump % 2 == 0} {
-        return "Ckeep's twin must be an odd Cdump unit"
+    if {[regexp -line {^Error parsing "[^"]*": (.*)$} $log - message]} {
+        return [string map {, ;} $message]
     }
-    if {($cin + $cin + $cint) % 2} {
-        return "an odd role is left without a twin"
-    }
-    set total [expr {2 * (2 * $cin + $ckeep + $cdump + $cint)}]
-    for {set columns 4} {$columns <= $total} {incr columns 4} {
-        if {$total % $columns == 0} {
-            return ""
-        }
-    }
-    return "$total units fill no array with a multiple of four columns"
+    return "magic wrote no cell"
 }
 
 # signoff sim of one bench at one corner; a row it finds unmet makes it exit non-zero, so its text is read either way
@@ -104,7 +99,7 @@ proc run_point {point} {
     set row [dict create point $point filter_pf [format %.2f [filter_pf $cin $ckeep $cdump $cint $unit]]]
     set passing [expr {$cdump > $ckeep}]
     set stopped [expr {$passing ? "" : "Cdump not larger than Ckeep"}]
-    set drawn [drawable $cin $ckeep $cdump $cint]
+    set drawn [drawable]
     dict set row drawn [expr {$drawn eq ""}]
     foreach corner $::corners {
         set text [sim noise $corner]
@@ -161,6 +156,8 @@ if {[lindex $points 0] eq "-worker"} {
 foreach point $points {
     parse_point $point
 }
+# the workers copy HEAD, which must not move while they run
+set commit [exec git -C $root rev-parse --short HEAD]
 file mkdir $sweep
 set pending $points
 set running 0
@@ -192,7 +189,6 @@ while {[llength $pending] || $running} {
     vwait ::running
 }
 
-set commit [exec git -C $root rev-parse --short HEAD]
 set handle [open [file join $sweep sweep.csv] w]
 puts $handle "# written by scripts/split_sweep.tcl, every point on a copy of commit $commit"
 puts $handle [join $columns ,]

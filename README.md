@@ -10,10 +10,11 @@ Cint. With a = Cd·Ckeep / (Cint·(Ckeep + Cdump)) = 1/80 the output follows
 
     V[n+1] = (1 - a)·V[n] + a·(Cin/Cd)·Vin[n]
 
-which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 11 µm
-cap_mim_m3_1 units (about 249 fF), so the ratio holds at the kit's cap corners. The 64 units make
-15.9 pF of filter capacitance, and the OTA adds 2 × 0.98 pF of Miller capacitors. The unit is the
-smallest that keeps the noise estimate within 160 µVrms at every corner.
+which is a time constant of 79.5 clock periods. Every capacitor is a count of identical 8 µm
+cap_mim_m3_1 units (about 133 fF): Cin = Cd = 4, Ckeep 1, Cdump 7 and Cint 40 units a half, so the ratio
+holds at the kit's cap corners. The 112 units make 14.9 pF of filter capacitance, and the OTA adds
+2 × 0.98 pF of Miller capacitors. The split and unit come from a sweep with the noise bench
+(`scripts/split_sweep.tcl`, recorded in `doc/split_sweep.csv` and the datasheet's "Split and unit").
 
 X has no DC path and no capacitor to VCM, so its common mode is set by charge. A timer in the bias block
 starts once the bias is up and runs a hold in two steps, each taken by the clock generator in phase 2. For
@@ -57,7 +58,7 @@ VCM. The stability benches read both loops, and cm_pm_deg is the lower of the tw
 loads, drivers and bias units are sized for matching, because the first stage's common mode sets the
 second stage's current through weak-inversion drivers.
 
-The offset is trimmed by a 5-bit current DAC (TRIM4..TRIM0) that steers 32 units of about 8.6 nA
+The offset is trimmed by a 5-bit current DAC (TRIM4..TRIM0) that steers 32 units of about 11.4 nA
 between the first-stage outputs. Code 16 balances them, and each code moves the input-referred offset by
 about 2.0 mV at tt. Each unit is eight 0.7 µm by 20 µm PMOS fingers. The trim search (`benches/trim.py`) finds the code
 by bisection on the offset bench and keeps the nearer of the two codes that bracket zero. The codes reach
@@ -244,8 +245,8 @@ single-finger loads, the slips that the row is meant to catch gave these figures
 | xnlba2 on P1 | -24 |
 
 The capacitor array is drawn by `layout/modisc_caparray.tcl`, which reads the units and their roles from
-`circuits/modisc_caparray.spice` and places kit cap_mim_m3_1 units of 11 µm on an 8 by 8 grid inside a
-ring of dummy units, 209.75 µm by 147.4 µm (30917 µm²). The halves take the columns as P N N P, and each
+`circuits/modisc_caparray.spice` and places kit cap_mim_m3_1 units of 8 µm on an 8 by 14 grid inside a
+ring of dummy units, 188.75 µm by 175 µm (33031 µm²). The halves take the columns as P N N P, and each
 unit of the left half has its twin at the point reflection, so every role of both halves is centred on
 the array. X's unit sits in the top row, where its wire leaves at once, with Cdump units for neighbours.
 The channels between columns carry metal4 tracks: bottom plates, a VCM shield, then top plates. S and
@@ -256,7 +257,7 @@ coupling of X to OUT and Y against the other half's nets, at most 0.2 fF, and th
 2 fF.
 
 The OTA is drawn by `layout/modisc_ota.tcl` from kit nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po_0p35 and
-cap_mim_m3_1 devices, 52.3 µm by 103.7 µm (5414 µm²), in rows mirrored about the cell's axis. From the
+cap_mim_m3_1 devices, 52.26 µm by 103.66 µm (5414 µm²), in rows mirrored about the cell's axis. From the
 bottom: four rows of tail units with the second-stage sinks beside the first two; the input pair as
 D ABBA ABBA D (four 10 µm fingers a side, dummies on VSS); the first-stage loads, each two 17 µm
 fingers in series, beside the VBPL replica's series pairs; two rows of low-threshold drivers with the VREF1
