@@ -44,9 +44,10 @@ the specification's limits, and the plan's 10 kOhm budget for the switch.
 Results
 -------
 
-From ``make crossings`` on commit bc20741 (2026-12-26), with every block on its schematic: the brown-out
-detector, the low-threshold switches and OTA drivers, and the start-up row held to 40 us in place of the
-specification's 50 us. The run ended SIGNOFF PASS: every row is met at every corner.
+From ``make crossings`` on commit d845eef (2026-12-26), with every block on its schematic: the 4/1/7/40 split of
+8 um units, the OTA's 14 uA second stage and 19 um nulling resistor, and the start-up row held to 40 us in place
+of the specification's 50 us. The run took 326 s for its rows and ended SIGNOFF PASS: every row is met at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -59,54 +60,54 @@ specification's 50 us. The run ended SIGNOFF PASS: every row is met at every cor
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - ota_pm_phi1 (deg)
-     - 87.2
-     - 87.1
-     - 80.6
-     - 84.9
-     - 79.5
-     - 90.7
-   * - ota_pm_phi2 (deg)
-     - 67.5
-     - 69.3
-     - 60.6
-     - 64.4
-     - 62.1
-     - 71.2
-   * - cmfb_pm_phi1 (deg)
-     - 94.1
-     - 94.4
-     - 96.8
      - 94.0
-     - 93.5
-     - 96.5
+     - 93.9
+     - 88.4
+     - 92.1
+     - 88.7
+     - 96.3
+   * - ota_pm_phi2 (deg)
+     - 73.6
+     - 75.9
+     - 66.2
+     - 70.3
+     - 68.4
+     - 77.2
+   * - cmfb_pm_phi1 (deg)
+     - 93.7
+     - 94.1
+     - 96.6
+     - 93.8
+     - 93.2
+     - 96.3
    * - cmfb_pm_phi2 (deg)
-     - 96.0
-     - 96.8
-     - 97.1
-     - 95.4
-     - 95.0
-     - 98.1
+     - 95.9
+     - 96.6
+     - 97.0
+     - 95.3
+     - 94.8
+     - 98.0
    * - startup (us)
      - 26
      - 26
      - 24
      - 27
-     - 26
+     - 27
      - 34
    * - noise (uVrms)
-     - 125.8
-     - 146.7
-     - 154.2
-     - 122.6
-     - 121.9
-     - 146.8
+     - 98.0
+     - 114.5
+     - 120.7
+     - 95.8
+     - 95.5
+     - 114.3
    * - offset at code 16 (mV)
      - 0.003
-     - -0.019
-     - 0.026
-     - 0.026
-     - -0.014
-     - 0.026
+     - -0.018
+     - 0.024
+     - 0.024
+     - -0.013
+     - 0.024
    * - tgate_ron at 0.9 V (kOhm)
      - 0.38
      - 1.77
@@ -116,7 +117,8 @@ specification's 50 us. The run ended SIGNOFF PASS: every row is met at every cor
      - 0.23
 
 No block failed, so no case was added as a row of the filter's configuration. Start-up is 24 to 34 us, the
-latest at ff_hot_rc_high. The run before the hold, on commit a4dae5e, had put it at 49 us at ss_cold_rc_low,
+latest at ff_hot_rc_high. The phase-2 margin is least at ff_low_hot, 66.2 degrees on schematics, where the
+earlier split and OTA gave 60.6 degrees. The run before the hold, on commit a4dae5e, had put it at 49 us at ss_cold_rc_low,
 where X's common mode stepped by about 45 mV when the first hold ended and took until 48 us to come within
 10 mV. The hold now parks X on VCM and then settles the OTA in unity feedback, so X's common mode starts
 within its band, and ss_cold_rc_low reads 26 us.

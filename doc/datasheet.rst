@@ -309,9 +309,12 @@ updates once a clock, at the start of phase 2, as
 
 and drives the held output y = V - K·(k2·V² + k3·V³). The ratio a and the gain g come from the two phases'
 charge balances with the OTA's finite gain A and X's own capacitance Cx, and reduce to the capacitor formula
-for an ideal OTA. ε is the phase-2 settling error, Vos the input-referred offset, e[n] a seeded Gaussian
-state noise, and k2 and k3 the square and cube terms of the OTA's virtual-ground error. K turns that error
-into the output's DC error, and is the same factor that turns the linear part 1/A into the gain error.
+for an ideal OTA. They also take phase 1's settling error ε1: phase 1 ends short of its value U by
+ε1·(V - U), and since X and S share one charge in phase 1, X then takes (Cc·Cf1/C1 - Ckeep)·ε1·(V - U) more
+charge to Cint, with Cc = Ckeep + Cx, Cf1 = Ckeep + Cdump and C1 all the capacitance on X and S. ε is the
+phase-2 settling error, Vos the input-referred offset, e[n] a seeded Gaussian state noise, and k2 and k3 the
+square and cube terms of the OTA's virtual-ground error. K turns that error into the output's DC error, and is
+the same factor that turns the linear part 1/A into the gain error.
 
 The model bench (``benches/model.tcl``) takes every parameter from simulations at the same corner, on the
 same netlist as the filter's other rows:
@@ -322,7 +325,7 @@ same netlist as the filter's other rows:
    "Cin, Cd, Ckeep, Cdump, Cint", "the MIM capacitors in the simulated netlist, with the corner's edge shift"
    "A", "an AC run at 1 Hz of the OTA in the frozen phase-2 network, read at its own terminals"
    "Cx", "the phase-2 feedback factor at 100 kHz with the loop driven at the outputs"
-   "ε", "a transient of one phase-2 step of 95 mV, read 470 ns in against 1.5 us in"
+   "ε1, ε", "a transient of one phase-1 step of 0.2 V and the phase-2 step after it (``benches/phase_steps.sp``), read 450 ns and 470 ns after the gates move against 2 us and 1.5 us in"
    "Vos", "the offset bench at code 16, fitted with the a of the transistor step"
    "state noise", "the noise estimate, referred to the state through a·g"
    "k2, k3", "a cubic fit of the OTA's input error against its output over a DC sweep of ±0.5 V"
@@ -428,28 +431,69 @@ inversion, so the first stage's common mode sets the second stage's current stee
 CMFB on the PMOS load gates holds the first stage at the gate voltage of a replica of the drivers, and the
 stability benches read both common-mode loops (rows cmfb_pm_phi1 and cmfb_pm_phi2).
 
+Split and unit
+--------------
+
+The split and the unit come from ``scripts/split_sweep.tcl``, which types out each point's array with
+``scripts/caparray.tcl`` in a copy of the committed tree and runs, on schematics, the noise bench at tt,
+ss_cold and ff_hot. Every split keeps a = 1/80 and Cd = Cin, and the units run from 5 um to 11 um. A point
+passes when
+
+- the full noise estimate is at most 150 uVrms at each corner;
+- Cdump is larger than Ckeep, so that the larger piece still dumps most of the charge;
+- its phase-1 step, with the gates driven by the bench (``benches/phase_steps.sp``), is within 0.1% of its end
+  450 ns after the gates rise, at each of the three corners (ss_cold was the slowest corner at every point);
+- it starts within 40 us at ss_cold_rc_low;
+- the array script draws it common-centroid.
+
+The record is ``doc/split_sweep.csv``, written by the script with every point on a copy of commit d845eef,
+with the constraint that stopped each excluded point.
+
+.. image:: plots/split_sweep.png
+
+.. csv-table::
+   :header: "Point (Cin/Ckeep/Cdump/Cint at unit)", "Filter capacitance (pF)", "Noise tt / ss_cold / ff_hot (uVrms)", "Phase 1 short at ss_cold (%)", "Outcome"
+
+   "2/1/7/20 at 11 um (the earlier split)", "15.94", "126.4 / 119.0 / 153.6", "-", "stopped by noise at ff_hot"
+   "2/1/4/32 at 8 um", "10.91", "116.1 / 109.3 / 146.2", "0.078", "least capacitance at 150 uVrms; the array script can't draw it (82 units)"
+   "4/1/7/40 at 7 um", "11.42", "115.0 / 108.1 / 140.0", "0.094", "passed; 0.123% on the extracted blocks at ss_cold"
+   "3/1/5/40 at 8 um", "13.83", "97.3 / 91.7 / 121.6", "0.099", "the array script can't draw it (a net's band broken)"
+   "4/1/7/40 at 8 um", "14.90", "98.0 / 92.3 / 119.9", "0.068", "chosen: least noise at 15.9 pF or less"
+   "4/1/4/64 at 7 um", "15.71", "77.4 / 72.9 / 99.3", "0.535", "stopped by the phase-1 step"
+
+No passing point of 15.9 pF or less meets the SNDR stretch: the model reads about 66 dB at about 95 uVrms at
+ff_hot, and the least noise there among passing points is 119.9 uVrms. At ff_hot the input pair's flicker noise
+sets most of the OTA's part, and a larger pair adds its gate capacitance to X, where the kT/C charge is set. So
+the rule falls back to the least capacitance within 150 uVrms. That point, 2/1/4/32 at 8 um, passed every
+electrical constraint, but its 82 units fill no array of P N N P column groups and its single Ckeep unit has
+no odd Cdump unit for a twin. The next, 4/1/7/40 at 7 um, passed on schematics but its phase-1 step on the
+extracted blocks was 0.123% short at ss_cold. The filter takes 4/1/7/40 at 8 um, 14.9 pF, which is also the
+least noisy passing point at 15.9 pF or less, and its extracted phase-1 step is 0.085% short at ss_cold.
+
 Capacitance against a conventional damped integrator
 ----------------------------------------------------
 
 A conventional damped integrator with the same corner realises the same recursion with a = Cd/Cint, so
 Cint = 80·Cd, and Cin = Cd for unity gain. We compare total capacitance of both halves by calculation.
 
-At equal unit size, with Cin = Cd = one 248.6 fF unit, the conventional integrator needs 1 + 1 + 80 = 82
-units a half, 164 units or 40.8 pF in all. MODISC uses 32 units a half, 64 units or 15.9 pF, which is 2.6
-times less.
+At equal unit size, with Cin = Cd = one 132.8 fF unit, the conventional integrator needs 1 + 1 + 80 = 82
+units a half, 164 units or 21.8 pF in all. MODISC uses 56 units a half, 112 units or 14.9 pF, which is 1.46
+times less. The earlier 2/1/7/20 split of 11 um units saved 2.6 times at equal unit, but at 15.9 pF.
 
 At equal noise the result goes the other way. The split passes an eighth of the sampled charge to Cint but
 none of the kT/C charge left on X when S and Y leave it, so it amplifies that noise against the signal. A
 conventional integrator's sampled kT/C referred to the input is 8·kT·B/(C·fclk) for Cin = Cd = C and a band
 B (two sampling events a cycle on each of two capacitors). Setting that equal to MODISC's own kT/C part of
-the noise estimate, 96.6 uVrms at tt (noise bench, figure ktc_noise_uvrms, in the run named below), gives
-C = 7.1 fF, and 82 units a half of that make 1.2 pF in all. MODISC then uses about 14 times the capacitance
-of the conventional integrator. The conventional integrator's 7 fF input capacitor is only a calculation
-here, and is not checked against switch parasitics, charge injection or matching. The OTA's own noise favours
-it too, because MODISC pumps the OTA's noise to the input by (Cin + Cd + Cdump)/Cd = 5.5 against about 2.
+the noise estimate, 81.2 uVrms at tt (noise bench, figure ktc_noise_uvrms, in the run named below), gives
+C = 10.1 fF, and 82 units a half of that make 1.65 pF in all. MODISC then uses about 9 times the
+capacitance of the conventional integrator, against about 14 times with the earlier split. The conventional
+integrator's input capacitor is only a calculation here, and is not checked against switch parasitics,
+charge injection or matching. The OTA's own noise favours it too, because MODISC pumps the OTA's noise to the
+input by (Cin + Cd + Cdump)/Cd = 3.75 against about 2.
 
-In this design the unit was set by the noise estimate, so the technique saves capacitance only where the unit
-is set by something else, such as matching or the smallest capacitor that the switches allow.
+The unit is set by the noise estimate and the phase-1 step, so the technique saves capacitance here only
+against a conventional integrator of the same unit, which is the case where the unit is set by something
+else, such as matching or the smallest capacitor that the switches allow.
 
 Plots
 -----

@@ -373,15 +373,17 @@ section "Split and unit").
        the gates driven by the bench was within 0.1% 450 ns after they rose at each of the three corners (the
        review asked for ff_hot; ss_cold was the slowest at every point), and it started within 40 us at
        ss_cold_rc_low. No passing point of 15.9 pF or less reached the 66 dB stretch: the least noise among
-       them was 97.9 / 92.2 / 119.8 uVrms (4/1/7/40 of 8 um units), where about 95 uVrms at ff_hot would be
+       them was 98.0 / 92.3 / 119.9 uVrms (4/1/7/40 of 8 um units), where about 95 uVrms at ff_hot would be
        needed, because the input pair's flicker noise sets most of the OTA's part at ff_hot. The least
-       capacitance that passed, 2/1/4/32 of 8 um units (10.9 pF), has Cdump even, and the array script pairs
-       X's single Ckeep unit with an odd Cdump unit at the point reflection, so it can't be drawn common-centroid
-       as the array is now. The filter takes 4/1/7/40 of 8 um units: 14.9 pF, pump 3.75. The model bench now
+       capacitance that passed, 2/1/4/32 of 8 um units (10.9 pF), fills no array of P N N P column groups with
+       its 82 units, so the array script can't draw it common-centroid; 3/1/5/40 of 8 um units breaks a net's
+       band in a column; and 4/1/7/40 of 7 um units (11.4 pF) passed on schematics but its phase-1 step on the
+       extracted blocks was 0.123% short at ss_cold. The filter takes 4/1/7/40 of 8 um units: 14.9 pF, pump
+       3.75, phase 1 0.085% short at ss_cold on the extracted blocks. The model bench now
        reads the phase-1 step too (row phase1_settling), and the model takes that settling error into a and g.
        The bench's DC paths on X and the CMFB nodes act only at the operating point, because as 1 Gohm
        resistors they ramped the phase-1 output by 0.35 mV/us at ff_hot and read as a 0.2% settling error.
-     - the sweep on commit b9a209e (doc/split_sweep.csv); rows noise, phase1_settling, sndr and
+     - the sweep on commit d845eef (doc/split_sweep.csv); rows noise, phase1_settling, sndr and
        model_agreement in the clean-clone CI run named in the README
    * - R19
      - The phase-2 margin was 57.8 degrees nominal at ff_hot on the extracted blocks and 57.1 degrees on the

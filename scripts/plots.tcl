@@ -370,7 +370,7 @@ proc plot_sweep {} {
         error "scripts/caparray.tcl sets no default split and unit"
     }
     set chosen $cin/$ckeep/$cdump/$cint@$unit
-    set groups [dict create passed {} noise {} phase {} startup {} chosen {}]
+    set groups [dict create passed {} noise {} phase {} startup {} drawing {} chosen {}]
     foreach row [lrange $rows 1 end] {
         set fields [split $row ,]
         set worst [tcl::mathfunc::max {*}[lmap column {noise_tt noise_ss_cold noise_ff_hot} {lindex $fields $at($column)}]]
@@ -389,6 +389,8 @@ proc plot_sweep {} {
             dict lappend groups phase $line
         } elseif {[string match start-up* $stopped]} {
             dict lappend groups startup $line
+        } elseif {[string match "the array script*" $stopped]} {
+            dict lappend groups drawing $line
         } else {
             error "doc/split_sweep.csv: [lindex $fields $at(point)] was stopped by '$stopped', which no group takes"
         }
@@ -397,15 +399,16 @@ proc plot_sweep {} {
         error "doc/split_sweep.csv holds no row of the chosen point $chosen"
     }
     set plot {}
-    foreach {group style title} {
-        noise "pt 2 ps 0.9 lc rgb '#9a9a9a'" "stopped by noise above 150 ${mu}Vrms"
-        phase "pt 8 ps 0.9 lc rgb '#d0402a'" "stopped by the phase-1 step"
-        startup "pt 4 ps 0.9 lc rgb '#7b4fa0'" "stopped by start-up"
-        passed "pt 7 ps 0.9 lc rgb '#1f5fa8'" "passed"
-        chosen "pt 5 ps 1.8 lc rgb '#2e8b57'" "chosen, $chosen um"
-    } {
+    set styles [list \
+        noise "pt 2 ps 0.9 lc rgb '#9a9a9a'" "stopped by noise above 150 ${mu}Vrms" \
+        phase "pt 8 ps 0.9 lc rgb '#d0402a'" "stopped by the phase-1 step" \
+        startup "pt 4 ps 0.9 lc rgb '#7b4fa0'" "stopped by start-up" \
+        drawing "pt 12 ps 1.2 lc rgb '#e08a00'" "passed, but the array script can't draw it" \
+        passed "pt 7 ps 0.9 lc rgb '#1f5fa8'" "passed" \
+        chosen "pt 5 ps 1.8 lc rgb '#2e8b57'" "chosen, [string map {@ " at "} $chosen] um"]
+    foreach {group style title} $styles {
         if {[llength [dict get $groups $group]]} {
-            lappend plot "'[table sweep_$group [dict get $groups $group]]' using 1:2 with points $style title '$title'"
+            lappend plot "'[table sweep_$group [dict get $groups $group]]' using 1:2 with points $style title \"$title\""
         }
     }
     draw split_sweep "
@@ -416,7 +419,7 @@ set yrange \[40:500\]
 set xlabel 'filter capacitance of both halves (pF)'
 set ylabel 'full noise estimate, 1 Hz to 2 kHz (${mu}Vrms)'
 set grid
-set key top right
+set key bottom left
 set arrow from 2,150 to 50,150 nohead dt 2 lc rgb '#444444'
 set arrow from 15.9,40 to 15.9,500 nohead dt 2 lc rgb '#444444'
 plot [join $plot {, }]

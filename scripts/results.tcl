@@ -161,6 +161,7 @@ set figures {
     ota_gain "OTA DC gain, phase-2 load" "V/V"
     x_parasitic_ff "X's own capacitance" "fF"
     settling_error "phase-2 settling error" ""
+    phase1_settling_error "phase-1 settling error" ""
     offset_mv "offset at code 16, input-referred" "mV"
     state_noise_uv "state noise per cycle" "uV"
     vx_square "virtual-ground error, square term" "1/V"
