@@ -211,43 +211,44 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss_cold", "ff_hot", "Unit", "Source"
 
-   "corner_hz", "1800 to 2200", "2022.7", "2021.3", "2023.4", "Hz", "transistors, OTA, CMFB and array extracted"
-   "tau_match", "-2 to 2", "-1.022", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
-   "gain", "0.98 to 1.02", "1.0012", "0.99891", "1.0034", "V/V", "transistors, OTA, CMFB and array extracted"
-   "idd", "at most 60", "39.99", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi1", "at least 55", "81.868", "83.947", "76.821", "deg", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi2", "at least 55", "63.559", "68.697", "57.887", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi1", "at least 45", "95.437", "95.371", "98.224", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi2", "at least 45", "96.886", "97.133", "98.021", "deg", "transistors, OTA, CMFB and array extracted"
-   "startup", "at most 50", "26", "23", "28", "us", "transistors, OTA, CMFB and array extracted"
-   "psrr", "at least 40", "62.692 to 84.998 (8 samples)", "67.279 to 87.79 (8 samples)", "69.227 to 84.507 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
-   "offset_trimmed", "-1.5 to 1.5", "-1.3894 to 0.78856 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "offset_untrimmed", "reported", "σ 5.357 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
-   "offset_drift", "reported", "—", "-0.84226 to 0.59028 (4 samples)", "-3.0047 to -0.12632 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
-   "noise", "at most 200", "124.45", "117.56", "150.57", "uVrms", "transistors, OTA, CMFB and array extracted"
-   "model_agreement", "-3 to 3", "-1.0429", "-0.97245", "-1.0752", "%", "model against the transistors"
-   "corner_hz_tight", "1900 to 2100", "2022.7", "2021.3", "2023.4", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
-   "sndr", "at least 66", "63.78", "64.274", "62.124", "dB", "model (stretch)"
-   "adc_sample_lead", "at least 2", "9.8198", "17.846", "8.7171", "ns", "transistors, OTA, CMFB and array extracted"
-   "idd_budget", "at most 45", "39.99", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "corner_hz", "1800 to 2200", "2025.3", "2024.5", "2026.3", "Hz", "transistors, OTA, CMFB and array extracted"
+   "tau_match", "-2 to 2", "-1.1511", "—", "—", "%", "transistors, OTA, CMFB and array extracted"
+   "gain", "0.98 to 1.02", "1.0022", "0.99936", "1.0044", "V/V", "transistors, OTA, CMFB and array extracted"
+   "idd", "at most 60", "43.639", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi1", "at least 55", "90.055", "92.874", "85.402", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2", "at least 55", "68.346", "74.249", "62.054", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1", "at least 45", "95.109", "94.992", "98.037", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2", "at least 45", "96.697", "96.945", "97.907", "deg", "transistors, OTA, CMFB and array extracted"
+   "startup", "at most 50", "26", "24", "28", "us", "transistors, OTA, CMFB and array extracted"
+   "psrr", "at least 40", "72.488 to 81.997 (8 samples)", "71.822 to 82.173 (8 samples)", "73.796 to 82.943 (8 samples)", "dB", "transistors, OTA, CMFB and array extracted"
+   "offset_trimmed", "-1.5 to 1.5", "-1.1644 to 1.0563 (8 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "offset_untrimmed", "reported", "σ 1.931 (8 samples)", "not run", "not run", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "offset_drift", "reported", "—", "-0.69075 to -0.04396 (4 samples)", "-1.5861 to -0.00094982 (4 samples)", "mV", "transistors, OTA, CMFB and array extracted (stretch)"
+   "noise", "at most 200", "96.932", "91.545", "117.71", "uVrms", "transistors, OTA, CMFB and array extracted"
+   "model_agreement", "-3 to 3", "-1.0063", "-0.88392", "-1.0396", "%", "model against the transistors"
+   "corner_hz_tight", "1900 to 2100", "2025.3", "2024.5", "2026.3", "Hz", "transistors, OTA, CMFB and array extracted (stretch)"
+   "sndr", "at least 66", "65.954", "66.451", "64.267", "dB", "model (stretch)"
+   "adc_sample_lead", "at least 2", "9.8538", "17.846", "8.727", "ns", "transistors, OTA, CMFB and array extracted"
+   "idd_budget", "at most 45", "43.639", "—", "—", "uA", "transistors, OTA, CMFB and array extracted"
    "startup_mismatch", "at most 50", "26 to 27 (8 samples)", "—", "—", "us", "transistors, OTA, CMFB and array extracted"
-   "pd_supply", "at most 100", "3.3763", "—", "—", "nA", "transistors, OTA, CMFB and array extracted"
+   "pd_supply", "at most 100", "3.5255", "—", "—", "nA", "transistors, OTA, CMFB and array extracted"
    "pd_wake", "at most 50", "19", "16", "22", "us", "transistors, OTA, CMFB and array extracted"
-   "ota_pm_phi2_mismatch", "at least 55", "62.468 to 64.559 (8 samples)", "67.458 to 69.738 (8 samples)", "57.056 to 58.725 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi1_mismatch", "at least 45", "95.371 to 95.463 (8 samples)", "95.295 to 95.39 (8 samples)", "98.138 to 98.298 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "cmfb_pm_phi2_mismatch", "at least 45", "96.746 to 96.924 (8 samples)", "97.018 to 97.237 (8 samples)", "97.907 to 98.082 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
-   "ota_current_mismatch", "16 to 55", "33.414 to 35.565 (8 samples)", "32.647 to 34.936 (8 samples)", "34.084 to 35.965 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
+   "ota_pm_phi2_mismatch", "at least 55", "66.619 to 68.986 (8 samples)", "72.254 to 75.066 (8 samples)", "60.581 to 62.559 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi1_mismatch", "at least 45", "95.061 to 95.147 (8 samples)", "94.927 to 95.04 (8 samples)", "97.975 to 98.209 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "cmfb_pm_phi2_mismatch", "at least 45", "96.61 to 96.787 (8 samples)", "96.875 to 97.114 (8 samples)", "97.831 to 98.073 (8 samples)", "deg", "transistors, OTA, CMFB and array extracted"
+   "ota_current_mismatch", "16 to 55", "36.323 to 38.978 (8 samples)", "35.518 to 38.34 (8 samples)", "37.025 to 39.362 (8 samples)", "uA", "transistors, OTA, CMFB and array extracted"
    "tgate_ron", "at most 10", "0.38373", "2.9207", "0.22694", "kohm", "transistors, OTA, CMFB and array extracted"
-   "trim_lsb", "1.9 to 2.1", "2.069", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "trim_range_sigma", "at most 7.5", "σ 4.764 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
-   "supply_floor", "-2 to 2", "0.12679", "0.091916", "0.51309", "mV", "transistors, OTA, CMFB and array extracted"
-   "supply_floor_rearm", "at most 0.5", "0.00017128", "0.00014508", "0.00041742", "V", "transistors, OTA, CMFB and array extracted"
-   "model_agreement_typical", "-3 to 3", "-1.0429", "—", "—", "%", "model against the transistors"
+   "trim_lsb", "1.9 to 2.1", "2.0088", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "trim_range_sigma", "at most 7.5", "σ 2.129 (30 samples)", "—", "—", "mV", "transistors, OTA, CMFB and array extracted"
+   "supply_floor", "-2 to 2", "0.51353", "0.10161", "0.16127", "mV", "transistors, OTA, CMFB and array extracted"
+   "supply_floor_rearm", "at most 0.5", "0.0001782", "0.00013701", "0.00039104", "V", "transistors, OTA, CMFB and array extracted"
+   "model_agreement_typical", "-3 to 3", "-1.0063", "—", "—", "%", "model against the transistors"
+   "phase1_settling", "-0.001 to 0.001", "0.00045684", "0.00084875", "0.00042069", "V/V", "transistors, OTA, CMFB and array extracted"
    "brownout_fall", "1.42 to 1.52", "1.4766 to 1.4897 (8 samples)", "1.4784 to 1.4913 (8 samples)", "1.4713 to 1.4859 (8 samples)", "V", "brown-out detector alone, schematic"
    "brownout_rise", "at most 1.58", "1.5171 to 1.5307 (8 samples)", "1.5192 to 1.5326 (8 samples)", "1.5114 to 1.5265 (8 samples)", "V", "brown-out detector alone, schematic"
    "brownout_floor", "at most 0.8", "0.7 to 0.7 (8 samples)", "0.7 to 0.7 (8 samples)", "0.7 to 0.7 (8 samples)", "V", "brown-out detector alone, schematic"
-   "corner_hz (modisc_schematic)", "1800 to 2200", "2027.8", "2026", "2032", "Hz", "schematic"
-   "ota_pm_unity (modisc_ota)", "at least 45", "74.536", "69.68", "69.77", "deg", "extracted layout"
+   "corner_hz (modisc_schematic)", "1800 to 2200", "2031.7", "2029.7", "2036", "Hz", "schematic"
+   "ota_pm_unity (modisc_ota)", "at least 45", "62.071", "49.265", "73.114", "deg", "extracted layout"
    "cmfb_shift (modisc_cmfb)", "-10 to 10", "1.9614", "1.5896", "2.4841", "mV", "extracted layout"
    "x_net_coupling (modisc_caparray)", "at most 0.2", "0", "0", "0", "fF", "extracted layout"
    "s_y_coupling (modisc_caparray)", "at most 2", "0.75827", "0.75827", "0.75827", "fF", "extracted layout"
@@ -257,47 +258,50 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 CI run time
 ~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit d722db4 took 25 minutes 8 seconds and 162 CPU-minutes (9598 s user, 107 s
-system) on 8 cores, within the 30 minutes and about 165 CPU-minutes that one run may take. The configurations run
-side by side. Each check's time is its wall time; each bench's is the sum over its runs, from each run's first
-command line to its last file (``scripts/ci_times.tcl``). The filter's fault phase took 256 s.
+The clean-clone ``.ci/run`` of commit aafc038 took 34 minutes 19 seconds and 225 CPU-minutes (13385 s user,
+137 s system) on 8 cores, over the 30 minutes and about 165 CPU-minutes that one run may take (signoff/pending,
+ci-budget). The run of commit d722db4 had taken 25 minutes 8 seconds and 162 CPU-minutes; the psrr bench's runs
+at tt, side by side on commits 5994746 and aafc038 at once, took 1420 s and 1454 s of user time, so most of the
+difference is the machine's speed under full load. The configurations run side by side. Each check's time is its
+wall time; each bench's is the sum over its runs, from each run's first command line to its last file
+(``scripts/ci_times.tcl``). The filter's fault phase took 331 s.
 
 .. csv-table::
    :header: "Configuration", "Check or bench", "Runs", "Seconds in all", "Longest run (s)"
 
-   "modisc", "spec check", "", "1233", ""
-   "modisc", "faults check", "", "256", ""
-   "modisc", "brownout", "24", "55", "3"
-   "modisc", "floor", "3", "335", "118"
-   "modisc", "model", "3", "962", "346"
-   "modisc", "noise", "3", "12", "4"
-   "modisc", "offset", "30", "485", "22"
-   "modisc", "pd", "3", "232", "84"
-   "modisc", "psrr", "24", "2486", "159"
-   "modisc", "startup", "11", "1170", "163"
-   "modisc", "stb_phi1", "27", "96", "10"
-   "modisc", "stb_phi2", "27", "96", "9"
-   "modisc", "step", "3", "1019", "351"
-   "modisc", "tgate", "3", "1", "1"
-   "modisc", "trim", "17", "2377", "175"
+   "modisc", "spec check", "", "1701", ""
+   "modisc", "faults check", "", "331", ""
+   "modisc", "brownout", "24", "67", "5"
+   "modisc", "floor", "3", "401", "142"
+   "modisc", "model", "3", "1270", "456"
+   "modisc", "noise", "3", "13", "5"
+   "modisc", "offset", "30", "707", "32"
+   "modisc", "pd", "3", "291", "104"
+   "modisc", "psrr", "24", "3709", "261"
+   "modisc", "startup", "11", "1507", "180"
+   "modisc", "stb_phi1", "27", "131", "10"
+   "modisc", "stb_phi2", "27", "134", "10"
+   "modisc", "step", "3", "1491", "540"
+   "modisc", "tgate", "3", "0", "0"
+   "modisc", "trim", "17", "3301", "248"
    "modisc_caparray", "drc check", "", "17", ""
    "modisc_caparray", "lvs check", "", "2", ""
    "modisc_caparray", "pex check", "", "2", ""
-   "modisc_caparray", "spec check", "", "2", ""
+   "modisc_caparray", "spec check", "", "3", ""
    "modisc_caparray", "coupling", "3", "0", "0"
-   "modisc_cmfb", "drc check", "", "8", ""
+   "modisc_cmfb", "drc check", "", "9", ""
    "modisc_cmfb", "lvs check", "", "1", ""
    "modisc_cmfb", "pex check", "", "1", ""
-   "modisc_cmfb", "spec check", "", "10", ""
-   "modisc_cmfb", "cmfb", "3", "25", "9"
-   "modisc_ota", "drc check", "", "10", ""
+   "modisc_cmfb", "spec check", "", "15", ""
+   "modisc_cmfb", "cmfb", "3", "37", "14"
+   "modisc_ota", "drc check", "", "11", ""
    "modisc_ota", "lvs check", "", "3", ""
    "modisc_ota", "pex check", "", "2", ""
-   "modisc_ota", "spec check", "", "3", ""
+   "modisc_ota", "spec check", "", "4", ""
    "modisc_ota", "faults check", "", "6", ""
-   "modisc_ota", "ota", "3", "3", "1"
-   "modisc_schematic", "spec check", "", "327", ""
-   "modisc_schematic", "step", "3", "893", "327"
+   "modisc_ota", "ota", "3", "5", "2"
+   "modisc_schematic", "spec check", "", "449", ""
+   "modisc_schematic", "step", "3", "1301", "449"
 
 Model
 -----
@@ -341,20 +345,21 @@ step bench's own fit. model_agreement is the difference between the two corners.
    :header: "Parameter or figure", "Name", "tt", "ss_cold", "ff_hot", "Unit"
 
    "a from the capacitors", "capacitor_a", "0.0125", "0.0125", "0.0125", ""
-   "OTA DC gain, phase-2 load", "ota_gain", "6639.3", "6347", "5840.4", "V/V"
-   "X's own capacitance", "x_parasitic_ff", "526.45", "479.93", "572.64", "fF"
-   "phase-2 settling error", "settling_error", "5.1694e-06", "7.9802e-06", "9.2837e-06", ""
-   "offset at code 16, input-referred", "offset_mv", "0.23708", "0.27149", "-0.054219", "mV"
-   "state noise per cycle", "state_noise_uv", "24.602", "23.241", "29.767", "uV"
-   "virtual-ground error, square term", "vx_square", "-7.0116e-11", "-6.5425e-09", "-1.8536e-10", "1/V"
-   "virtual-ground error, cube term", "vx_cube", "4.3359e-06", "7.4568e-06", "4.9563e-06", "1/V^2"
-   "model's a with the OTA's gain", "model_a", "0.012521", "0.01252", "0.012526", ""
-   "model's DC gain", "model_gain", "0.99836", "0.9984", "0.998", "V/V"
-   "model's step corner", "model_corner_hz", "2001.6", "2001.7", "2001.6", "Hz"
-   "transistors' step corner", "transistor_corner_hz", "2022.7", "2021.3", "2023.3", "Hz"
-   "model against transistors", "corner_error_pct", "-1.0429", "-0.97245", "-1.0752", "%"
-   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "63.78", "64.274", "62.124", "dB"
-   "SNR", "snr_db", "63.78", "64.274", "62.124", "dB"
+   "OTA DC gain, phase-2 load", "ota_gain", "6684.3", "6399.7", "5873", "V/V"
+   "X's own capacitance", "x_parasitic_ff", "535.75", "488.53", "582.74", "fF"
+   "phase-2 settling error", "settling_error", "-2.0454e-06", "-1.5399e-07", "-1.8887e-06", ""
+   "phase-1 settling error", "phase1_settling_error", "0.00045684", "0.00084875", "0.00042069", ""
+   "offset at code 16, input-referred", "offset_mv", "0.20681", "0.27777", "-0.089665", "mV"
+   "state noise per cycle", "state_noise_uv", "19.163", "18.098", "23.271", "uV"
+   "virtual-ground error, square term", "vx_square", "-1.2562e-10", "-9.0826e-09", "-3.8157e-10", "1/V"
+   "virtual-ground error, cube term", "vx_cube", "4.3631e-06", "7.3607e-06", "4.9994e-06", "1/V^2"
+   "model's a with the OTA's gain", "model_a", "0.012536", "0.012546", "0.012542", ""
+   "model's DC gain", "model_gain", "0.99777", "0.99727", "0.99741", "V/V"
+   "model's step corner", "model_corner_hz", "2004.9", "2006.6", "2005.2", "Hz"
+   "transistors' step corner", "transistor_corner_hz", "2025.3", "2024.5", "2026.3", "Hz"
+   "model against transistors", "corner_error_pct", "-1.0063", "-0.88392", "-1.0396", "%"
+   "SNDR, 200 Hz at 0.5 Vpp", "sndr_db", "65.954", "66.451", "64.267", "dB"
+   "SNR", "snr_db", "65.954", "66.451", "64.267", "dB"
    "harmonics in the band", "harmonics_uvrms", "0", "0", "0", "uVrms"
 
 .. end of model
@@ -384,11 +389,14 @@ capacitors), runs both codes that bracket zero and keeps the nearer, and confirm
 the whole filter. At ss_cold and ff_hot the same code is then run at the corner's own supply and temperature,
 which gives the drift.
 
-The trim step is 2.06 mV (row trim_lsb), and the codes above 16 reach about 30 mV. On 30 mismatch samples at
-tt the untrimmed offset has a sigma of 4.60 mV (row trim_range_sigma), so the trim covers more than 6 sigma,
-and the 8 samples of the trim rows have a sigma of 5.2 mV (row offset_untrimmed).
-After trim the 8 mismatch samples at tt lie within ±0.84 mV (row offset_trimmed, limit ±1.5 mV), and at the
-other corners the trimmed samples drift to between -2.2 mV and +1.4 mV (row offset_drift, reported). The
+The trim step is 2.01 mV (row trim_lsb), and the codes above 16 reach about 30 mV. On 30 mismatch samples at
+tt the untrimmed offset has a sigma of 2.13 mV (row trim_range_sigma), so the trim covers more than 14 sigma,
+and the 8 samples of the trim rows have a sigma of 1.93 mV (row offset_untrimmed). The OTA's offset reaches
+the filter's input pumped by (Cin + Cd + Cdump)/Cd, 3.75 with the 4/1/7/40 split against 5.5 before, which
+took the sigma down from 4.76 mV in the run of commit d722db4; the trim DAC's unit current is larger (a
+reference of 88 fingers in place of 122), so the step stays at 2 mV.
+After trim the 8 mismatch samples at tt lie within -1.16 mV and +1.06 mV (row offset_trimmed, limit ±1.5 mV), and
+at the other corners the trimmed samples drift to between -1.59 mV and 0.00 mV (row offset_drift, reported). The
 trim transfer is plotted below.
 
 Crossings
@@ -526,9 +534,8 @@ together as one core. The pictures come from ``scripts/plots.tcl`` through KLayo
 Results
 -------
 
-The figures, the model's table and the CI times come from ``.ci/run`` on a clean clone of commit d722db4, which
-ended SIGNOFF PASS on every configuration, with the planted faults caught. The plots come from the earlier run
-of commit ddc156d, before the start-up hold, power-down, the brown-out detector and the low-threshold OTA, and
-were not drawn again, because ``make plots`` needs gnuplot, which this machine lacks; the OTA's layout picture
-therefore shows its earlier rows. The crossings come from ``make crossings`` on commit bc20741 and the
-mode-change runs from ``make modes`` on commit 45fd691.
+The figures, the model's table, the CI times and the plots come from ``.ci/run`` on a clean clone of commit
+aafc038, which ended SIGNOFF PASS on every configuration, with the planted faults caught; the plots were drawn
+from that run's folders by ``make plots``, the split sweep's from ``doc/split_sweep.csv`` (commit d845eef). The
+crossings come from ``make crossings`` on commit d845eef, and the mode-change runs from ``make modes`` on
+commit 45fd691, before the new split and OTA (see doc/crossings.rst).

@@ -63,47 +63,48 @@ between the first-stage outputs. Code 16 balances them, and each code moves the 
 about 2.0 mV at tt. Each unit is eight 0.7 µm by 20 µm PMOS fingers. The trim search (`benches/trim.py`) finds the code
 by bisection on the offset bench and keeps the nearer of the two codes that bracket zero. The codes reach
 about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed offset has a sigma of
-4.6 mV (row trim_range_sigma), so the trim covers more than 6 sigma.
+2.1 mV (row trim_range_sigma), so the trim covers more than 14 sigma.
 
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit d722db4, on 2026-12-26 10:26 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
+From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit aafc038, on 2026-12-26 13:59 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2023.4 | Hz | ff_hot | 2021.3 | 2023.4 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -1.022 | % | tt | -1.022 | -1.022 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 1.0034 | V/V | ff_hot | 0.99891 | 1.0034 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current without the bench bias current | at most 60 | 39.99 | uA | tt | 39.99 | 39.99 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA differential phase margin, phase 1 network | at least 55 | 76.821 | deg | ff_hot | 76.821 | 83.947 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA differential phase margin, phase 2 network | at least 55 | 57.887 | deg | ff_hot | 57.887 | 68.697 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| common-mode loop phase margin, phase 1 network | at least 45 | 95.371 | deg | ss_cold | 95.371 | 98.224 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| common-mode loop phase margin, phase 2 network | at least 45 | 96.886 | deg | tt | 96.886 | 98.021 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| bias currents and output common mode settled after the supply ramp | at most 50 | 28 | us | ff_hot | 23 | 28 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 62.692 | dB | tt sample 7 | 62.692 | 87.79 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | -1.3894 | mV | tt sample 5 | -1.3894 | 0.78856 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| spread of the input-referred offset before trim (reported) | no limit | 5.3574 | mV | tt, sigma of 8 samples | 5.3574 | 5.3574 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
-| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.84226 | mV | ss_cold sample 1 | -3.0047 | 0.59028 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
-| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 150.57 | uVrms | ff_hot | 117.56 | 150.57 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| real-number model against the transistors on corner frequency | at least -3, at most 3 | -1.0752 | % | ff_hot | -1.0752 | -0.97245 | met on the schematic | model against the transistors |
-| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2023.4 | Hz | ff_hot | 2021.3 | 2023.4 | met on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
-| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 62.124 | dB | ff_hot | 62.124 | 64.274 | missed on the schematic (stretch) | model |
-| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 8.7171 | ns | ff_hot | 8.7171 | 17.846 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current without the bench bias current, against the project's budget | at most 45 | 39.99 | uA | tt | 39.99 | 39.99 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current, output and X common mode, and the held differential output at zero input settled after the supply ramp, on mismatch samples at the trim code that nulls each sample's offset | at most 50 | 27 | us | tt sample 8 | 26 | 27 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| supply current from VDD with PD high, CLK running and IBIAS driven | at most 100 | 3.3763 | nA | tt | 3.3763 | 3.3763 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| corner frequency fitted to the step response, 2.0 kHz within 10% | at least 1800, at most 2200 | 2026.3 | Hz | ff_hot | 2024.5 | 2026.3 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| fitted time constant against the capacitor-ratio formula | at least -2, at most 2 | -1.1511 | % | tt | -1.1511 | -1.1511 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| passband gain, 1.00 within 2% | at least 0.98, at most 1.02 | 1.0044 | V/V | ff_hot | 0.99936 | 1.0044 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current without the bench bias current | at most 60 | 43.639 | uA | tt | 43.639 | 43.639 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin, phase 1 network | at least 55 | 85.402 | deg | ff_hot | 85.402 | 92.874 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin, phase 2 network | at least 55 | 62.054 | deg | ff_hot | 62.054 | 74.249 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| common-mode loop phase margin, phase 1 network | at least 45 | 94.992 | deg | ss_cold | 94.992 | 98.037 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| common-mode loop phase margin, phase 2 network | at least 45 | 96.697 | deg | tt | 96.697 | 97.907 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| bias currents and output common mode settled after the supply ramp | at most 50 | 28 | us | ff_hot | 24 | 28 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| rejection of a 100 mVpp 100 kHz supply tone at the differential output | at least 40 | 71.822 | dB | ss_cold sample 5 | 71.822 | 82.943 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| input-referred offset after trim, typical corner at 27 C | at least -1.5, at most 1.5 | -1.1644 | mV | tt sample 6 | -1.1644 | 1.0563 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| spread of the input-referred offset before trim (reported) | no limit | 1.9305 | mV | tt, sigma of 8 samples | 1.9305 | 1.9305 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| residual offset at the corner's supply and temperature with the code trimmed at 27 C and 1.8 V (reported) | no limit | -0.69075 | mV | ss_cold sample 1 | -1.5861 | -0.00094982 | measured on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| input-referred noise 1 Hz to 2 kHz, estimate from OTA .noise plus sampled kT/C | at most 200 | 117.71 | uVrms | ff_hot | 91.545 | 117.71 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| real-number model against the transistors on corner frequency | at least -3, at most 3 | -1.0396 | % | ff_hot | -1.0396 | -0.88392 | met on the schematic | model against the transistors |
+| corner frequency within 5% (stretch) | at least 1900, at most 2100 | 2026.3 | Hz | ff_hot | 2024.5 | 2026.3 | met on the schematic (stretch) | transistors, OTA, CMFB and array extracted |
+| SNDR of a 0.5 Vpp differential 200 Hz tone, on the model (stretch) | at least 66 | 64.267 | dB | ff_hot | 64.267 | 66.451 | missed on the schematic (stretch) | model |
+| SMP below 20% of VDD ahead of phase 1's first switch passing 20%, with the replica's two switches on SMP and SMPB | at least 2 | 8.727 | ns | ff_hot | 8.727 | 17.846 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current without the bench bias current, against the project's budget | at most 45 | 43.639 | uA | tt | 43.639 | 43.639 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current, output and X common mode, and the held differential output at zero input settled after the supply ramp, on mismatch samples at the trim code that nulls each sample's offset | at most 50 | 27 | us | tt sample 3 | 26 | 27 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| supply current from VDD with PD high, CLK running and IBIAS driven | at most 100 | 3.5255 | nA | tt | 3.5255 | 3.5255 | met on the schematic | transistors, OTA, CMFB and array extracted |
 | wake-up from PD falling to supply current, output and X common mode and held differential output settled | at most 50 | 22 | us | ff_hot | 16 | 22 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 57.056 | deg | ff_hot sample 4 | 57.056 | 69.738 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 95.295 | deg | ss_cold sample 6 | 95.295 | 98.298 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 96.746 | deg | tt sample 6 | 96.746 | 98.082 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 32.647 | uA | ss_cold sample 4 | 32.647 | 35.965 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA differential phase margin in the phase-2 network on mismatch samples | at least 55 | 60.581 | deg | ff_hot sample 4 | 60.581 | 75.066 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| lower of the output and first-stage CMFB margins in the phase-1 network on mismatch samples | at least 45 | 94.927 | deg | ss_cold sample 6 | 94.927 | 98.209 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| lower of the output and first-stage CMFB margins in the phase-2 network on mismatch samples | at least 45 | 96.61 | deg | tt sample 6 | 96.61 | 98.073 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| OTA supply current on mismatch samples, 33 uA nominal: at least half of it, and at most what keeps the filter within 60 uA | at least 16, at most 55 | 39.362 | uA | ff_hot sample 3 | 35.518 | 39.362 | met on the schematic | transistors, OTA, CMFB and array extracted |
 | switch on-resistance at VCM (0.9 V), the budget that the switch sizes were set to | at most 10 | 2.9207 | kohm | ss_cold | 0.22694 | 2.9207 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.069 | mV | tt | 2.069 | 2.069 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 4.7645 | mV | tt stop=15u, sigma of 30 samples | 4.7645 | 4.7645 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| held output after VDD dips for 10 us to 20 mV above this corner's falling brown-out trip, settled at a 0.25 V differential input, against the same run undisturbed | at least -2, at most 2 | 0.51309 | mV | ff_hot | 0.091916 | 0.51309 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| highest level of PARK or HOLD from that dip on, which a re-arm of the hold takes to the supply | at most 0.5 | 0.00041742 | V | ff_hot | 0.00014508 | 0.00041742 | met on the schematic | transistors, OTA, CMFB and array extracted |
-| real-number model against the transistors on corner frequency, at the typical corner | at least -3, at most 3 | -1.0429 | % | tt | -1.0429 | -1.0429 | met on the schematic | model against the transistors |
+| trim step between the two codes that bracket zero, input-referred, on the nominal sample | at least 1.9, at most 2.1 | 2.0088 | mV | tt | 2.0088 | 2.0088 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| untrimmed offset sigma at code 16 on 30 samples, at most a quarter of the 30 mV that the 15 codes above 16 reach, so that the trim covers 4 sigma | at most 7.5 | 2.1292 | mV | tt stop=15u, sigma of 30 samples | 2.1292 | 2.1292 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| held output after VDD dips for 10 us to 20 mV above this corner's falling brown-out trip, settled at a 0.25 V differential input, against the same run undisturbed | at least -2, at most 2 | 0.51353 | mV | tt | 0.10161 | 0.51353 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| highest level of PARK or HOLD from that dip on, which a re-arm of the hold takes to the supply | at most 0.5 | 0.00039104 | V | ff_hot | 0.00013701 | 0.00039104 | met on the schematic | transistors, OTA, CMFB and array extracted |
+| real-number model against the transistors on corner frequency, at the typical corner | at least -3, at most 3 | -1.0063 | % | tt | -1.0063 | -1.0063 | met on the schematic | model against the transistors |
+| phase-1 step of the network, its gates driven by the bench, read 450 ns after they rise against its end: the split sweep's bound, which the model takes in | at least -0.001, at most 0.001 | 0.00084875 | V/V | ss_cold | 0.00042069 | 0.00084875 | met on the schematic | transistors, OTA, CMFB and array extracted |
 | supply at which the brown-out detector asserts supply bad on a falling ramp, VCM at 0.9 V | at least 1.42, at most 1.52 | 1.4913 | V | ss_cold sample 3 | 1.4713 | 1.4913 | met on the schematic | brown-out detector alone, schematic |
 | supply at which the brown-out detector releases supply bad on a rising ramp, VCM at 0.9 V | at most 1.58 | 1.5326 | V | ss_cold sample 3 | 1.5114 | 1.5326 | met on the schematic | brown-out detector alone, schematic |
 | highest supply below the falling trip at which supply bad is released, or the ramp's 0.7 V bottom if it holds | at most 0.8 | 0.7 | V | tt sample 1 | 0.7 | 0.7 | met on the schematic | brown-out detector alone, schematic |
@@ -114,7 +115,7 @@ generator, the switches and the trim DAC as schematics and the wiring between th
 report calls that "on the schematic" because not every block is drawn yet. The noise figure is an estimate
 from .noise in each frozen phase plus the kT/C of every sampling event, because ngspice has no periodic
 noise analysis. The model's rows compare the real-number model in `model/` with the transistors' step at
-each corner (model_agreement) and give its SNDR (sndr, a stretch goal missed by 1.8 to 3.4 dB because of
+each corner (model_agreement) and give its SNDR (sndr, a stretch goal met at ss_cold and missed by 0.05 dB at tt and 1.7 dB at ff_hot because of
 the noise); `doc/datasheet.rst` has every row at every corner with its source. Rows that are not met or not
 built yet are listed in `signoff/pending`.
 
@@ -173,22 +174,24 @@ start-up begin from a pinned state near the settled one.
 | cmfb | shift_error_mv | modisc_cmfb alone with held outputs (see Layout), run by `signoff/modisc_cmfb.toml` | 10 s with extraction |
 
 The transient decks set KLU in their own options, because ngspice refuses a noise analysis under it. Run
-times in the table are those of `.ci/run` on a clean clone, in which several simulations ran side by side on 8
-cores, so a bench alone runs faster; doc/datasheet.rst gives the time of every bench and check in the last run.
-The results table above comes from the clean-clone run of commit d722db4. It ended SIGNOFF PASS on every
-configuration, with the planted faults caught, and took 25 minutes 8 seconds and 162 CPU-minutes (9598 s user, 107 s system), within the 30 minutes on 8 cores, about
-165 CPU-minutes, that one CI run may take. The run before it, of commit c38dc8f, which ran the brown-out rows'
-8 samples at tt alone, took 24 minutes 27 seconds and 159 CPU-minutes (9429 s user, 110 s system). The step
-bench's record is 250 µs in place of 400 µs and the split-phase fault runs the model bench at tt alone, which
-made room for the brown-out and supply-floor rows.
+times in the table are those of `.ci/run` on a clean clone of commit d722db4, in which several simulations ran side by
+side on 8 cores, so a bench alone runs faster; doc/datasheet.rst gives the time of every bench and check in the last run.
+The results table above comes from the clean-clone run of commit aafc038. It ended SIGNOFF PASS on every
+configuration, with the planted faults caught, and took 34 minutes 19 seconds and 225 CPU-minutes (13385 s user,
+137 s system), over the 30 minutes on 8 cores, about 165 CPU-minutes, that one CI run may take; the item is open in
+`signoff/pending` (ci-budget). The run of commit d722db4 had taken 25 minutes 8 seconds and 162 CPU-minutes. Every
+bench took longer, the brown-out detector's alone, which this change left as it was, by 22%. The psrr bench's nominal
+run at tt took 104 s on both commits alone, and its nine runs at tt side by side on both commits at once took
+1420 s of user time on commit 5994746 (d722db4 with documents changed) and 1454 s on aafc038, so the new split and OTA
+add about 2% there, and the rest is this machine running slower under full load than in the earlier run.
 
-The supply current at tt is 39.99 µA in that run, inside the specification's 60 µA and the project's own budget
-of 45 µA (row idd_budget). With PD high it is 3.38 nA at tt (row pd_supply, at most 100 nA).
+The supply current at tt is 43.64 µA in that run, inside the specification's 60 µA and the project's own budget
+of 45 µA (row idd_budget). With PD high it is 3.53 nA at tt (row pd_supply, at most 100 nA).
 
 `make crossings` runs the shortest benches, on schematics and outside CI, at corners between the
 specification's own (ss at 100 C, ff at 1.62 V and 100 C, ff at 0 C, and capacitors and resistors
 opposite the transistors), with start-up held to 40 µs there. doc/crossings.rst records the last run, on
-commit bc20741: every row is met, and start-up takes 24 to 34 µs.
+commit d845eef: every row is met, and start-up takes 24 to 34 µs.
 
 `make modes` runs the start-up and mode-change cases at ss_cold, ff_hot and ss_cold_rc_low on mismatch
 samples 1 to 7, outside CI: a late clock, a late bias current, a dip of VDD to 1.2 V (with VCM at 0.9 V, and
