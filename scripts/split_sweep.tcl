@@ -26,8 +26,8 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 set noise_max 150.0
 set corners {tt ss_cold ff_hot}
 
-# every split with Cdump larger than Ckeep and a = Cin*Ckeep/((Ckeep+Cdump)*Cint) = 1/80 in whole units up to
-# 80 Cint units, at units from 5 um to 11 um
+# a grid of splits with a = Cin*Ckeep/((Ckeep+Cdump)*Cint) = 1/80 in whole units, Cdump larger than Ckeep and
+# at most 80 Cint units, each at units from 5 um to 11 um
 if {![llength $points]} {
     foreach split {1/1/3/20 2/1/3/40 3/1/3/60 4/1/3/80 3/1/2/80 1/1/4/16 2/1/4/32 3/1/4/48 4/1/4/64
             3/1/5/40 2/1/7/20 4/1/7/40 1/2/3/32 2/2/3/64} {
