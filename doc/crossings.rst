@@ -168,12 +168,13 @@ undisturbed, from the cycle after the supply is back to the end. Each gives the 
 Results
 ~~~~~~~
 
-From ``make modes`` on commit 45fd691, with the brown-out detector, the low-threshold switches and OTA drivers
-and the hold synchronisers that gate set and reset by the opposite output. It ran 78 minutes on 8 cores and
-ended SIGNOFF FAIL on one item: the floor dip at ff_hot re-armed the hold on sample 6. Every other case met its
-limit on every sample at every corner. Figures are least to greatest over samples 1 to 7, and sample 7's; the
-settling cases in us (limit 50), the shifts in mV (limit 2 either way) and the PARK or HOLD levels in V
-(limit 0.5).
+From ``make modes`` on commit d845eef (the 4/1/7/40 split of 8 um units, the OTA's 14 uA second stage and 19 um
+nulling resistor), with the OTA, CMFB and array extracted. The run was stopped after 88 minutes on 8 cores, at
+the end of the session, while its last case, ramp_vcm, was running, so it gave no verdict, and ramp_vcm and
+vcm_first were not run on this design. The figures below come from each finished run's own log
+(command.log); every finished case met its limit on every sample at every corner. Figures are least to greatest
+over samples 1 to 7, and sample 7's; the settling cases in us (limit 50), the shifts in mV (limit 2 either way)
+and the PARK or HOLD levels in V (limit 0.5).
 
 .. list-table::
    :header-rows: 1
@@ -183,63 +184,68 @@ settling cases in us (limit 50), the shifts in mV (limit 2 either way) and the P
      - ff_hot
      - ss_cold_rc_low
    * - clk_late
-     - 16 to 17 (17)
+     - 17 to 18 (17)
      - 21 to 23 (22)
-     - 18 to 19 (18)
+     - 18 to 19 (19)
    * - ibias_late
      - 16 to 17 (17)
      - 22 to 23 (22)
-     - 17 to 18 (18)
+     - 18 (18)
    * - dip
      - 15 to 16 (15)
-     - 20 to 21 (21)
+     - 20 to 22 (21)
      - 12 to 13 (12)
    * - pd_pulse
      - 16 to 17 (16)
      - 22 to 23 (22)
-     - 17 (17)
+     - 18 (18)
    * - ramp_slow
      - 1 (1)
      - 1 (1)
      - 1 (1)
    * - dip_floor_shift
-     - -0.052 to 0.115 (-0.049)
-     - -293 to 0.622 (0.429)
-     - -0.0719 to 0.477 (-0.0719)
+     - 0.0659 to 0.157 (0.0659)
+     - -0.0816 to 0.299 (-0.0816)
+     - -0.0721 to 0.155 (-0.065)
    * - dip_floor_rearm
-     - 0.000119 to 0.000157 (0.000131)
-     - 0.000419 to 2.03 (0.000486)
-     - 0.000192 to 0.000245 (0.000192)
+     - 0.000134 to 0.000176 (0.000176)
+     - 0.000386 to 0.000475 (0.000432)
+     - 0.000196 to 0.000227 (0.000196)
    * - dip_vcm
-     - 14 to 15 (14)
+     - 14 to 15 (15)
      - 20 to 21 (20)
      - 11 to 12 (11)
    * - supply_step_shift
-     - -0.153 to 0.435 (-0.131)
-     - -0.182 to 0.0637 (-0.182)
-     - -0.213 to 0.47 (-0.213)
+     - 0.227 to 0.474 (0.227)
+     - -0.101 to 0.105 (-0.088)
+     - 0.278 to 0.565 (0.3)
    * - supply_step_rearm
-     - 0.000171 to 0.000256 (0.000184)
-     - 0.000368 to 0.000447 (0.000368)
-     - 0.000301 to 0.000348 (0.000328)
+     - 0.000159 to 0.000201 (0.000159)
+     - 0.000323 to 0.000431 (0.000323)
+     - 0.000265 to 0.000364 (0.000265)
    * - ramp_vcm
-     - 1 (1)
-     - 1 (1)
-     - 1 (1)
+     - not run
+     - not run
+     - not run
+
+The run before, on commit 45fd691 with the 2/1/7/20 split of 11 um units, ran 78 minutes on 8 cores and ended
+SIGNOFF FAIL on one item, the floor dip at ff_hot on sample 6 (below); ramp_vcm was settled 1 us after the ramp
+ended on every sample there, as ramp_slow is here.
 
 The dip to 1.2 V now re-arms the hold at every corner, ff_hot included, where the earlier dip detector's 1.07 V
 trip let it through: the brown-out detector asserts supply bad below about 1.47 V, the timer is emptied, and the
-filter restarts as from a supply ramp within 21 us of the supply's return. With VCM falling to 0.6 V with VDD
+filter restarts as from a supply ramp within 22 us of the supply's return. With VCM falling to 0.6 V with VDD
 the ratio stays good, and the dip_vcm figures match the dip's, as a restart would; the first-stage replica is
 what can give it, since on the detector's bench at ff_hot with VCM at half the supply it asserts supply bad
-below 1.23 V. Both slow ramps are settled 1 us after the ramp ends, on every sample.
+below 1.23 V. The slow ramp (ramp_slow) is settled 1 us after it ends on every sample; ramp_vcm was not run on
+this design.
 
-The floor dip at ff_hot re-armed on sample 6, because the detector's bench then ramped at 5.5 mV/us and read that
-sample's trip about 20 mV low (doc/failures.rst). The bench now ramps at 0.5 mV/us through the trips. A rerun of
-the floor dip at ff_hot on samples 1 to 7 with it (``signoff sim signoff/crossings/modisc_modes.toml dip_floor
---corner ff_hot`` on commit e8793b9) moved the held outputs by 0.29 mV to 0.58 mV, with PARK and HOLD at
-most 0.47 mV. The ss_cold and ss_cold_rc_low figures above come from the faster ramp, whose lower trip reading
-put the dip lower, and were not rerun.
+In the run on commit 45fd691 the floor dip at ff_hot re-armed on sample 6, because the detector's bench then
+ramped at 5.5 mV/us and read that sample's trip about 20 mV low (doc/failures.rst). The bench now ramps at 0.5
+mV/us through the trips. A rerun of the floor dip at ff_hot on samples 1 to 7 with it (``signoff sim
+signoff/crossings/modisc_modes.toml dip_floor --corner ff_hot`` on commit e8793b9) moved the held outputs by 0.29
+mV to 0.58 mV, with PARK and HOLD at most 0.47 mV. The floor-dip figures above, on commit d845eef, come from the
+0.5 mV/us bench at every corner.
 
 The start with VCM up 19 us before the supply, through 10 kOhm (bench vcm_first, which has no row and runs
 alone with ``signoff sim``), is recorded under the datasheet's absolute maximum ratings.

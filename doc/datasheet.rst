@@ -538,4 +538,4 @@ The figures, the model's table, the CI times and the plots come from ``.ci/run``
 aafc038, which ended SIGNOFF PASS on every configuration, with the planted faults caught; the plots were drawn
 from that run's folders by ``make plots``, the split sweep's from ``doc/split_sweep.csv`` (commit d845eef). The
 crossings come from ``make crossings`` on commit d845eef, and the mode-change runs from ``make modes`` on
-commit 45fd691, before the new split and OTA (see doc/crossings.rst).
+commit d845eef, stopped before its last case, ramp_vcm, had ended (see doc/crossings.rst).

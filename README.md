@@ -197,7 +197,8 @@ commit d845eef: every row is met, and start-up takes 24 to 34 µs.
 samples 1 to 7, outside CI: a late clock, a late bias current, a dip of VDD to 1.2 V (with VCM at 0.9 V, and
 with VCM falling to 0.6 V), a PD pulse, a 300 µs supply ramp (with VCM following, and with VCM already up),
 a dip to 20 mV above the corner's brown-out trip and a supply step from 1.98 V to 1.62 V and back. The last
-two must leave the held output within 2 mV with no new hold. doc/crossings.rst records the last run.
+two must leave the held output within 2 mV with no new hold. doc/crossings.rst records the last run, on commit
+d845eef, which was stopped before its 300 µs ramp with VCM already up had ended (signoff/pending, modes-rerun).
 
 ## Layout
 
