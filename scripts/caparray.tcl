@@ -3,9 +3,9 @@
 
 # Default split and unit, the chosen point of the split sweep (scripts/split_sweep.tcl; doc/datasheet.rst, "Split
 # and unit"): Cin = Cd = 4, Ckeep 1, Cdump 7 and Cint 40 units of 8 um, 14.9 pF. Of the points that kept the full
-# noise estimate within 150 uVrms and the phase-1 step within 0.1% at every corner, it is the least noisy at 15.9 pF
-# or less, and the only one there whose Ckeep unit has an odd Cdump unit as its twin in the array. The sweep types
-# out other points with
+# noise estimate within 150 uVrms and the phase-1 step within 0.1% at every corner on schematics, and that the array
+# script draws, it is the least noisy at 15.9 pF or less; the one with less capacitance, the same split of 7 um
+# units, left phase 1 0.123% short at ss_cold on the extracted blocks. The sweep types out other points with
 #   tclsh scripts/caparray.tcl ?-split CIN/CKEEP/CDUMP/CINT? ?-unit UM? ?-out PATH?
 # Cd always equals Cin, for unity passband gain.
 set split {4 1 7 40}

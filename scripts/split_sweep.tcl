@@ -10,13 +10,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set sweep [file join $root build sweep]
 set jobs 6
+set worker {}
 set points {}
-foreach {option value} $argv {
-    if {$option eq "-jobs"} {
-        set jobs $value
-    } else {
-        lappend points $option
-        if {$value ne ""} { lappend points $value }
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    switch -- [lindex $argv $index] {
+        -jobs { set jobs [lindex $argv [incr index]] }
+        -worker { set worker [lindex $argv [incr index]] }
+        default { lappend points [lindex $argv $index] }
     }
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -148,8 +148,8 @@ set columns {point filter_pf noise_tt noise_ss_cold noise_ff_hot phase1_pct_tt p
     stopped_by}
 
 # worker mode: one point, its row as a Tcl dict on stdout
-if {[lindex $points 0] eq "-worker"} {
-    puts [run_point [lindex $points 1]]
+if {$worker ne ""} {
+    puts [run_point $worker]
     exit 0
 }
 
@@ -163,12 +163,10 @@ set pending $points
 set running 0
 set rows [dict create]
 proc finished {channel point} {
-    set text [read $channel]
+    append ::output($point) [read $channel]
     if {![eof $channel]} {
-        append ::output($point) $text
         return
     }
-    append ::output($point) $text
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         error "the sweep's worker for $point failed: $message\n$::output($point)"
@@ -189,14 +187,12 @@ while {[llength $pending] || $running} {
     vwait ::running
 }
 
-set handle [open [file join $sweep sweep.csv] w]
-puts $handle "# written by scripts/split_sweep.tcl, every point on a copy of commit $commit"
-puts $handle [join $columns ,]
+set lines [list "# written by scripts/split_sweep.tcl, every point on a copy of commit $commit" [join $columns ,]]
 foreach point $points {
     set row [dict get $rows $point]
-    puts $handle [join [lmap column $columns {expr {[dict exists $row $column] ? [dict get $row $column] : ""}}] ,]
+    lappend lines [join [lmap column $columns {expr {[dict exists $row $column] ? [dict get $row $column] : ""}}] ,]
 }
+set handle [open [file join $sweep sweep.csv] w]
+puts $handle [join $lines \n]
 close $handle
-set handle [open [file join $sweep sweep.csv]]
-puts -nonewline [read $handle]
-close $handle
+puts [join $lines \n]

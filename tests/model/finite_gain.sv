@@ -26,10 +26,6 @@ module finite_gain_test;
 
   initial #((5 + STEP_CYCLE) * 1000 + 200) vin = STEP;
 
-  function automatic bit close(input real value, input real expected, input real tolerance);
-    return value >= expected - tolerance * $abs(expected) && value <= expected + tolerance * $abs(expected);
-  endfunction
-
   initial begin
     real cc, phase1_denominator, phase2_denominator, kept, dumped;
     real expected_a, expected_g, ideal_a;

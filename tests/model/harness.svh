@@ -17,6 +17,11 @@ function automatic bit finite(input real value);
   return value == value && value < 1.0e30 && value > -1.0e30;
 endfunction
 
+// value within a relative tolerance of expected
+function automatic bit close(input real value, input real expected, input real tolerance);
+  return value >= expected - tolerance * $abs(expected) && value <= expected + tolerance * $abs(expected);
+endfunction
+
 function automatic bit valid(input logic strobe, input real value);
   return strobe === 1'b1 && finite(value);
 endfunction

@@ -24,10 +24,6 @@ module phase1_settling_test;
 
   initial #((5 + STEP_CYCLE) * 1000 + 200) vin = STEP;
 
-  function automatic bit close(input real value, input real expected, input real tolerance);
-    return value >= expected - tolerance * $abs(expected) && value <= expected + tolerance * $abs(expected);
-  endfunction
-
   initial begin
     model.load_parameters("tests/cases/model_phase1.params", 1);
     $display("a = %.12g against %.12g, gain = %.12g against %.12g", model.a, EXPECTED_A, model.g, EXPECTED_G);
