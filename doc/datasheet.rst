@@ -52,7 +52,7 @@ Ports
 
    "VDD, VSS", "supply", "1.62 V to 1.98 V"
    "INP, INN", "input", "differential input, common mode 0.9 V, fed through at most 1 kOhm a side"
-   "OUTP, OUTN", "output", "differential output, common mode 0.9 V, valid in phase 2"
+   "OUTP, OUTN", "output", "differential output, common mode 0.9 V, valid in phase 2, for an ADC that samples it through one switch like modisc_tgate onto at most 1 pF a side, the load of every figure. Twice that capacitance leaves the phase-2 margin below the specification's 55 degrees at ff"
    "VCM", "input", "0.9 V common-mode reference"
    "IBIAS", "input", "2 uA into the pin"
    "CLK", "input", "1 MHz, 50% duty, high for phase 1"

@@ -398,3 +398,21 @@ section "Split and unit").
        point of the sweep that reached it.
      - rows ota_pm_phi2, ota_pm_phi2_mismatch and idd_budget in the clean-clone CI run named in the README;
        make crossings (doc/crossings.rst)
+
+Seventh review
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - No port table named the output load, and 2 pF a side drops the phase-2 margin below 55 degrees at ff.
+     - medium
+     - Both port tables rate OUTP, OUTN for one switch onto at most 1 pF a side.
+     - rows ota_pm_phi2, ota_pm_phi2_mismatch
