@@ -258,50 +258,51 @@ The table is typed out by ``scripts/results.tcl`` from the run named under Resul
 CI run time
 ~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit aafc038 took 34 minutes 19 seconds and 225 CPU-minutes (13385 s user,
-137 s system) on 8 cores, over the 30 minutes and about 165 CPU-minutes that one run may take (signoff/pending,
-ci-budget). The run of commit d722db4 had taken 25 minutes 8 seconds and 162 CPU-minutes; the psrr bench's runs
-at tt, side by side on commits 5994746 and aafc038 at once, took 1420 s and 1454 s of user time, so most of the
-difference is the machine's speed under full load. The configurations run side by side. Each check's time is its
-wall time; each bench's is the sum over its runs, from each run's first command line to its last file
-(``scripts/ci_times.tcl``). The filter's fault phase took 331 s.
+The clean-clone ``.ci/run`` of commit 4ea7244 took 54 minutes 51 seconds and 337 CPU-minutes (20019 s user,
+179 s system) on 8 cores, over the 30 minutes and about 165 CPU-minutes that one run may take (signoff/pending,
+ci-budget). Its circuits, benches and configurations are those of commit aafc038, whose run had taken 34 minutes
+19 seconds and 225 CPU-minutes, and every check and bench of 10 s or more took 28% to 118% longer, the layout
+checks too. The machine's speed under full load thus moves the run time by half, and the run of commit d722db4
+(25 minutes 8 seconds, 162 CPU-minutes) was not repeated on it. The configurations run side by side. Each
+check's time is its wall time; each bench's is the sum over its runs, from each run's first command line to its
+last file (``scripts/ci_times.tcl``). The filter's fault phase took 722 s.
 
 .. csv-table::
    :header: "Configuration", "Check or bench", "Runs", "Seconds in all", "Longest run (s)"
 
-   "modisc", "spec check", "", "1701", ""
-   "modisc", "faults check", "", "331", ""
-   "modisc", "brownout", "24", "67", "5"
-   "modisc", "floor", "3", "401", "142"
-   "modisc", "model", "3", "1270", "456"
-   "modisc", "noise", "3", "13", "5"
-   "modisc", "offset", "30", "707", "32"
-   "modisc", "pd", "3", "291", "104"
-   "modisc", "psrr", "24", "3709", "261"
-   "modisc", "startup", "11", "1507", "180"
-   "modisc", "stb_phi1", "27", "131", "10"
-   "modisc", "stb_phi2", "27", "134", "10"
-   "modisc", "step", "3", "1491", "540"
+   "modisc", "spec check", "", "2537", ""
+   "modisc", "faults check", "", "722", ""
+   "modisc", "brownout", "24", "102", "5"
+   "modisc", "floor", "3", "702", "244"
+   "modisc", "model", "3", "1977", "713"
+   "modisc", "noise", "3", "17", "7"
+   "modisc", "offset", "30", "1041", "47"
+   "modisc", "pd", "3", "542", "209"
+   "modisc", "psrr", "24", "5246", "348"
+   "modisc", "startup", "11", "2334", "267"
+   "modisc", "stb_phi1", "27", "176", "15"
+   "modisc", "stb_phi2", "27", "172", "17"
+   "modisc", "step", "3", "2086", "817"
    "modisc", "tgate", "3", "0", "0"
-   "modisc", "trim", "17", "3301", "248"
-   "modisc_caparray", "drc check", "", "17", ""
-   "modisc_caparray", "lvs check", "", "2", ""
-   "modisc_caparray", "pex check", "", "2", ""
+   "modisc", "trim", "17", "4804", "383"
+   "modisc_caparray", "drc check", "", "24", ""
+   "modisc_caparray", "lvs check", "", "3", ""
+   "modisc_caparray", "pex check", "", "3", ""
    "modisc_caparray", "spec check", "", "3", ""
    "modisc_caparray", "coupling", "3", "0", "0"
-   "modisc_cmfb", "drc check", "", "9", ""
-   "modisc_cmfb", "lvs check", "", "1", ""
-   "modisc_cmfb", "pex check", "", "1", ""
-   "modisc_cmfb", "spec check", "", "15", ""
-   "modisc_cmfb", "cmfb", "3", "37", "14"
-   "modisc_ota", "drc check", "", "11", ""
-   "modisc_ota", "lvs check", "", "3", ""
-   "modisc_ota", "pex check", "", "2", ""
-   "modisc_ota", "spec check", "", "4", ""
-   "modisc_ota", "faults check", "", "6", ""
-   "modisc_ota", "ota", "3", "5", "2"
-   "modisc_schematic", "spec check", "", "449", ""
-   "modisc_schematic", "step", "3", "1301", "449"
+   "modisc_cmfb", "drc check", "", "13", ""
+   "modisc_cmfb", "lvs check", "", "2", ""
+   "modisc_cmfb", "pex check", "", "2", ""
+   "modisc_cmfb", "spec check", "", "21", ""
+   "modisc_cmfb", "cmfb", "3", "54", "19"
+   "modisc_ota", "drc check", "", "17", ""
+   "modisc_ota", "lvs check", "", "4", ""
+   "modisc_ota", "pex check", "", "3", ""
+   "modisc_ota", "spec check", "", "6", ""
+   "modisc_ota", "faults check", "", "8", ""
+   "modisc_ota", "ota", "3", "4", "2"
+   "modisc_schematic", "spec check", "", "638", ""
+   "modisc_schematic", "step", "3", "1808", "638"
 
 Model
 -----
@@ -534,8 +535,8 @@ together as one core. The pictures come from ``scripts/plots.tcl`` through KLayo
 Results
 -------
 
-The figures, the model's table, the CI times and the plots come from ``.ci/run`` on a clean clone of commit
-aafc038, which ended SIGNOFF PASS on every configuration, with the planted faults caught; the plots were drawn
-from that run's folders by ``make plots``, the split sweep's from ``doc/split_sweep.csv`` (commit d845eef). The
-crossings come from ``make crossings`` on commit d845eef, and the mode-change runs from ``make modes`` on
+The figures, the model's table and the CI times come from ``.ci/run`` on a clean clone of commit 4ea7244,
+which ended SIGNOFF PASS on every configuration, with the planted faults caught, and gave every figure of the
+run of commit aafc038 again. The plots were drawn from the aafc038 run's folders by ``make plots``, the split
+sweep's from ``doc/split_sweep.csv`` (commit d845eef). The crossings come from ``make crossings`` on commit d845eef, and the mode-change runs from ``make modes`` on
 commit d845eef, stopped before its last case, ramp_vcm, had ended (see doc/crossings.rst).
