@@ -68,7 +68,7 @@ about 30 mV on the narrower side, and on 30 mismatch samples at tt the untrimmed
 ## Results
 
 <!-- results: typed out by scripts/results.tcl from the last signoff run -->
-From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit aafc038, on 2026-12-26 13:59 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
+From `signoff run signoff/modisc.toml` in the clean-clone .ci/run of commit 4ea7244, on 2026-12-26 23:41 UTC, verdict PASS. Where names the corner (and mismatch sample) of the worst value; Status is sign-off's own word, which calls the partly extracted filter "the schematic", and Source says what the figure was simulated on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
