@@ -263,8 +263,8 @@ The clean-clone ``.ci/run`` of commit 4ea7244 took 54 minutes 51 seconds and 337
 ci-budget). Its circuits, benches and configurations are those of commit aafc038, whose run had taken 34 minutes
 19 seconds and 225 CPU-minutes, and every check and bench of 10 s or more took 28% to 118% longer, the layout
 checks too. The machine's speed under full load thus moves the run time by half, and the run of commit d722db4
-(25 minutes 8 seconds, 162 CPU-minutes) was not repeated on it. The configurations run side by side. Each
-check's time is its wall time; each bench's is the sum over its runs, from each run's first command line to its
+(25 minutes 8 seconds, 162 CPU-minutes) was not repeated on this machine. The configurations run side by
+side. Each check's time is its wall time; each bench's is the sum over its runs, from each run's first command line to its
 last file (``scripts/ci_times.tcl``). The filter's fault phase took 722 s.
 
 .. csv-table::
@@ -538,5 +538,6 @@ Results
 The figures, the model's table and the CI times come from ``.ci/run`` on a clean clone of commit 4ea7244,
 which ended SIGNOFF PASS on every configuration, with the planted faults caught, and gave every figure of the
 run of commit aafc038 again. The plots were drawn from the aafc038 run's folders by ``make plots``, the split
-sweep's from ``doc/split_sweep.csv`` (commit d845eef). The crossings come from ``make crossings`` on commit d845eef, and the mode-change runs from ``make modes`` on
-commit d845eef, stopped before its last case, ramp_vcm, had ended (see doc/crossings.rst).
+sweep's from ``doc/split_sweep.csv`` (commit d845eef). The crossings come from ``make crossings`` on commit
+d845eef, and the mode-change runs from ``make modes`` on commit d845eef, stopped before its last case,
+ramp_vcm, had ended (see doc/crossings.rst).

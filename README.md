@@ -177,13 +177,9 @@ The transient decks set KLU in their own options, because ngspice refuses a nois
 times in the table are those of `.ci/run` on a clean clone of commit d722db4, in which several simulations ran side by
 side on 8 cores, so a bench alone runs faster; doc/datasheet.rst gives the time of every bench and check in the last run.
 The results table above comes from the clean-clone run of commit 4ea7244. It ended SIGNOFF PASS on every
-configuration, with the planted faults caught, and took 54 minutes 51 seconds and 337 CPU-minutes (20019 s user,
-179 s system), over the 30 minutes on 8 cores, about 165 CPU-minutes, that one CI run may take; the item is open in
-`signoff/pending` (ci-budget). Its circuits and benches are those of commit aafc038, whose run gave the same figures
-in 34 minutes 19 seconds and 225 CPU-minutes, and every check and bench of 10 s or more took 28% to 118% longer
-in the later run, the layout checks too. The run of commit d722db4 had taken 25 minutes 8 seconds and 162
-CPU-minutes. How fast this machine runs under full load thus moves CI's time by half, and no run of the same
-commit was repeated to bound it.
+configuration, with the planted faults caught, and took 54 minutes 51 seconds and 337 CPU-minutes, over the
+30 minutes on 8 cores, about 165 CPU-minutes, that one CI run may take; the item is open in `signoff/pending`
+(ci-budget), and doc/datasheet.rst ("CI run time") compares it with the earlier runs.
 
 The supply current at tt is 43.64 µA in that run, inside the specification's 60 µA and the project's own budget
 of 45 µA (row idd_budget). With PD high it is 3.53 nA at tt (row pd_supply, at most 100 nA).
